@@ -1,0 +1,13 @@
+.subckt hibpump vdd vss ref fb ibias vctrl
+Xpfd ref fb up dn vdd vss pfd
+Xcore up dn ibias vctrl vdd vss pump_core
+Xfilter vctrl vss loop_filter
+
+* WIRE LOADS BETWEEN BLOCKS
+Xwire_ref ref vss cparasitic c=5f
+Xwire_fb fb vss cparasitic c=5f
+Xwire_up up vss cparasitic c=4f
+Xwire_dn dn vss cparasitic c=4f
+Xwire_ibias ibias vss cparasitic c=10f
+Xwire_vctrl vctrl vss cparasitic c=10f
+.ends
