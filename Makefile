@@ -1,0 +1,47 @@
+SIGNOFF  ?= signoff
+JOBS     ?= $(shell nproc)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ROWS     := dc_mismatch spo ripple qsweep power pump stability
+REVIEW   := core_op core_pulse core_drive core_startup pfd_reset lf_measure
+
+.PHONY: all typical review test unit signoff mc300 tools clean
+
+all: typical
+
+# TOOLS
+tools:
+	@for tool in $(SIGNOFF) ngspice tclsh; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
+
+# WHOLE CIRCUIT AT TT
+typical: tools
+	$(SIGNOFF) sim signoff/hibpump.toml $(ROWS) --corner tt -j $(JOBS) --out build/typical
+	@cat build/typical/spec/table.md
+
+review: tools
+	$(SIGNOFF) sim signoff/hibpump.toml $(REVIEW) -j $(JOBS) --out build/review
+	@cat build/review/spec/table.md
+
+# TESTS AND SIGN-OFF
+test: unit signoff
+
+unit: tools
+	tclsh tests/run.tcl
+
+signoff: tools
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "signoff/pending:"; grep -v '^[[:space:]]*#' signoff/pending | sed '/^[[:space:]]*$$/d'; \
+	exit $$status
+
+# LONG RUNS OUTSIDE CI
+mc300: tools
+	$(SIGNOFF) sim signoff/hibpump.toml dc_mismatch --corner tt --samples 300 --at vdd=1.08 -j $(JOBS) --out build/mc300
+	@cat build/mc300/spec/table.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+Pump-up of pump_core from a discharged loop filter
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vbench bench 0 {vdd}
+
+* INPUT DRIVES
+* With the reference present and no feedback clock the PFD holds UP high.
+Vup_in up_in 0 pwl(0 0 1n 0 1.1n {vdd})
+Vdn_in dn_in 0 0
+Xbuf_up up up_in bench 0 sg13g2_buf_2
+Xbuf_dn dn dn_in bench 0 sg13g2_buf_2
+Xw_up up 0 cparasitic c=4f
+Xw_dn dn 0 cparasitic c=4f
+
+* BIAS
+Ibias bench ibias 10u
+Rbias bench ibias 10meg
+Cbias bench ibias 100f
+
+* FILTER AND VCO LOAD
+Xfilter vctrl 0 loop_filter
+Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
+Xw_vctrl vctrl 0 cparasitic c=20f
+
+Xdut up dn ibias vctrl vdd 0 pump_core
+
+* discharged filter
+.ic v(vctrl)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vctrl) v(xdut.r) v(xdut.vbp) @n.xdut.xpstart.nsg13_lv_pmos[ids]
+tran 0.1n 400n
+let r_offset = v(xdut.r) - v(vctrl)
+let startup_current = abs(@n.xdut.xpstart.nsg13_lv_pmos[ids])
+wrdata core_startup.dat v(vctrl) r_offset startup_current v(xdut.vbp)
+.endc
+.end

@@ -1,0 +1,189 @@
+source [file join [file dirname [info script]] charge.tcl]
+
+namespace eval bench {
+    variable period [expr {1.0 / 48e6}]
+    variable edge 5e-9
+    variable held 0.55
+    variable root [pwd]
+    variable settle 4  ;# cycles skipped by each search run
+    variable measured 2  ;# cycles measured by each search run
+}
+
+# RUNS
+
+# Lines of an ngspice log that make its results worthless.
+proc bench::errors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error\M|fatal\M|warning ?: ic on non-existent node)|simulation\(s\) aborted|timestep too small|\mfailed!|undefined parameter|unable to open|too (few|many) parameters} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Runs a deck body at this corner in the run folder and returns its log.
+proc bench::run {name body} {
+    global env
+    set folder $env(SIGNOFF_DIR)
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel "* $name"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+
+    # ngspice writes its tables into the folder that it runs in.
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
+    cd $here
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set errors [errors $text]
+    if {$failed && ![llength $errors]} {
+        lappend errors $message
+    }
+    if {[llength $errors]} {
+        error "ngspice $name: [join [lrange $errors 0 2] {; }]"
+    }
+    return $text
+}
+
+# CIRCUIT
+
+# hibpump with its bench supply, bias, clocks and VCO load. The clocks are
+# the source lines of ref_in and fb_in.
+proc bench::hibpump {clocks} {
+    global env
+    variable root
+    return [string map [list @ROOT@ $root @PDK@ $env(PDK_ROOT) @CLOCKS@ $clocks] {
+.include @ROOT@/spice/hibpump.sp
+.include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vbench bench 0 {vdd}
+
+* BIAS
+Ibias bench ibias 10u
+Rbias bench ibias 10meg
+Cbias bench ibias 100f
+
+* CLOCKS
+@CLOCKS@
+Xbuf_ref ref ref_in bench 0 sg13g2_buf_2
+Xbuf_fb fb fb_in bench 0 sg13g2_buf_2
+
+* DEVICE UNDER TEST
+Xdut vdd 0 ref fb ibias vctrl hibpump
+XMvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
+Xw_vco vctrl 0 cparasitic c=20f
+}]
+}
+
+# The flops power up in any state. A lagging flop that starts set would pair
+# each edge with the next period's and keep doing so at a fixed skew, so the
+# lagging clock drops its first edge and the leading one sets the state.
+proc bench::ref_pulse {skew} {
+    variable period
+    variable edge
+    set start [expr {$skew < 0 ? $edge + $period : $edge}]
+    format "Vref ref_in 0 pulse(0 {vdd} %.9e 100p 100p %.6e %.9e)" $start [expr {$period / 2 - 100e-12}] $period
+}
+
+# ref and fb at one skew, positive when ref leads.
+proc bench::clocks {skew} {
+    variable period
+    variable edge
+    set start [expr {$edge + $skew + ($skew > 0 ? $period : 0)}]
+    set half [expr {$period / 2 - 100e-12}]
+    return "[ref_pulse $skew]\n[format "Vfb fb_in 0 pulse(0 {vdd} %.9e 100p 100p %.6e %.9e)" $start $half $period]"
+}
+
+# ref, and fb with its own skew in every cycle, from the list.
+proc bench::clocks_pwl {skews} {
+    global env
+    variable period
+    variable edge
+    set points [list "0 0"]
+    set cycle 0
+    foreach skew $skews {
+        if {$cycle > 0 || $skew <= 0} {
+            set rise [expr {$edge + $cycle * $period + $skew}]
+            set fall [expr {$rise + $period / 2}]
+            foreach time [list $rise [expr {$rise + 100e-12}] $fall [expr {$fall + 100e-12}]] level [list 0 $env(SIGNOFF_VDD) $env(SIGNOFF_VDD) 0] {
+                lappend points [format "%.9e %s" $time $level]
+            }
+        }
+        incr cycle
+    }
+    return "[ref_pulse [lindex $skews 0]]\nVfb fb_in 0 pwl(\n+ [join $points "\n+ "])"
+}
+
+# HELD CONTROL NODE
+
+# Runs hibpump with vctrl held at 0.55 V and returns a table of the charge
+# into vctrl, and of UP and DN.
+proc bench::held_run {name clocks stop} {
+    variable held
+    set body [hibpump $clocks]
+    append body [string map [list @HELD@ $held @STOP@ $stop @NAME@ $name] {
+Vhold vctrl 0 @HELD@
+
+.control
+save i(vhold) v(xdut.up) v(xdut.dn)
+tran 100p @STOP@
+let charge = integ(i(vhold))
+let up = v(xdut.up)
+let dn = v(xdut.dn)
+set wr_singlescale
+set wr_vecnames
+wrdata @NAME@.dat charge up dn
+.endc
+}]
+    run $name $body
+    charge::read_table [file join $::env(SIGNOFF_DIR) $name.dat]
+}
+
+# Net charge per cycle at one skew (positive when ref leads). Cycles before
+# settle are skipped, and the table of the run is left in the named variable
+# when one is given.
+proc bench::held_charge {name skew settle count {keep {}}} {
+    variable period
+    variable edge
+    # Stopping on a clock edge can end the run with a timestep too small.
+    set stop [expr {$edge + ($settle + $count - 0.5) * $period + 1e-9}]
+    set table [held_run $name [clocks $skew] $stop]
+    if {$keep ne ""} {
+        upvar 1 $keep kept
+        set kept $table
+    }
+    set start [expr {$edge + ($settle - 1) * $period + $period / 2}]
+    charge::per_cycle [charge::column $table time] [charge::column $table charge] $start $period $count
+}
+
+proc bench::search_point {skew} {
+    variable runs
+    variable table
+    variable settle
+    variable measured
+    incr runs
+    held_charge search$runs $skew $settle $measured table
+}
+
+# Skew that nulls the net charge per cycle, by a secant search of at most
+# twelve runs from -25 and +25 ps, to 0.25 ps and within 1 ns. The last
+# run's table is left in keep.
+proc bench::offset {keep} {
+    upvar 1 $keep kept
+    variable runs 0
+    variable table
+    set skew [charge::secant bench::search_point -25e-12 25e-12 0.25e-12 12 1e-9]
+    set kept $table
+    return $skew
+}

@@ -1,0 +1,40 @@
+hibpump supply power at lock
+.include spice/hibpump.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param period={1/48e6}
+.param ramp=100n
+
+* SUPPLIES
+* Both supplies rise from zero together, and only Vdd feeds the cells.
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Vbench bench 0 pwl(0 0 {ramp} {vdd})
+
+* BIAS
+Ibias bench ibias 10u
+Rbias bench ibias 10meg
+Cbias bench ibias 100f
+
+* CLOCKS
+Vclock clock_in 0 pulse(0 {vdd} 2n 100p 100p {period/2 - 100p} {period})
+Xbuf_ref ref clock_in bench 0 sg13g2_buf_2
+Xbuf_fb fb clock_in bench 0 sg13g2_buf_2
+
+* DEVICE UNDER TEST
+Xdut vdd 0 ref fb ibias vctrl hibpump
+XMvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
+Xw_vco vctrl 0 cparasitic c=20f
+
+* LOCK POINT
+.ic v(vctrl)=0.55 v(xdut.xfilter.c1)=0.55
+
+.control
+set num_threads=1
+save v(vdd) i(vdd)
+* 10 periods after the ramp and 5 more
+let start = 100e-9 + 5 / 48e6
+let stop = start + 10 / 48e6
+tran 20p $&stop
+let power = -1e6 * v(vdd) * i(vdd)
+meas tran power_uw avg power from=$&start to=$&stop
+.endc
+.end

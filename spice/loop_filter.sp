@@ -1,0 +1,17 @@
+.subckt loop_filter vctrl vss
+
+* SERIES BRANCH
+XR1 vctrl c1 vss rppd w=1u l=38.65u b=0 $ 10 kOhm at 260 Ohm/sq, 1 um wide against width error
+* A MIM device is limited to 5625 um2 (8.4 pF), so C1 is four 5 pF plates in a 2 x 2 array.
+XC1a c1 vss cap_cmim w=57.68u l=57.68u $ 5 pF
+XC1b c1 vss cap_cmim w=57.68u l=57.68u $ 5 pF
+XC1c c1 vss cap_cmim w=57.68u l=57.68u $ 5 pF
+XC1d c1 vss cap_cmim w=57.68u l=57.68u $ 5 pF
+
+* SHUNT
+XC2 vctrl vss cap_cmim w=36.46u l=36.46u $ 2 pF
+
+* WIRE LOADS
+Xw_c1 c1 vss cparasitic c=10f
+Xw_vctrl vctrl vss cparasitic c=5f
+.ends

@@ -1,0 +1,42 @@
+.subckt ota inp inn out ntail ptail vcn vdd vss
+
+* NMOS INPUT PAIR
+XNin_p na inp ntail vss sg13_lv_nmos w=8u l=2u   ; weak inversion for a low Vgs, sigma about 1.4 mV
+XNin_n nb inn ntail vss sg13_lv_nmos w=8u l=2u
+
+* PMOS INPUT PAIR
+XPin_p pc inp ptail vdd sg13_lv_pmos w=16u l=2u ng=2   ; low Vsg so that the pairs overlap at ss_cold
+XPin_n pd inn ptail vdd sg13_lv_pmos w=16u l=2u ng=2
+
+* CURRENT SUMMING
+* Each pair's inp current and the mirrored inn current of the other pair meet
+* in one diode (XPa, XNc), so the output holds no input device drain and the
+* input range does not depend on the output level. The NMOS mirrors are
+* cascoded on both sides because a plain lv NMOS has too little output
+* resistance and its copy error would set the offset.
+XPa na na vdd vdd sg13_lv_pmos w=2u l=1u   ; short, for mirror poles above 50 MHz
+XPb nb nb vdd vdd sg13_lv_pmos w=1u l=1u   ; half of XPa, which carries two currents
+XPbc pc nb vdd vdd sg13_lv_pmos w=1u l=1u
+XNc pc_low pc vss vss sg13_lv_nmos w=1u l=1u
+XNc_cas pc vcn pc_low vss sg13_lv_nmos w=2u l=0.5u
+XNd pd_low pd vss vss sg13_lv_nmos w=0.5u l=1u   ; half of XNc, which carries two currents
+XNd_cas pd vcn pd_low vss sg13_lv_nmos w=1u l=0.5u
+XNda da_low pd vss vss sg13_lv_nmos w=0.5u l=1u
+XNda_cas na vcn da_low vss sg13_lv_nmos w=1u l=0.5u
+
+* OUTPUT
+XPout out na vdd vdd sg13_lv_pmos w=4u l=1u ng=2   ; twice XPa
+XNout sink pc vss vss sg13_lv_nmos w=2u l=1u ng=2   ; twice XNc
+XNout_cas out vcn sink vss sg13_lv_nmos w=4u l=0.5u
+
+* WIRE LOADS
+Xw_na na vss cparasitic c=2f
+Xw_nb nb vss cparasitic c=2f
+Xw_pc pc vss cparasitic c=2f
+Xw_pd pd vss cparasitic c=2f
+Xw_sink sink vss cparasitic c=2f
+Xw_pc_low pc_low vss cparasitic c=2f
+Xw_pd_low pd_low vss cparasitic c=2f
+Xw_da_low da_low vss cparasitic c=2f
+Xw_out out vss cparasitic c=2f
+.ends
