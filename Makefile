@@ -3,6 +3,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ROWS     := dc_mismatch spo ripple qsweep power pump stability
 REVIEW   := core_op core_pulse core_drive core_startup pfd_reset lf_measure
+CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 .PHONY: all typical review test unit signoff mc300 tools clean
 
@@ -21,8 +22,8 @@ typical: tools
 	@cat build/typical/spec/table.md
 
 review: tools
-	$(SIGNOFF) sim signoff/hibpump.toml $(REVIEW) -j $(JOBS) --out build/review
-	@cat build/review/spec/table.md
+	$(SIGNOFF) sim signoff/hibpump.toml $(REVIEW) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/review
+	$(SIGNOFF) sim signoff/hibpump.toml core_op --corner tt --at vdd=1.08 --samples 8 -j $(JOBS) --out build/review_low
 
 # TESTS AND SIGN-OFF
 test: unit signoff

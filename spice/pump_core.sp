@@ -12,22 +12,26 @@ XNup2 up_buf up_inv vss vss sg13_lv_nmos w=6u l=0.13u   ; drives the split stage
 XPup2 up_buf up_inv vdd vdd sg13_lv_pmos w=12u l=0.13u
 XNup3 up_split_n up_buf vss vss sg13_lv_nmos w=3u l=0.13u
 XPup3 up_split_n up_buf vdd vdd sg13_lv_pmos w=6u l=0.13u
-XNup4 up_buf vdd up_split_p vss sg13_lv_nmos w=1.4u l=0.13u   ; equal delay with XNup3, set by the both-side charge at tt, ss_cold and ff_hot
-XPup4 up_buf vss up_split_p vdd sg13_lv_pmos w=2.8u l=0.13u
+XNup4 up_buf vdd up_split_p vss sg13_lv_nmos w=1.8u l=0.13u   ; up_bar edges within 10 ps of up_true at tt, for low vctrl ripple
+XPup4 up_buf vss up_split_p vdd sg13_lv_pmos w=3.6u l=0.13u
 XNup5 up_true up_split_n vss vss sg13_lv_nmos w=8u l=0.13u   ; about 60 fF of switch gates per line
 XPup5 up_true up_split_n vdd vdd sg13_lv_pmos w=16u l=0.13u
 XNup6 up_bar up_split_p vss vss sg13_lv_nmos w=8u l=0.13u
 XPup6 up_bar up_split_p vdd vdd sg13_lv_pmos w=16u l=0.13u
 
 * DN DRIVER
-XNdn1 dn_inv dn vss vss sg13_lv_nmos w=3u l=0.13u   ; as the UP driver
-XPdn1 dn_inv dn vdd vdd sg13_lv_pmos w=6u l=0.13u
+* The DN input inverter has a stronger NMOS than the UP one, so a DN pulse
+* reaches the switches about 10 ps longer at tt. This cancels the net charge
+* that the switches leave at zero phase error. The skew grows to about 40 ps
+* at ss_cold, so it does not hold the offset at the slow corners.
+XNdn1 dn_inv dn vss vss sg13_lv_nmos w=4u l=0.13u
+XPdn1 dn_inv dn vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 XNdn2 dn_buf dn_inv vss vss sg13_lv_nmos w=6u l=0.13u
 XPdn2 dn_buf dn_inv vdd vdd sg13_lv_pmos w=12u l=0.13u
 XNdn3 dn_split_n dn_buf vss vss sg13_lv_nmos w=3u l=0.13u
 XPdn3 dn_split_n dn_buf vdd vdd sg13_lv_pmos w=6u l=0.13u
-XNdn4 dn_buf vdd dn_split_p vss sg13_lv_nmos w=1.4u l=0.13u
-XPdn4 dn_buf vss dn_split_p vdd sg13_lv_pmos w=2.8u l=0.13u
+XNdn4 dn_buf vdd dn_split_p vss sg13_lv_nmos w=1.8u l=0.13u
+XPdn4 dn_buf vss dn_split_p vdd sg13_lv_pmos w=3.6u l=0.13u
 XNdn5 dn_true dn_split_n vss vss sg13_lv_nmos w=8u l=0.13u
 XPdn5 dn_true dn_split_n vdd vdd sg13_lv_pmos w=16u l=0.13u
 XNdn6 dn_bar dn_split_p vss vss sg13_lv_nmos w=8u l=0.13u

@@ -13,4 +13,49 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
                       +--------------------------------------------+
 ```
 
+## Operation
+
+The PFD is two resettable flops with D tied high and an AND reset whose delay comes partly from an rppd resistor, so the reset pulse spreads less over the corners than gate delay alone. Its up and dn outputs feed the pump core.
+
+The pump core keeps its UP (PMOS) and DN (NMOS) sources on at all times and steers their currents with transmission gates at the drains, either into vctrl or into a dump node that an ota buffer holds at vctrl. A source node never floats, so no gate charge is dumped into vctrl when a switch opens. Each PFD output is squared by an inverter pair and then split into an inverter and an always-on transmission gate of matched delay, so every steering switch and its complement change together. Each switch to vctrl carries a compensating device of half its width, driven by the complementary signal, which cancels its charge injection and clock feed-through.
+
+The sources are long-channel unit devices, four for 40 uA against one of 10 uA. The 10 uA at ibias sets vbn through an NMOS diode unit. A replica branch of one PMOS and one NMOS unit, each behind an always-on unit switch, meets at node R, and the replica ota drives vbp until R equals vctrl. Each output source then works at the same drain voltage as its replica over the whole control range. A start-up device pulls vbp down while the UP current is below about 40% of its nominal value, which can only happen near vctrl = 0 V, so the loop always pumps up from a discharged filter.
+
+The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four plates), with 2 pF of cap_cmim in shunt.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | one supply for every block |
+| vss | ground | 0 V | |
+| ref | input | CMOS | 48 MHz reference, rising edges compared |
+| fb | input | CMOS | 48 MHz feedback from the divider |
+| ibias | input | about 0.4 V | 10 uA sunk by the block |
+| vctrl | output | 0.35 to 0.75 V | loop filter node, to the VCO control input |
+
+## Files
+
+| Path | Content |
+|---|---|
+| spice/hibpump.sp | top level: instances and wire loads between blocks |
+| spice/pfd.sp | phase-frequency detector |
+| spice/pump_core.sp, spice/ota.sp | charge pump core and its transconductance amplifier |
+| spice/loop_filter.sp | second-order loop filter |
+| benches/ | ngspice testbenches and the Tcl that measures their figures |
+| signoff/ | sign-off configuration, the specification's locked limits and the pending list |
+| tests/ | tests of the measurement code, with their cases |
+| doc/ | design review and design notes |
+
 RESULTS_PLACEHOLDER
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, the IHP SG13G2 kit under PDK_ROOT and tclsh. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+
+- `make` runs the benches of every row at the typical corner and prints the table of figures.
+- `make review` runs the review benches at every corner.
+- `make test` runs the tests of the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+- `make mc300` runs 300 mismatch samples of the current mismatch at 1.08 V, outside CI.
+
+CI calls `make test` through .ci/run, which installs the Debian packages that the tests use.
