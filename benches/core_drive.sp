@@ -1,4 +1,4 @@
-pump core UP and DN current pulse widths from equal drive pulses
+pump core UP and DN effective pulse widths from equal drive pulses
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
@@ -11,9 +11,10 @@ Rbias bench ibias 10meg
 Cbias bench ibias 100f
 
 * DRIVES
-* One 1 ns pulse on each input, UP first, each from the same source shape.
-Vup up_in 0 pulse(0 {vdd} 50n 100p 100p 900p 1)
-Vdn dn_in 0 pulse(0 {vdd} 70n 100p 100p 900p 1)
+* A 1 ns pulse on each input, then a 5 ns one whose flat top gives the
+* current, each from the same source shape.
+Vup up_in 0 pwl(0 0 50n 0 50.1n {vdd} 51n {vdd} 51.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0)
+Vdn dn_in 0 pwl(0 0 70n 0 70.1n {vdd} 71n {vdd} 71.1n 0 110n 0 110.1n {vdd} 115n {vdd} 115.1n 0)
 Xbuf_up up up_in bench 0 sg13g2_buf_2
 Xbuf_dn dn dn_in bench 0 sg13g2_buf_2
 Xw_up up 0 cparasitic c=4f
@@ -28,7 +29,7 @@ Xw_vco vctrl 0 cparasitic c=20f
 .control
 set num_threads=1
 save i(vhold)
-tran 2p 80n
+tran 2p 130n
 let current = i(vhold)
 set wr_singlescale
 set wr_vecnames

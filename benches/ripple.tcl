@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
-set settle 6
+set settle 8
 set count 3
 
 if {[catch {
@@ -11,7 +11,7 @@ if {[catch {
     # Each ripple window opens 2 ns before a reference edge.
     set start [expr {$bench::edge + $settle * $bench::period - 2e-9}]
     set stop [expr {$start + $count * $bench::period + 1e-9}]
-    set body [bench::hibpump [bench::clocks $skew]]
+    set body [bench::hibpump [bench::clocks $skew [expr {$settle + $count + 1}]]]
     append body [string map [list @STOP@ $stop @SAVED@ [expr {$start - 1e-9}]] {
 .ic v(vctrl)=0.55 v(xdut.xfilter.c1)=0.55
 

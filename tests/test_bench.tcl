@@ -36,41 +36,40 @@ test log_value_named_error {
 }
 
 # STIMULUS
+proc rises {lines} {
+    # times of the pwl points where fb starts to rise
+    set points [lmap line [lrange $lines 2 end] {lrange $line 1 2}]
+    set found {}
+    foreach this [lrange $points 0 end-1] next [lrange $points 1 end] {
+        if {[lindex $this 1] == 0 && [lindex $next 1] > 0} {
+            lappend found [lindex $this 0]
+        }
+    }
+    return $found
+}
+
 test clocks_pwl_edges {
     set env(SIGNOFF_VDD) 1.2
     set lines [split [bench::clocks_pwl {0 -1e-9}] \n]
-    # ref, the pwl line, the first point, then four points a cycle
-    near [llength $lines] 11 0
-    near [lindex $lines 3 1] [expr {$bench::edge}] 1e-18
-    near [lindex $lines 3 2] 0 0
-    near [lindex $lines 4 2] 1.2 0
-    near [lindex $lines 7 1] [expr {$bench::edge + $bench::period - 1e-9}] 1e-16
-}
-
-test clocks_pwl_lagging_fb_drops_first_edge {
-    set env(SIGNOFF_VDD) 1.2
-    set lines [split [bench::clocks_pwl {1e-9 2e-9}] \n]
-    near [llength $lines] 7 0
-    near [lindex $lines 3 1] [expr {$bench::edge + $bench::period + 2e-9}] 1e-16
+    # ref, the pwl line, the first point, then four points for each of three
+    # aligned and two skewed cycles
+    near [llength $lines] 23 0
     regexp {pulse\(0 \{vdd\} (\S+) } [lindex $lines 0] -> delay
-    near $delay $bench::edge 1e-18
+    near $delay $bench::first 1e-18
+    set times [rises $lines]
+    near [llength $times] 5 0
+    near [lindex $times 0] [expr {$bench::first + $bench::lag}] 1e-18
+    near [lindex $times 2] [expr {$bench::first + 2 * $bench::period + $bench::lag}] 1e-16
+    near [lindex $times 3] $bench::edge 1e-16
+    near [lindex $times 4] [expr {$bench::edge + $bench::period - 1e-9}] 1e-16
 }
 
-proc delays {skew} {
-    lassign [split [bench::clocks $skew] \n] ref fb
-    regexp {pulse\(0 \{vdd\} (\S+) } $ref -> ref_delay
-    regexp {pulse\(0 \{vdd\} (\S+) } $fb -> fb_delay
-    list $ref_delay $fb_delay
-}
-
-test clocks_ref_leads {
-    lassign [delays 25e-12] ref fb
-    near $ref $bench::edge 1e-18
-    near [expr {$fb - $ref}] [expr {$bench::period + 25e-12}] 1e-16
-}
-
-test clocks_fb_leads {
-    lassign [delays -25e-12] ref fb
-    near $fb [expr {$bench::edge - 25e-12}] 1e-18
-    near [expr {$ref - $fb}] [expr {$bench::period + 25e-12}] 1e-16
+test clocks_sign {
+    set env(SIGNOFF_VDD) 1.2
+    # ref leads, so fb comes late
+    set late [rises [split [bench::clocks 25e-12 2] \n]]
+    near [lindex $late 3] [expr {$bench::edge + 25e-12}] 1e-16
+    set early [rises [split [bench::clocks -25e-12 2] \n]]
+    near [lindex $early 3] [expr {$bench::edge - 25e-12}] 1e-16
+    near [llength $early] 5 0
 }

@@ -9,6 +9,20 @@ proc pair_pulse {cases name level polarity} {
     pulse::single [pulse::column $table time] [pulse::column $table $name] $level $polarity 0 2e-9
 }
 
+test pulse_charge_known {
+    # a 40 uA pulse of 1 ns with 100 ps edges holds 40 fC
+    set times {0 1e-9 1.1e-9 2e-9 2.1e-9 3e-9}
+    set values {0 0 40e-6 40e-6 0 0}
+    near [pulse::charge $times $values 0 3e-9] 40e-15 1e-20
+    near [pulse::charge $times $values 0 1.05e-9] 0.5e-15 1e-20
+    near [pulse::charge $times [lmap v $values {expr {-$v}}] 0 3e-9] -40e-15 1e-20
+}
+
+test pulse_charge_bad_window {
+    fails {pulse::charge {0 1 2} {0 1 0} 0 3} "*outside the run"
+    fails {pulse::charge {0 1 2} {0 1} 0 2} "2 values for 3*"
+}
+
 test pulse_mean {
     near [pulse::mean {0 1 2 3} {1 2 3 10} 0 2] 2 1e-12
     fails {pulse::mean {0 1 2} {1 2 3} 1.2 1.8} "no time point*"

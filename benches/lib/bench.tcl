@@ -2,10 +2,13 @@ source [file join [file dirname [info script]] charge.tcl]
 
 namespace eval bench {
     variable period [expr {1.0 / 48e6}]
-    variable edge 5e-9
+    variable first 5e-9  ;# first reference edge
+    variable aligned 3  ;# cycles at nearly zero skew before the first skewed one
+    variable lag 5e-12  ;# skew of those cycles
+    variable edge [expr {$first + $aligned * $period}]  ;# first skewed reference edge
     variable held 0.55
     variable root [pwd]
-    variable settle 4  ;# cycles skipped by each search run
+    variable settle 6  ;# cycles skipped by each search run
     variable measured 2  ;# cycles measured by each search run
 }
 
@@ -87,42 +90,44 @@ Xw_vco vctrl 0 cparasitic c=20f
 }
 
 # The flops power up in any state. A lagging flop that starts set would pair
-# each edge with the next period's and keep doing so at a fixed skew, so the
-# lagging clock drops its first edge and the leading one sets the state.
-proc bench::ref_pulse {skew} {
-    variable period
-    variable edge
-    set start [expr {$skew < 0 ? $edge + $period : $edge}]
-    format "Vref ref_in 0 pulse(0 {vdd} %.9e 100p 100p %.6e %.9e)" $start [expr {$period / 2 - 100e-12}] $period
-}
+# each edge with the next period's and keep doing so at a fixed skew. Nearly
+# aligned edges clear that state in the first reset, so every run starts with
+# a few such cycles, which put almost no charge into vctrl and disturb no
+# bias. Their fb edges come 5 ps late, because edges at the same instant as
+# ref's ended some runs with a timestep too small.
 
-# ref and fb at one skew, positive when ref leads.
-proc bench::clocks {skew} {
-    variable period
-    variable edge
-    set start [expr {$edge + $skew + ($skew > 0 ? $period : 0)}]
-    set half [expr {$period / 2 - 100e-12}]
-    return "[ref_pulse $skew]\n[format "Vfb fb_in 0 pulse(0 {vdd} %.9e 100p 100p %.6e %.9e)" $start $half $period]"
-}
-
-# ref, and fb with its own skew in every cycle, from the list.
+# ref, and fb with its own skew (positive when ref leads) in every cycle
+# from edge on, after the aligned cycles.
 proc bench::clocks_pwl {skews} {
     global env
     variable period
+    variable first
+    variable aligned
+    variable lag
     variable edge
-    set points [list "0 0"]
+    set rises {}
+    for {set cycle 0} {$cycle < $aligned} {incr cycle} {
+        lappend rises [expr {$first + $cycle * $period + $lag}]
+    }
     set cycle 0
     foreach skew $skews {
-        if {$cycle > 0 || $skew <= 0} {
-            set rise [expr {$edge + $cycle * $period + $skew}]
-            set fall [expr {$rise + $period / 2}]
-            foreach time [list $rise [expr {$rise + 100e-12}] $fall [expr {$fall + 100e-12}]] level [list 0 $env(SIGNOFF_VDD) $env(SIGNOFF_VDD) 0] {
-                lappend points [format "%.9e %s" $time $level]
-            }
-        }
+        lappend rises [expr {$edge + $cycle * $period + $skew}]
         incr cycle
     }
-    return "[ref_pulse [lindex $skews 0]]\nVfb fb_in 0 pwl(\n+ [join $points "\n+ "])"
+    set points [list "0 0"]
+    foreach rise $rises {
+        set fall [expr {$rise + $period / 2}]
+        foreach time [list $rise [expr {$rise + 100e-12}] $fall [expr {$fall + 100e-12}]] level [list 0 $env(SIGNOFF_VDD) $env(SIGNOFF_VDD) 0] {
+            lappend points [format "%.9e %s" $time $level]
+        }
+    }
+    set ref [format "Vref ref_in 0 pulse(0 {vdd} %.9e 100p 100p %.6e %.9e)" $first [expr {$period / 2 - 100e-12}] $period]
+    return "$ref\nVfb fb_in 0 pwl(\n+ [join $points "\n+ "])"
+}
+
+# ref and fb at one skew for the given number of cycles.
+proc bench::clocks {skew cycles} {
+    clocks_pwl [lrepeat $cycles $skew]
 }
 
 # HELD CONTROL NODE
@@ -158,7 +163,7 @@ proc bench::held_charge {name skew settle count {keep {}}} {
     variable edge
     # Stopping on a clock edge can end the run with a timestep too small.
     set stop [expr {$edge + ($settle + $count - 0.5) * $period + 1e-9}]
-    set table [held_run $name [clocks $skew] $stop]
+    set table [held_run $name [clocks $skew [expr {$settle + $count + 1}]] $stop]
     if {$keep ne ""} {
         upvar 1 $keep kept
         set kept $table

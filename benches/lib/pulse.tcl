@@ -24,6 +24,32 @@ proc pulse::mean {times values start stop} {
 
 # Times within start to stop where values cross level, rising or falling,
 # interpolated linearly between time points.
+# Trapezoidal integral of values from start to stop, which must lie inside
+# the run.
+proc pulse::charge {times values start stop} {
+    if {[llength $times] != [llength $values]} {
+        error "[llength $values] values for [llength $times] time points"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end] || $stop <= $start} {
+        error "the window $start to $stop is outside the run"
+    }
+    set sum 0.0
+    set t0 {}
+    foreach t1 $times v1 $values {
+        if {$t0 ne "" && $t1 > $start && $t0 < $stop} {
+            set a [expr {max($t0, $start)}]
+            set b [expr {min($t1, $stop)}]
+            set slope [expr {($v1 - $v0) / double($t1 - $t0)}]
+            set va [expr {$v0 + $slope * ($a - $t0)}]
+            set vb [expr {$v0 + $slope * ($b - $t0)}]
+            set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $sum
+}
+
 proc pulse::crossings {times values level direction start stop} {
     if {$direction ni {rise fall}} {
         error "direction '$direction' is neither rise nor fall"

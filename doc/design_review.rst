@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and who worked concrete cases through it. A second review of the plan followed later. Each case below was checked against the plan and the kit, the plan was fixed, and the fix was then built and simulated. The last column gives the bench that covers the case and what it gave on the schematic. Figures marked *run* come from ``signoff run signoff/hibpump.toml`` and those marked *review* from ``make review``, both on the version in this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and result
+   * - R1
+     - high
+     - A long-channel source switched at its rail holds 30 to 110 fC of gate charge, which flows into vctrl when the switch opens. At tt with vctrl held at 0.55 V that is about -0.7 to -1.1 ns of static offset, 14 mV of ripple and a pump bench reading of 67 and 13 uA.
+     - The sources stay on and their currents are steered at the drains by transmission gates, to vctrl or to a dump node that an ota holds at vctrl. Half-width compensating devices sit on the vctrl-side switches. vbp and vbn are decoupled.
+     - core_pulse (review), vctrl held at 0.55 V, single pulses of 0.15 to 2.35 ns. UP and DN slopes against the DC current: +2.4% and +3.2% at tt, +1.8 to +2.4% at the ff corners, +5.1 to +5.8% at the ss corners. Intercepts -1.2 fC at tt, -0.3 to -0.6 fC at ff, -3.2 to -3.6 fC at ss. Pulse pairs of 250 ps leave -0.07 to -0.90 fC over the five corners. vbp and vbn move at most 2.2 and 1.1 mV. The slope and intercept aims (2%, 1 fC) are missed, mostly at ss, where the shortest pulse is partly lost. The rows that depend on them (static offset, ripple, pump current) hold at every corner.
+   * - R2
+     - high
+     - A bias leg of switch copy, PMOS diode, NMOS cascode and NMOS replica needs 1.25 to 1.45 V. At 1.08 V the cascode is in triode and the replica drain sits 0.1 to 0.25 V below 0.55 V, costing 3 to 5.5% of mismatch.
+     - The replica branch is one PMOS unit and one NMOS unit, each behind a unit switch copy, joined at node R. Nothing is stacked on a cascode.
+     - core_op (review) at five corners and at tt with 1.08 V. Least bias margin Vds - Vdsat 83 mV (ff_hot) to 224 mV (ss_cold), 179 mV at 1.08 V. R - vctrl 1.3 to 2.1 mV. In 8 mismatch samples at 1.08 V, R - vctrl spreads from -3.3 to +5.2 mV.
+   * - R3
+     - high
+     - With an exact replica at a fixed 0.55 V the kit's NMOS at L = 4 um moves by -3.9% and +3.2% at the ends of the control range, which gives about 4% of mismatch there. A fixed-reference NMOS-input amplifier cannot follow vctrl.
+     - The replica ota compares R with vctrl and drives vbp. It has NMOS and PMOS input pairs in parallel for the 0.3 to 0.8 V range at ss_cold and 1.08 V.
+     - dc_mismatch (run): worst mismatch over 0.35 to 0.75 V is 0.04 to 0.10% at the five corners, and -0.43% over 0.3 to 0.8 V (ss_hot). stability (run): replica loop 62.0 to 84.7 degrees, dump loop 78.8 to 85.5 degrees.
+   * - R4
+     - medium
+     - A copy of the whole 40 uA switch in a 10 uA branch drops a quarter of the voltage, so the output settles near 31.8 uA and the two sides differ by about 4.5%.
+     - Every steering switch is four unit switches, one per source unit, and each reference or replica branch has one unit copy, always on.
+     - core_op (review): each source drain within 2.1 mV of its replica's (ff_hot), Iup and Idn 39.8 to 42.6 uA at the five corners.
+   * - R5
+     - medium
+     - NMOS units of L = 2 um give a sigma of about 1.9% per pair, so 3 sigma is about 6.6% before the mean.
+     - NMOS units of L = 5 um, PMOS units of 2 um, switch copies from units, for a target of 4%.
+     - mismatch_mc (run): 40 samples at 1.08 V, mean and 3 sigma from -2.23 to +1.91%. ``make mc300``: 300 samples at 1.08 V, sigma 0.82% at vctrl 0.55 V, mean and 3 sigma from -2.43 to +2.49%, worst sample +2.94%.
+   * - R6
+     - medium
+     - The offset terms summed to the 20 ps limit itself, and they add linearly at a corner. The reset pulse varies more than two times over the corners.
+     - A budget of 13 ps as a linear sum, and the reset pulse held inside a window.
+     - spo (run): +7.0 ps at tt, +0.9 (ss_cold), +6.4 (ss_hot), +7.5 (ff_cold) and -2.7 ps (ff_hot), inside the 13 ps budget. Mismatch at 0.55 V is at most 0.05%. pfd_reset (review): reset pulse 171 to 311 ps, longer than planned at the ss corners (design notes).
+   * - R7
+     - medium
+     - At ss_cold Vtn + Vtp is above the supply, so the driver inverter and the TG switch at different input levels and the UP window is 10 to 20 ps wider than DN.
+     - Each PFD output is squared by an inverter pair before the split into inverter and TG.
+     - core_drive (review), 1 ns pulses timed by their charge. UP minus DN effective width -10.1 ps at tt, +8.3 (ss_cold), -4.1 (ss_hot), -11.2 (ff_cold) and -2.7 ps (ff_hot). The aim of 5 ps about the tt value holds at ff_cold only. The static offset, which this difference feeds, holds at every corner.
+   * - R8
+     - medium
+     - The vctrl slope times 22 pF gives Icp x 1 ns / T, not Icp. Redistribution from 2 pF to 20 pF biases a fitted slope by 11%, a sign was lost, and a power-up pulse adds 0.83 pC.
+     - Each half's charge per cycle comes from the filter's stored charge C1 v(c1) + C2 v(vctrl), with C1 and C2 measured at the corner in the same deck, skipping 6 cycles after the start and after the sign change, printed as magnitudes.
+     - lf_measure (run, row pump_measure): a known 40 uA, 1 ns pulse each period of each sign, with and without a 0.8 pC first pulse, at two sampling phases, reads 39.86 to 39.90 uA at every corner. The 0.3% shortfall is the VCO gate load, which the stored charge leaves out.
+   * - S1
+     - high
+     - Second review. The replica loop sets the UP current equal to the DN replica's at Vds = vctrl, which is zero at 0 V. With a discharged filter, an ota offset that asks for R below vctrl holds vbp at vdd, the UP source stays off and the PLL never starts. A power bench ramped from 0 V reads the dead pump about 60 uW low.
+     - A start-up device senses a quarter-size copy of an UP unit against 1 uA and pulls vbp down while the UP current is below about 40% of nominal. In the control range the loop holds the full current and the device is off. The power bench starts at the 0.55 V lock point.
+     - core_startup (run, rows startup, startup_mc and startup_off): vctrl reaches 0.35 V from 0 V in 75 to 148 ns at the five corners and in 88 to 101 ns in 10 mismatch samples. The mismatch samples draw ota offsets of both signs, as the 8 samples of core_op at 0.55 V show (R2). The device carries at most 0.01 pA over 0.3 to 0.8 V. power (run) starts at the lock point: 172 uW at tt.

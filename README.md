@@ -13,11 +13,36 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
                       +--------------------------------------------+
 ```
 
+## Results
+
+Every figure below is from `signoff run signoff/hibpump.toml` on this commit, on the schematic with estimated wire loads (no block is drawn yet), worst over the corners that the row names. The run ends SIGNOFF OPEN, because the model's agreement is not measured yet.
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Current mismatch, vctrl 0.35 to 0.75 V | within 2.5% | 0.097% | ss_cold |
+| Current mismatch, mean and 3 sigma of 40 samples at 1.08 V | within 6% | -2.23% | tt |
+| Current mismatch, vctrl 0.3 to 0.8 V (stretch) | within 1.5% | -0.43% | ss_hot |
+| Static phase offset, vctrl 0.55 V | within 20 ps | 7.5 ps | ff_cold |
+| vctrl ripple at the offset skew | at most 3 mV | 1.49 mV | ss_cold |
+| Reversals of charge from -2 to +2 ns | 0 | 0 | all |
+| Least gain of a 10 ps step within 100 ps | at least 50% | 87.1% | tt |
+| Power at lock, 1.2 V, 27 C | at most 300 uW | 172 uW | tt |
+| Pump current at 1 ns either way, tt | 36 to 44 uA | 41.2 to 42.3 uA | tt |
+| Pump current at 1 ns either way | 34 to 46 uA | 40.3 to 43.5 uA | ff_hot, ss_hot |
+| Replica loop phase margin | at least 45 degrees | 62.0 degrees | ff_cold |
+| Dump buffer loop phase margin | at least 45 degrees | 78.8 degrees | ff_cold |
+| Model agreement with the transistors | within 5% | not measured | |
+
+The project's own rows, from the same run: pump-up from a discharged filter to 0.35 V in at most 148 ns (ss_cold) and 101 ns over 10 mismatch samples (limit 400 ns), start-up device current at most 0.01 pA over vctrl 0.3 to 0.8 V, and the pump measurement's known answer of 40 uA read as 39.86 to 39.90 uA. `make mc300` gave a mean and 3 sigma of -2.43 to +2.49% over 300 samples at 1.08 V.
+
+Open items are listed in signoff/pending: the model and its agreement row, the drawn pump core, the planted faults and the runs at the crossing corners.
+
+
 ## Operation
 
 The PFD is two resettable flops with D tied high and an AND reset whose delay comes partly from an rppd resistor, so the reset pulse spreads less over the corners than gate delay alone. Its up and dn outputs feed the pump core.
 
-The pump core keeps its UP (PMOS) and DN (NMOS) sources on at all times and steers their currents with transmission gates at the drains, either into vctrl or into a dump node that an ota buffer holds at vctrl. A source node never floats, so no gate charge is dumped into vctrl when a switch opens. Each PFD output is squared by an inverter pair and then split into an inverter and an always-on transmission gate of matched delay, so every steering switch and its complement change together. Each switch to vctrl carries a compensating device of half its width, driven by the complementary signal, which cancels its charge injection and clock feed-through.
+The pump core keeps its UP (PMOS) and DN (NMOS) sources on at all times and steers their currents with transmission gates at the drains, either into vctrl or into a dump node that an ota buffer holds at vctrl. A source node never floats, so no gate charge is dumped into vctrl when a switch opens. Each PFD output is squared by an inverter pair and then split into an inverter and an always-on transmission gate, followed by a pair of equal inverters, so the UP and DN paths are identical and both see the same delays. The transmission gate is kept small on purpose, so the complement lags by about 24 ps at tt and the vctrl and dump switches overlap at both edges. Each switch to vctrl carries a compensating device of half its width, driven from the complementary node that feeds its own switch's driver, which cancels its charge injection and clock feed-through on the same edge.
 
 The sources are long-channel unit devices, four for 40 uA against one of 10 uA. The 10 uA at ibias sets vbn through an NMOS diode unit. A replica branch of one PMOS and one NMOS unit, each behind an always-on unit switch, meets at node R, and the replica ota drives vbp until R equals vctrl. Each output source then works at the same drain voltage as its replica over the whole control range. A start-up device pulls vbp down while the UP current is below about 40% of its nominal value, which can only happen near vctrl = 0 V, so the loop always pumps up from a discharged filter.
 
@@ -46,8 +71,6 @@ The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four pla
 | signoff/ | sign-off configuration, the specification's locked limits and the pending list |
 | tests/ | tests of the measurement code, with their cases |
 | doc/ | design review and design notes |
-
-RESULTS_PLACEHOLDER
 
 ## Use
 

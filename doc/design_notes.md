@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Reset pulse too short at ff_cold.** The first reset path was gate delay alone. It gave 95.7 ps at ff_cold and 234 ps at ss_hot, a spread of 2.45 times, while the plan's window of 100 to 250 ps allows only 2.5. Gate delay follows the corner more than an RC does, so we put an rppd resistor (0.5 x 9 um) in front of the reset driver's gate and made the gate loop faster. The pulse then spread 1.93 times, 115 to 222 ps over the five corners.
 
-**Wrong edge pairing after power-up.** A flop that powers up set on the lagging side pairs every edge with the next period's edge. At a fixed skew longer than the reset pulse this never clears in open loop, and a held-vctrl bench reads about 20 ns of wrong charge a cycle. The whole-circuit benches therefore let the leading clock set the state first. The held benches drop the lagging clock's first edge, and the pump bench starts with three aligned cycles. Our first version of the pump bench also dropped the first edge, which put a whole period of UP current into the filter, moved vctrl to 0.68 to 0.75 V and left a settling tail in the measured cycles (43.5 and 46.5 uA). Aligned cycles put no such charge in.
+**Reset pulse too short for the pump.** With a reset pulse of 138 to 153 ps the pump's switches did not open fully on the short side of each cycle, so the reset-width pulses were mostly lost. The pump bench read 47.3 uA with ref leading and 41.3 uA with fb leading, and the charge gain near zero phase error was about twice Icp. We doubled the reset resistor to 0.5 x 18 um. The pulse is now 171 to 311 ps over the five corners, longer than the planned 100 to 250 ps at the ss corners, because a shorter pulse brings the loss back there. The cost is a little more offset from mismatch times pulse width (under 0.2 ps at 0.05% mismatch) and a little more noise.
 
 ## Pump core
 
@@ -18,11 +18,19 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Weak drivers.** The first driver chain had edges of 350 ps and swallowed pulses of 150 ps. The chain was resized.
 
-**Inverter and TG edges of different shape.** With the two edges matched at mid-rail, their shapes still differed, which cost -3.9 fC on each UP pulse and -7 fC on each pulse pair (about -170 ps of static offset). A pair of equal inverters after the split now makes up_true and up_bar, and the TG was tuned on the pulse-pair charge. The pair's net charge is within 0.7 fC at all five corners.
+**Inverter and TG edges of different shape.** With the two edges matched at mid-rail, their shapes still differed, which cost -3.9 fC on each UP pulse and -7 fC on each pulse pair (about -170 ps of static offset). A pair of equal inverters after the split now makes up_true and up_bar, and the TG was tuned on the pulse-pair charge. The pair's net charge was then within 0.7 fC at all five corners.
 
 **Coupling into vbn.** The ota tails were biased from vbn and carried the dump ota's swings into the DN sources. The tails now hang on an ota bias diode of their own.
 
 **Slow dump recovery.** With 2 uA tails the dump ota could not restore the dump node between pulses. Its tails were tripled and its capacitor raised to 3.75 pF.
+
+**Switch spikes and ripple of 5 mV.** vctrl jumped by about +5 mV as the switches turned on and -5 mV as they turned off, because up_bar and dn_bar lagged up_true and dn_true by 22 ps on the leading edge and 14 ps on the trailing one, and each compensating device followed the opposite line. We tried three fixes in turn:
+
+- Larger always-on TGs aligned the edges to within 9 ps and halved the spike charge, but the net charge at zero phase error then moved with the corner (+3.4 fC at ff_hot, -0.2 fC at ss_hot). A stronger DN input inverter cancelled it at tt only. That skew grew from 10 ps at tt to 40 ps at ss_cold, and the static offset read +28 to +43 ps at the ss corners and -25 to -47 ps at the ff corners.
+- With the compensating devices re-driven and 2/4 um unit switches, the offset held everywhere but the ripple read 3.0 to 4.1 mV, from the channel charge of the switches.
+- The version built keeps the TG small, so up_bar lags up_true by about 24 ps at tt and the vctrl and dump paths overlap at both edges. Each compensating device is driven from the input of the inverter that drives its own switch, so it cancels that switch's feed-through on the same edge. The unit switches are halved to 1/2 um, which drops at most 43 mV at the headroom end of each source. The offset is -2.7 to +7.5 ps and the ripple 1.0 to 1.5 mV over the five corners.
+
+Three other levers were measured and dropped. The dump switch width moves the net charge by the same ratio at every corner, so it cannot correct tt and ff_hot apart. Dummies on the drain nodes left -3.7 fC and spikes of about 10 fC. The compensating device width only trades the positive spike for the negative one.
 
 ## Benches
 
@@ -31,3 +39,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Timestep too small.** A transient that stopped exactly on a clock edge ended with ngspice's "timestep too small". Runs now stop 1 ns after the last window.
 
 **Integer division.** The least-gain figure divided two integers and lost its fraction. Found by a known-answer test.
+
+**Power-up state of the flops.** A flop that powers up set on the lagging side pairs every edge with the next period's edge. At a fixed skew longer than the reset pulse this never clears in open loop, and a held-vctrl bench reads about 20 ns of wrong charge a cycle. The first fix dropped the lagging clock's first edge. That put a whole period of one-sided current into the filter or the holding source, which moved vctrl to 0.68 to 0.75 V in the pump bench and disturbed the bias nodes for several cycles. The disturbance changed sign with the skew, so the static-offset search landed on the jump at zero skew, and the ripple window caught the filter's settling tail. Every whole-circuit bench now starts with three nearly aligned cycles, which clear any state in the first reset and put almost no charge in. The held benches skip 6 cycles and the ripple bench 8.
+
+**Coincident edges.** Nearly aligned cycles with the fb edge at exactly the instant of ref's ended some runs with a timestep too small. The fb edges of those cycles come 5 ps late.
+
+**Glitches in the driver bench.** The current in the vctrl source crosses 20 uA three to five times in each 1 ns pulse, because of the switching spikes, so a width timed at half current was undefined. core_drive now times each pulse by its charge divided by the current on the flat top of a 5 ns pulse.
