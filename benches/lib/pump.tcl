@@ -102,47 +102,34 @@ proc pump::worst_in {xs values lo hi} {
     return $worst
 }
 
-# Signed value of greatest magnitude.
-proc pump::worst_of {values} {
+# The value with the highest score, by a command prefix that scores one value.
+proc pump::pick {values score} {
     if {[llength $values] == 0} {
         error "no values"
     }
-    set worst [lindex $values 0]
+    set best {}
     foreach value $values {
         if {![string is double -strict $value]} {
             error "value '$value' is not a number"
         }
-        if {abs($value) > abs($worst)} {
-            set worst $value
+        if {$best eq {} || [{*}$score $value] > [{*}$score $best]} {
+            set best $value
         }
     }
-    return $worst
+    return $best
+}
+
+# Signed value of greatest magnitude.
+proc pump::worst_of {values} {
+    pick $values ::tcl::mathfunc::abs
 }
 
 proc pump::least {values} {
-    if {[llength $values] == 0} {
-        error "no values"
-    }
-    set least [lindex $values 0]
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "value '$value' is not a number"
-        }
-        if {$value < $least} {
-            set least $value
-        }
-    }
-    return $least
+    pick $values ::tcl::mathop::-
 }
 
 proc pump::greatest {values} {
-    set negated [lmap value $values {
-        if {![string is double -strict $value]} {
-            error "value '$value' is not a number"
-        }
-        expr {-$value}
-    }]
-    expr {-[least $negated]}
+    pick $values ::tcl::mathop::+
 }
 
 # COMPLEX ARITHMETIC
