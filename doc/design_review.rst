@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and who worked concrete cases through it. A second review of the plan followed later. Each case below was checked against the plan and the kit, the plan was fixed, and the fix was then built and simulated. The last column gives the bench that covers the case and what it gave on the schematic. Figures marked *run* come from ``signoff run signoff/hibpump.toml`` and those marked *review* from ``make review``, both on the version in this commit.
+Before any circuit was drawn, the plan went to reviewers who had no part in it and who worked concrete cases through it. A second review of the plan followed. The cases that held are listed below with their fixes, and each fix was built and simulated. The last column gives the bench for each case and what it gave on the schematic. Figures marked *run* come from ``signoff run signoff/hibpump.toml`` and those marked *review* from ``make review``, both on the version in this commit.
 
 .. list-table::
    :header-rows: 1
@@ -11,7 +11,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - Severity
      - Failing case
      - Fix
-     - Covered by, and result
+     - Bench and result
    * - R1
      - high
      - A long-channel source switched at its rail holds 30 to 110 fC of gate charge, which flows into vctrl when the switch opens. At tt with vctrl held at 0.55 V that is about -0.7 to -1.1 ns of static offset, 14 mV of ripple and a pump bench reading of 67 and 13 uA.

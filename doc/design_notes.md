@@ -1,10 +1,10 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from the schematic at tt unless a corner is named.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from the schematic, at tt unless a corner is named. They come from `signoff sim` runs of the bench named, on the version of that step, except where an entry says hand runs, which are plain ngspice decks of the same netlists.
 
 ## PFD
 
-**Reset pulse too short at ff_cold.** The first reset path was gate delay alone. It gave 95.7 ps at ff_cold and 234 ps at ss_hot, a spread of 2.45 times, while the plan's window of 100 to 250 ps allows only 2.5. Gate delay follows the corner more than an RC does, so we put an rppd resistor (0.5 x 9 um) in front of the reset driver's gate and made the gate loop faster. The pulse then spread 1.93 times, 115 to 222 ps over the five corners.
+**Reset pulse too short at ff_cold.** The first reset path was gate delay alone. It gave 95.7 ps at ff_cold and 234 ps at ss_hot (pfd_reset), a spread of 2.45 times, while the plan's window of 100 to 250 ps allows only 2.5. Gate delay follows the corner more than an RC does, so we put an rppd resistor (0.5 x 9 um) in front of the reset driver's gate and made the gate loop faster. The pulse then spread 1.93 times, 115 to 222 ps over the five corners.
 
 **Reset pulse too short for the pump.** With a reset pulse of 138 to 153 ps the pump's switches did not open fully on the short side of each cycle, so the reset-width pulses were mostly lost. The pump bench read 47.3 uA with ref leading and 41.3 uA with fb leading, and the charge gain near zero phase error was about twice Icp. We doubled the reset resistor to 0.5 x 18 um. The pulse is now 171 to 311 ps over the five corners, longer than the planned 100 to 250 ps at the ss corners, because a shorter pulse brings the loss back there. The cost is a little more offset from mismatch times pulse width (under 0.2 ps at 0.05% mismatch) and a little more noise.
 
@@ -24,13 +24,13 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Slow dump recovery.** With 2 uA tails the dump ota could not restore the dump node between pulses. Its tails were tripled and its capacitor raised to 3.75 pF.
 
-**Switch spikes and ripple of 5 mV.** vctrl jumped by about +5 mV as the switches turned on and -5 mV as they turned off, because up_bar and dn_bar lagged up_true and dn_true by 22 ps on the leading edge and 14 ps on the trailing one, and each compensating device followed the opposite line. We tried three fixes in turn:
+**Switch spikes and ripple of 5 mV.** vctrl jumped by about +5 mV as the switches turned on and -5 mV as they turned off, because up_bar and dn_bar lagged up_true and dn_true by 22 ps on the leading edge and 14 ps on the trailing one (hand runs), and each compensating device followed the opposite line. We tried three fixes in turn:
 
-- Larger always-on TGs aligned the edges to within 9 ps and halved the spike charge, but the net charge at zero phase error then moved with the corner (+3.4 fC at ff_hot, -0.2 fC at ss_hot). A stronger DN input inverter cancelled it at tt only. That skew grew from 10 ps at tt to 40 ps at ss_cold, and the static offset read +28 to +43 ps at the ss corners and -25 to -47 ps at the ff corners.
+- Larger always-on TGs aligned the edges to within 9 ps and halved the spike charge, but the net charge at zero phase error then moved with the corner (+3.4 fC at ff_hot, -0.2 fC at ss_hot, hand runs with vctrl held). A stronger DN input inverter cancelled it at tt only. That skew grew from 10 ps at tt to 40 ps at ss_cold, and the static offset read +28 to +43 ps at the ss corners and -25 to -47 ps at the ff corners.
 - With the compensating devices re-driven and 2/4 um unit switches, the offset held everywhere but the ripple read 3.0 to 4.1 mV, from the channel charge of the switches.
 - The version built keeps the TG small, so up_bar lags up_true by about 24 ps at tt and the vctrl and dump paths overlap at both edges. Each compensating device is driven from the input of the inverter that drives its own switch, so it cancels that switch's feed-through on the same edge. The unit switches are halved to 1/2 um, which drops at most 43 mV at the headroom end of each source. The offset is -2.7 to +7.5 ps and the ripple 1.0 to 1.5 mV over the five corners.
 
-Three other levers were measured and dropped. The dump switch width moves the net charge by the same ratio at every corner, so it cannot correct tt and ff_hot apart. Dummies on the drain nodes left -3.7 fC and spikes of about 10 fC. The compensating device width only trades the positive spike for the negative one.
+Three other levers were measured in hand runs and dropped. The dump switch width moves the net charge by the same ratio at every corner, so it cannot correct tt and ff_hot apart. Dummies on the drain nodes left -3.7 fC and spikes of about 10 fC. The compensating device width only trades the positive spike for the negative one.
 
 ## Benches
 
