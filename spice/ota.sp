@@ -16,18 +16,18 @@ XPin_n pd inn ptail vdd sg13_lv_pmos w=16u l=2u ng=2
 * resistance and its copy error would set the offset.
 XPa na na vdd vdd sg13_lv_pmos w=2u l=1u   ; short, for mirror poles above 50 MHz
 XPb nb nb vdd vdd sg13_lv_pmos w=1u l=1u   ; half of XPa, which carries two currents
-XPbc pc nb vdd vdd sg13_lv_pmos w=1u l=1u
-XNc pc_low pc vss vss sg13_lv_nmos w=1u l=1u
-XNc_cas pc vcn pc_low vss sg13_lv_nmos w=2u l=0.5u
+XPbc pc nb vdd vdd sg13_lv_pmos w=1u l=1u   ; copy of XPb into the NMOS summing diode
+XNc pc_low pc vss vss sg13_lv_nmos w=1u l=1u   ; summing diode of two currents
+XNc_cas pc vcn pc_low vss sg13_lv_nmos w=2u l=0.5u   ; cascode, short for headroom
 XNd pd_low pd vss vss sg13_lv_nmos w=0.5u l=1u   ; half of XNc, which carries two currents
 XNd_cas pd vcn pd_low vss sg13_lv_nmos w=1u l=0.5u
-XNda da_low pd vss vss sg13_lv_nmos w=0.5u l=1u
+XNda da_low pd vss vss sg13_lv_nmos w=0.5u l=1u   ; copy of XNd into the PMOS summing diode
 XNda_cas na vcn da_low vss sg13_lv_nmos w=1u l=0.5u
 
 * OUTPUT
 XPout out na vdd vdd sg13_lv_pmos w=4u l=1u ng=2   ; twice XPa
 XNout sink pc vss vss sg13_lv_nmos w=2u l=1u ng=2   ; twice XNc
-XNout_cas out vcn sink vss sg13_lv_nmos w=4u l=0.5u
+XNout_cas out vcn sink vss sg13_lv_nmos w=4u l=0.5u   ; raises the output resistance for gain
 
 * WIRE LOADS
 Xw_na na vss cparasitic c=2f

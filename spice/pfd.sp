@@ -76,7 +76,7 @@ XMand_nr2     and_s2    q_ref    vss       vss sg13_lv_nmos w=1.5u l=0.13u
 * The pulse is about 220 ps at tt, so that both pump switches of each side
 * have fully changed state before reset. Shorter pulses were partly lost in
 * the pump and doubled the charge gain near zero skew.
-XRdelay       both_b    both_d   vss rppd w=0.5u l=18u b=0
+XRdelay       both_b    both_d   vss rppd w=0.5u l=18u b=0   $ long enough that both pump switches open fully at ss
 XMrst_n       rst       both_d   vss       vss sg13_lv_nmos w=2.0u l=0.13u $ eight reset gates and 4 fF
 XMrst_p       rst       both_d   vdd       vdd sg13_lv_pmos w=4.0u l=0.13u
 

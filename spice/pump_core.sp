@@ -49,7 +49,7 @@ XNupv3 up_drain up_true vctrl vss sg13_lv_nmos w=1u l=0.13u
 XPupv3 up_drain up_bar vctrl vdd sg13_lv_pmos w=2u l=0.13u
 XNupv4 up_drain up_true vctrl vss sg13_lv_nmos w=1u l=0.13u
 XPupv4 up_drain up_bar vctrl vdd sg13_lv_pmos w=2u l=0.13u
-XNupd1 up_drain up_bar dump vss sg13_lv_nmos w=1u l=0.13u
+XNupd1 up_drain up_bar dump vss sg13_lv_nmos w=1u l=0.13u   ; same unit as the vctrl switch, so the drain sees one load in both states
 XPupd1 up_drain up_true dump vdd sg13_lv_pmos w=2u l=0.13u
 XNupd2 up_drain up_bar dump vss sg13_lv_nmos w=1u l=0.13u
 XPupd2 up_drain up_true dump vdd sg13_lv_pmos w=2u l=0.13u
@@ -86,7 +86,7 @@ XNdnv3 dn_drain dn_true vctrl vss sg13_lv_nmos w=1u l=0.13u
 XPdnv3 dn_drain dn_bar vctrl vdd sg13_lv_pmos w=2u l=0.13u
 XNdnv4 dn_drain dn_true vctrl vss sg13_lv_nmos w=1u l=0.13u
 XPdnv4 dn_drain dn_bar vctrl vdd sg13_lv_pmos w=2u l=0.13u
-XNdnd1 dn_drain dn_bar dump vss sg13_lv_nmos w=1u l=0.13u
+XNdnd1 dn_drain dn_bar dump vss sg13_lv_nmos w=1u l=0.13u   ; as the UP dump switch
 XPdnd1 dn_drain dn_true dump vdd sg13_lv_pmos w=2u l=0.13u
 XNdnd2 dn_drain dn_bar dump vss sg13_lv_nmos w=1u l=0.13u
 XPdnd2 dn_drain dn_true dump vdd sg13_lv_pmos w=2u l=0.13u
@@ -96,7 +96,7 @@ XNdnd4 dn_drain dn_bar dump vss sg13_lv_nmos w=1u l=0.13u
 XPdnd4 dn_drain dn_true dump vdd sg13_lv_pmos w=2u l=0.13u
 
 * DN COMPENSATION
-XNdnc1 vctrl dn_split_n vctrl vss sg13_lv_nmos w=0.5u l=0.13u
+XNdnc1 vctrl dn_split_n vctrl vss sg13_lv_nmos w=0.5u l=0.13u   ; half width, as the UP compensation
 XPdnc1 vctrl dn_split_p vctrl vdd sg13_lv_pmos w=1u l=0.13u
 XNdnc2 vctrl dn_split_n vctrl vss sg13_lv_nmos w=0.5u l=0.13u
 XPdnc2 vctrl dn_split_p vctrl vdd sg13_lv_pmos w=1u l=0.13u
@@ -146,7 +146,7 @@ XCdump dump vss cap_cmim w=50u l=50u   ; 3.75 pF holds dump during pulses
 * reach vbn.
 XNbpt vbpt vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA for the ota bias
 XPbpt vbpt vbpt vdd vdd sg13_lv_pmos w=4u l=2u
-XPbno ota_vbn vbpt vdd vdd sg13_lv_pmos w=4u l=2u
+XPbno ota_vbn vbpt vdd vdd sg13_lv_pmos w=4u l=2u   ; 2 uA into the ota tail diode, a copy of XPbpt
 XNbno ota_vbn ota_vbn vss vss sg13_lv_nmos w=2u l=5u
 XPcn vcn vbpt vdd vdd sg13_lv_pmos w=4u l=2u
 XNcn vcn vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 150 mV above the mirror Vgs

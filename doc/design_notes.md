@@ -45,3 +45,5 @@ Three other levers were measured in hand runs and dropped. The dump switch width
 **Coincident edges.** Nearly aligned cycles with the fb edge at exactly the instant of ref's ended some runs with a timestep too small. The fb edges of those cycles come 5 ps late.
 
 **Glitches in the driver bench.** The current in the vctrl source crosses 20 uA three to five times in each 1 ns pulse, because of the switching spikes, so a width timed at half current was undefined. core_drive now times each pulse by its charge divided by the current on the flat top of a 5 ns pulse.
+
+**Tables in the wrong folder.** The command benches first ran ngspice from the project's root, so wrdata wrote its tables there and a later run could read an earlier run's file. ngspice now runs in the run's own folder.
