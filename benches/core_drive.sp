@@ -1,4 +1,5 @@
 pump core UP and DN effective pulse widths from equal drive pulses
+.include spice/charge_pump.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
@@ -21,7 +22,7 @@ Xw_up up 0 cparasitic c=4f
 Xw_dn dn 0 cparasitic c=4f
 
 * DEVICE UNDER TEST
-Xdut up dn ibias vctrl vdd 0 pump_core
+Xdut up dn ibias vctrl vdd 0 charge_pump
 Vhold vctrl 0 0.55
 XMvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vco vctrl 0 cparasitic c=20f

@@ -1,4 +1,5 @@
-Operating point of pump_core with vctrl at 0.55 V
+Operating point of charge_pump with vctrl at 0.55 V
+.include spice/charge_pump.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
@@ -23,7 +24,7 @@ Vctrl vctrl 0 0.55
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl vdd 0 pump_core
+Xdut up dn ibias vctrl vdd 0 charge_pump
 
 .control
 option numdgt=9
@@ -32,23 +33,23 @@ let high = v(bench)
 set high = "$&high"
 
 * headroom of each bias device, Vds less Vdsat
-let margin_up1 = @n.xdut.xpsrc1.nsg13_lv_pmos[vds] - @n.xdut.xpsrc1.nsg13_lv_pmos[vdss]
-let margin_up2 = @n.xdut.xpsrc2.nsg13_lv_pmos[vds] - @n.xdut.xpsrc2.nsg13_lv_pmos[vdss]
-let margin_up3 = @n.xdut.xpsrc3.nsg13_lv_pmos[vds] - @n.xdut.xpsrc3.nsg13_lv_pmos[vdss]
-let margin_up4 = @n.xdut.xpsrc4.nsg13_lv_pmos[vds] - @n.xdut.xpsrc4.nsg13_lv_pmos[vdss]
-let margin_dn1 = @n.xdut.xnsrc1.nsg13_lv_nmos[vds] - @n.xdut.xnsrc1.nsg13_lv_nmos[vdss]
-let margin_dn2 = @n.xdut.xnsrc2.nsg13_lv_nmos[vds] - @n.xdut.xnsrc2.nsg13_lv_nmos[vdss]
-let margin_dn3 = @n.xdut.xnsrc3.nsg13_lv_nmos[vds] - @n.xdut.xnsrc3.nsg13_lv_nmos[vdss]
-let margin_dn4 = @n.xdut.xnsrc4.nsg13_lv_nmos[vds] - @n.xdut.xnsrc4.nsg13_lv_nmos[vdss]
-let margin_rep_p = @n.xdut.xprep.nsg13_lv_pmos[vds] - @n.xdut.xprep.nsg13_lv_pmos[vdss]
-let margin_rep_n = @n.xdut.xnrep.nsg13_lv_nmos[vds] - @n.xdut.xnrep.nsg13_lv_nmos[vdss]
-let margin_diode = @n.xdut.xnbias.nsg13_lv_nmos[vds] - @n.xdut.xnbias.nsg13_lv_nmos[vdss]
+let margin_up1 = @n.xdut.xcore.xpsrc1.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpsrc1.nsg13_lv_pmos[vdss]
+let margin_up2 = @n.xdut.xcore.xpsrc2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpsrc2.nsg13_lv_pmos[vdss]
+let margin_up3 = @n.xdut.xcore.xpsrc3.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpsrc3.nsg13_lv_pmos[vdss]
+let margin_up4 = @n.xdut.xcore.xpsrc4.nsg13_lv_pmos[vds] - @n.xdut.xcore.xpsrc4.nsg13_lv_pmos[vdss]
+let margin_dn1 = @n.xdut.xcore.xnsrc1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xnsrc1.nsg13_lv_nmos[vdss]
+let margin_dn2 = @n.xdut.xcore.xnsrc2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xnsrc2.nsg13_lv_nmos[vdss]
+let margin_dn3 = @n.xdut.xcore.xnsrc3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xnsrc3.nsg13_lv_nmos[vdss]
+let margin_dn4 = @n.xdut.xcore.xnsrc4.nsg13_lv_nmos[vds] - @n.xdut.xcore.xnsrc4.nsg13_lv_nmos[vdss]
+let margin_rep_p = @n.xdut.xcore.xprep.nsg13_lv_pmos[vds] - @n.xdut.xcore.xprep.nsg13_lv_pmos[vdss]
+let margin_rep_n = @n.xdut.xcore.xnrep.nsg13_lv_nmos[vds] - @n.xdut.xcore.xnrep.nsg13_lv_nmos[vdss]
+let margin_diode = @n.xdut.xcore.xnbias.nsg13_lv_nmos[vds] - @n.xdut.xcore.xnbias.nsg13_lv_nmos[vdss]
 let replica_error = v(xdut.r) - v(vctrl)
-let up_drain_error = v(xdut.up_drain) - v(xdut.rep_p)
-let dn_drain_error = v(xdut.dn_drain) - v(xdut.rep_n)
+let up_drain_error = v(xdut.xcore.up_drain) - v(xdut.xcore.rep_p)
+let dn_drain_error = v(xdut.xcore.dn_drain) - v(xdut.xcore.rep_n)
 let inet = i(Vctrl)
 print margin_up1 margin_up2 margin_up3 margin_up4 margin_dn1 margin_dn2 margin_dn3 margin_dn4 margin_rep_p margin_rep_n margin_diode > core_op_both.txt
-print replica_error up_drain_error dn_drain_error inet v(xdut.vbp) v(xdut.vbn) v(xdut.start) >> core_op_both.txt
+print replica_error up_drain_error dn_drain_error inet v(xdut.vbp) v(xdut.vbn) v(xdut.xbias.start) >> core_op_both.txt
 
 alter Vdn_in dc=0
 op

@@ -1,4 +1,5 @@
-Charge of single pump_core pulses with vctrl held at 0.55 V
+Charge of single charge_pump pulses with vctrl held at 0.55 V
+.include spice/charge_pump.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
@@ -45,7 +46,7 @@ Vctrl vctrl 0 0.55
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl vdd 0 pump_core
+Xdut up dn ibias vctrl vdd 0 charge_pump
 
 .control
 option numdgt=9

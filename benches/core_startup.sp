@@ -1,4 +1,5 @@
-Pump-up of pump_core from a discharged loop filter
+Pump-up of charge_pump from a discharged loop filter
+.include spice/charge_pump.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
@@ -24,7 +25,7 @@ Xfilter vctrl 0 loop_filter
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl vdd 0 pump_core
+Xdut up dn ibias vctrl vdd 0 charge_pump
 
 * discharged filter
 .ic v(vctrl)=0
@@ -33,10 +34,10 @@ Xdut up dn ibias vctrl vdd 0 pump_core
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vctrl) v(xdut.r) v(xdut.vbp) @n.xdut.xpstart.nsg13_lv_pmos[ids]
+save v(vctrl) v(xdut.r) v(xdut.vbp) @n.xdut.xbias.xpstart.nsg13_lv_pmos[ids]
 tran 0.1n 400n
 let r_offset = v(xdut.r) - v(vctrl)
-let startup_current = abs(@n.xdut.xpstart.nsg13_lv_pmos[ids])
+let startup_current = abs(@n.xdut.xbias.xpstart.nsg13_lv_pmos[ids])
 wrdata core_startup.dat v(vctrl) r_offset startup_current v(xdut.vbp)
 .endc
 .end

@@ -7,10 +7,11 @@ proc value {text name} {
     return $number
 }
 
-# Mismatch of a pump_core of its own with both switches held on, against the
+# Mismatch of a charge_pump of its own with both switches held on, against the
 # mean of the UP and DN currents of two more with one switch on.
 proc mismatch {} {
-    set body [string map [list @PDK@ $::env(PDK_ROOT)] {
+    set body [string map [list @PDK@ $::env(PDK_ROOT) @ROOT@ $bench::root] {
+.include @ROOT@/spice/charge_pump.sp
 .include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
@@ -27,7 +28,7 @@ Xlow low 0 bench 0 sg13g2_buf_2
 Ibias_@CASE@ bench ibias_@CASE@ 10u
 Rbias_@CASE@ bench ibias_@CASE@ 10meg
 Cbias_@CASE@ bench ibias_@CASE@ 100f
-Xcore_@CASE@ @UP@ @DN@ ibias_@CASE@ held_@CASE@ vdd 0 pump_core
+Xcore_@CASE@ @UP@ @DN@ ibias_@CASE@ held_@CASE@ vdd 0 charge_pump
 Vhold_@CASE@ held_@CASE@ 0 0.55
 }]
     }

@@ -1,4 +1,5 @@
-Loop gain of the replica and dump-buffer loops of pump_core
+Loop gain of the replica and dump-buffer loops of charge_pump
+.include spice/charge_pump.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
@@ -23,17 +24,17 @@ Vctrl vctrl 0 0.55
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl vdd 0 pump_core
+Xdut up dn ibias vctrl vdd 0 charge_pump
 
 * INJECTION
 * Each loop is broken where its ota output drives a series resistor. A current
 * source across that resistor is a series voltage source (Norton equivalent),
 * and one into the ota output is the shunt current, so no probe element sits
 * inside pump_core.
-Irep_series xdut.rep_out xdut.vbp dc 0 ac 0
-Irep_shunt 0 xdut.rep_out dc 0 ac 0
-Idump_series xdut.dump_out xdut.dump dc 0 ac 0
-Idump_shunt 0 xdut.dump_out dc 0 ac 0
+Irep_series xdut.xbias.rep_out xdut.vbp dc 0 ac 0
+Irep_shunt 0 xdut.xbias.rep_out dc 0 ac 0
+Idump_series xdut.xbias.dump_out xdut.dump dc 0 ac 0
+Idump_shunt 0 xdut.xbias.dump_out dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -47,8 +48,8 @@ foreach tag 35 55 75
 
   alter @Irep_series[acmag]=1u
   ac dec 20 0.1 1g
-  let x_re = real(v(xdut.rep_out))
-  let x_im = imag(v(xdut.rep_out))
+  let x_re = real(v(xdut.xbias.rep_out))
+  let x_im = imag(v(xdut.xbias.rep_out))
   let y_re = real(v(xdut.vbp))
   let y_im = imag(v(xdut.vbp))
   wrdata stability_replica_series_$tag x_re x_im y_re y_im
@@ -56,8 +57,8 @@ foreach tag 35 55 75
 
   alter @Irep_shunt[acmag]=1u
   ac dec 20 0.1 1g
-  let x_re = real(v(xdut.rep_out))
-  let x_im = imag(v(xdut.rep_out))
+  let x_re = real(v(xdut.xbias.rep_out))
+  let x_im = imag(v(xdut.xbias.rep_out))
   let y_re = real(v(xdut.vbp))
   let y_im = imag(v(xdut.vbp))
   wrdata stability_replica_shunt_$tag x_re x_im y_re y_im
@@ -65,8 +66,8 @@ foreach tag 35 55 75
 
   alter @Idump_series[acmag]=1u
   ac dec 20 0.1 1g
-  let x_re = real(v(xdut.dump_out))
-  let x_im = imag(v(xdut.dump_out))
+  let x_re = real(v(xdut.xbias.dump_out))
+  let x_im = imag(v(xdut.xbias.dump_out))
   let y_re = real(v(xdut.dump))
   let y_im = imag(v(xdut.dump))
   wrdata stability_buffer_series_$tag x_re x_im y_re y_im
@@ -74,8 +75,8 @@ foreach tag 35 55 75
 
   alter @Idump_shunt[acmag]=1u
   ac dec 20 0.1 1g
-  let x_re = real(v(xdut.dump_out))
-  let x_im = imag(v(xdut.dump_out))
+  let x_re = real(v(xdut.xbias.dump_out))
+  let x_im = imag(v(xdut.xbias.dump_out))
   let y_re = real(v(xdut.dump))
   let y_im = imag(v(xdut.dump))
   wrdata stability_buffer_shunt_$tag x_re x_im y_re y_im

@@ -1,6 +1,7 @@
+.include charge_pump.sp
 .subckt hibpump vdd vss ref fb ibias vctrl
 Xpfd ref fb up dn vdd vss pfd
-Xcore up dn ibias vctrl vdd vss pump_core
+Xpump up dn ibias vctrl vdd vss charge_pump
 Xfilter vctrl vss loop_filter
 
 * WIRE LOADS BETWEEN BLOCKS
