@@ -1,42 +1,42 @@
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib sweep.tcl]
 
-# Skews in ps: 10 ps steps within 100 ps of zero, 250 ps steps out to 2 ns.
-set skews {}
-for {set skew -2000} {$skew < -100} {incr skew 250} {
-    lappend skews $skew
+# GRID
+# The row sweep takes 50 ps steps, and 10 ps steps within 100 ps of zero.
+# The fine sweep takes 10 ps steps throughout, in runs of about 100 steps,
+# each of which stays under five minutes at the slow corners.
+switch -- [lindex $argv 0] {
+    "" {
+        set coarse 50
+        set size 1000
+    }
+    fine {
+        set coarse 10
+        set size 101
+    }
+    default {
+        puts "Error: unknown sweep '[lindex $argv 0]'"
+        exit 1
+    }
 }
-for {set skew -100} {$skew <= 100} {incr skew 10} {
-    lappend skews $skew
-}
-for {set skew 250} {$skew <= 2000} {incr skew 250} {
-    lappend skews $skew
-}
-
-# Each skew holds for two cycles and the second is measured, after four at
-# the first skew to settle.
-set lead 4
-set hold 2
-set pattern [lrepeat $lead [expr {[lindex $skews 0] * 1e-12}]]
-foreach skew $skews {
-    lappend pattern {*}[lrepeat $hold [expr {$skew * 1e-12}]]
-}
+set lead 4  ;# cycles at the first skew of a run
+set check 500  ;# skews held a second cycle, to show settling
 
 if {[catch {
-    set stop [expr {$bench::edge + ([llength $pattern] - 0.5) * $bench::period + 1e-9}]
-    set table [bench::held_run qsweep [bench::clocks_pwl $pattern] $stop]
-    set times [charge::column $table time]
-    set total [charge::column $table charge]
-
+    set skews [sweep::skews -2000 2000 $coarse 10 100]
     set charges {}
-    set settling 0
-    set cycle $lead
-    foreach skew $skews {
-        set start [expr {$bench::edge + ($cycle - 0.5) * $bench::period}]
-        set first [charge::per_cycle $times $total $start $bench::period 1]
-        set last [charge::per_cycle $times $total [expr {$start + $bench::period}] $bench::period 1]
-        lappend charges [expr {$last * 1e15}]
-        set settling [expr {max($settling, abs($last - $first) * 1e15)}]
-        incr cycle $hold
+    set settling 0.0
+    set run 0
+    foreach segment [sweep::segments $skews $size] {
+        incr run
+        lassign [sweep::plan $segment $lead $check] cycles plan
+        set pattern [lmap skew $cycles {expr {$skew * 1e-12}}]
+        # Stopping on a clock edge can end the run with a timestep too small.
+        set stop [expr {$bench::edge + ([llength $cycles] - 0.5) * $bench::period + 1e-9}]
+        set table [bench::held_run qsweep$run [bench::clocks_pwl $pattern] $stop]
+        lassign [sweep::measure [charge::column $table time] [charge::column $table charge] $bench::edge $bench::period $plan] part worst
+        lappend charges {*}$part
+        set settling [expr {max($settling, $worst)}]
     }
 
     puts [format "reversals = %d" [charge::reversals $skews $charges]]

@@ -1,0 +1,96 @@
+source [file join [file dirname [info script]] charge.tcl]
+
+namespace eval sweep {}
+
+# SKEW GRID
+
+# Skews in whole ps from first to last in coarse steps, with fine steps
+# within reach of zero. Every fine point near zero and every coarse point
+# beyond reach is kept, so no step is longer than coarse.
+proc sweep::skews {first last coarse fine reach} {
+    foreach value [list $first $last $coarse $fine $reach] {
+        if {![string is integer -strict $value]} {
+            error "skew grid value '$value' is not a whole number of ps"
+        }
+    }
+    if {$fine <= 0 || $coarse < $fine || $coarse % $fine != 0 || $last <= $first} {
+        error "no skew grid from $first to $last in steps of $coarse and $fine"
+    }
+    set points {}
+    for {set skew $first} {$skew <= $last} {incr skew $coarse} {
+        if {abs($skew) > $reach} {
+            lappend points $skew
+        }
+    }
+    for {set skew [expr {-$reach - (-$reach) % $fine}]} {$skew <= $reach} {incr skew $fine} {
+        if {$skew >= $first && $skew <= $last} {
+            lappend points $skew
+        }
+    }
+    lsort -integer -unique $points
+}
+
+# Runs of at most size skews each, in order.
+proc sweep::segments {skews size} {
+    if {$size < 1} {
+        error "segments of $size skews"
+    }
+    set result {}
+    for {set start 0} {$start < [llength $skews]} {incr start $size} {
+        lappend result [lrange $skews $start [expr {$start + $size - 1}]]
+    }
+    return $result
+}
+
+# CYCLES
+
+# The skew of every cycle of one run, and the plan of its measurement: a
+# list of skew, measured cycle and repeat cycle. The run holds the first
+# skew for lead cycles, then steps once a cycle, so each skew is measured in
+# the first cycle after its step. A skew that is a multiple of check is held
+# one cycle more, and that repeat shows how far a single cycle is from
+# settled.
+proc sweep::plan {skews lead check} {
+    if {$lead < 1 || $check < 1 || [llength $skews] < 1} {
+        error "no plan for [llength $skews] skews, $lead lead cycles and checks every $check ps"
+    }
+    set cycles [lrepeat [expr {$lead - 1}] [lindex $skews 0]]
+    set plan {}
+    foreach skew $skews {
+        set measured [llength $cycles]
+        lappend cycles $skew
+        set repeat {}
+        if {$skew % $check == 0} {
+            set repeat [llength $cycles]
+            lappend cycles $skew
+        }
+        lappend plan [list $skew $measured $repeat]
+    }
+    list $cycles $plan
+}
+
+# Net charge of each planned skew in fC, and the largest change from its
+# measured cycle to its repeat. Cycle k runs from half a period before
+# reference edge k to half a period after it, so a skew of up to half a
+# period keeps both pulses inside it.
+proc sweep::measure {times charges edge period plan} {
+    set results {}
+    set settling 0.0
+    set repeats 0
+    foreach step $plan {
+        lassign $step skew measured repeat
+        set start [expr {$edge + ($measured - 0.5) * $period}]
+        set charge [expr {1e15 * [charge::per_cycle $times $charges $start $period 1]}]
+        lappend results $charge
+        if {$repeat ne ""} {
+            set start [expr {$edge + ($repeat - 0.5) * $period}]
+            set again [expr {1e15 * [charge::per_cycle $times $charges $start $period 1]}]
+            set settling [expr {max($settling, abs($again - $charge))}]
+            incr repeats
+        }
+    }
+    if {$repeats == 0} {
+        error "no repeated cycle to show settling"
+    }
+    list $results $settling
+}

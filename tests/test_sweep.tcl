@@ -1,0 +1,130 @@
+source $root/benches/lib/sweep.tcl
+
+set cases $root/tests/cases
+
+# GRID
+proc steps {skews} {
+    set result {}
+    for {set i 1} {$i < [llength $skews]} {incr i} {
+        lappend result [expr {[lindex $skews $i] - [lindex $skews [expr {$i - 1}]]}]
+    }
+    return $result
+}
+
+test sweep_grid_row {
+    set skews [sweep::skews -2000 2000 50 10 100]
+    near [llength $skews] 97 0
+    near [lindex $skews 0] -2000 0
+    near [lindex $skews end] 2000 0
+    near [tcl::mathfunc::max {*}[steps $skews]] 50 0
+    foreach skew {-150 -100 -90 -10 0 10 90 100 150 1000} {
+        if {$skew ni $skews} {
+            error "no point at $skew"
+        }
+    }
+    # 10 ps steps exactly where both ends are within 100 ps
+    foreach skew [lrange $skews 0 end-1] step [steps $skews] {
+        set expected [expr {$skew >= -100 && $skew + $step <= 100 ? 10 : 50}]
+        if {$step != $expected} {
+            error "step of $step ps after $skew"
+        }
+    }
+}
+
+test sweep_grid_fine {
+    set skews [sweep::skews -2000 2000 10 10 100]
+    near [llength $skews] 401 0
+    near [tcl::mathfunc::max {*}[steps $skews]] 10 0
+    near [tcl::mathfunc::min {*}[steps $skews]] 10 0
+}
+
+test sweep_grid_bad {
+    fails {sweep::skews -2000 2000 25 10 100} "no skew grid*"
+    fails {sweep::skews 2000 -2000 50 10 100} "no skew grid*"
+    fails {sweep::skews -2000 2000 50 0 100} "no skew grid*"
+    fails {sweep::skews -2000 2e3 50 10 100} "*not a whole number*"
+}
+
+test sweep_segments {
+    set skews [sweep::skews -2000 2000 10 10 100]
+    set segments [sweep::segments $skews 101]
+    near [llength $segments] 4 0
+    near [llength [lindex $segments end]] 98 0
+    if {[concat {*}$segments] ne $skews} {
+        error "the segments do not join into the grid"
+    }
+    fails {sweep::segments $skews 0} "segments of 0*"
+}
+
+# CYCLES
+test sweep_plan {
+    lassign [sweep::plan {-20 -10 0 10} 2 20] cycles plan
+    if {$cycles ne {-20 -20 -20 -10 0 0 10}} {
+        error "cycles $cycles"
+    }
+    if {$plan ne {{-20 1 2} {-10 3 {}} {0 4 5} {10 6 {}}}} {
+        error "plan $plan"
+    }
+    fails {sweep::plan {-20 -10} 0 20} "no plan*"
+    fails {sweep::plan {} 2 20} "no plan*"
+}
+
+# In qsweep_steps.dat cycle k runs from k + 0.5 to k + 1.5, and its charge
+# goes in at k + 1.1 to k + 1.3: -9, -5, -5.3, -2, 0.5, 0.4 and 3 fC.
+set steps_plan {{-20 1 2} {-10 3 {}} {0 4 5} {10 6 {}}}
+
+test sweep_measure_known {
+    set table [charge::read_table $cases/qsweep_steps.dat]
+    lassign [sweep::measure [charge::column $table time] [charge::column $table charge] 1.0 1.0 $steps_plan] charges settling
+    foreach charge $charges expected {-5 -2 0.5 3} {
+        near $charge $expected 1e-9
+    }
+    near $settling 0.3 1e-9
+}
+
+# Cycle charges in fC laid out as in qsweep_steps.dat.
+proc cycle_table {charges} {
+    set times {0.0}
+    set totals {0.0}
+    set total 0.0
+    set k 0
+    foreach charge $charges {
+        lappend times [expr {$k + 1.1}] [expr {$k + 1.3}]
+        lappend totals $total [set total [expr {$total + $charge * 1e-15}]]
+        incr k
+    }
+    lappend times [expr {$k + 1.0}]
+    lappend totals $total
+    list $times $totals
+}
+
+test sweep_measure_settling_both_orders {
+    foreach cycles {{-9 -5 -5.1 -2 0.5 0.8 3} {-9 -5 -5.3 -2 0.5 0.6 3}} {
+        lassign [cycle_table $cycles] times totals
+        lassign [sweep::measure $times $totals 1.0 1.0 $::steps_plan] charges settling
+        near $settling 0.3 1e-9
+    }
+}
+
+test sweep_measure_window {
+    # edge one period later reads each next cycle
+    lassign [cycle_table {-9 -5 -5.3 -2 0.5 0.4 3 7}] times totals
+    lassign [sweep::measure $times $totals 2.0 1.0 $::steps_plan] charges settling
+    foreach charge $charges expected {-5.3 0.5 0.4 7} {
+        near $charge $expected 1e-9
+    }
+}
+
+test sweep_measure_stopped {
+    set table [charge::read_table $cases/qsweep_stopped.dat]
+    fails {sweep::measure [charge::column $table time] [charge::column $table charge] 1.0 1.0 $steps_plan} "*outside the run"
+}
+
+test sweep_measure_garbled {
+    fails {charge::read_table $cases/qsweep_garbled.dat} "*holds 'nan' for charge"
+}
+
+test sweep_measure_no_repeat {
+    set table [charge::read_table $cases/qsweep_steps.dat]
+    fails {sweep::measure [charge::column $table time] [charge::column $table charge] 1.0 1.0 {{-20 1 {}} {-10 3 {}}}} "no repeated cycle*"
+}
