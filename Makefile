@@ -4,8 +4,12 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ROWS     := dc_mismatch spo ripple qsweep power pump stability
 REVIEW   := core_op core_pulse core_drive core_startup pfd_reset lf_measure
 CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
+LONG_JOBS ?= 2
+CROSSINGS := ff_low_hot,ss_high_cold,ss_cold_bcs,ff_hot_wcs,sf_typical,fs_typical,sf_low_cold,fs_low_cold
+SHORTEST := dc_mismatch pfd_reset lf_measure stability core_startup core_step dump_hold
+WEAKEST  := ss_cold_bcs,fs_low_cold
 
-.PHONY: all typical review test unit signoff mc300 tools clean
+.PHONY: all typical review test unit signoff mc300 qsweep_fine crossings tools clean
 
 all: typical
 
@@ -43,6 +47,23 @@ signoff: tools
 mc300: tools
 	$(SIGNOFF) sim signoff/hibpump.toml dc_mismatch --corner tt --samples 300 --at vdd=1.08 -j $(JOBS) --out build/mc300
 	@cat build/mc300/spec/table.md
+
+qsweep_fine: tools
+	$(SIGNOFF) sim long/qsweep_fine.toml qsweep_fine --corner tt,ss_cold --samples 0 -j $(LONG_JOBS) --out build/qsweep_fine
+	@cat build/qsweep_fine/spec/table.md
+
+# A bench that is missing or fails is reported and the rest still run.
+crossings: tools
+	@status=0; failed=""; \
+	for bench in $(SHORTEST); do \
+	  $(SIGNOFF) sim long/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(LONG_JOBS) --out build/crossings/$$bench \
+	    || { status=1; failed="$$failed $$bench"; }; \
+	done; \
+	$(SIGNOFF) sim long/crossings.toml spo --corner $(WEAKEST) --samples 0 -j $(LONG_JOBS) --out build/crossings/spo \
+	  || { status=1; failed="$$failed spo"; }; \
+	for table in build/crossings/*/spec/table.md; do echo "$$table"; cat "$$table"; done; \
+	test $$status -eq 0 || echo "crossings failed:$$failed"; \
+	exit $$status
 
 clean:
 	rm -rf build
