@@ -128,3 +128,20 @@ test sweep_measure_no_repeat {
     set table [charge::read_table $cases/qsweep_steps.dat]
     fails {sweep::measure [charge::column $table time] [charge::column $table charge] 1.0 1.0 {{-20 1 {}} {-10 3 {}}}} "no repeated cycle*"
 }
+
+# BENCH SCRIPT
+test qsweep_unknown_sweep {
+    fails {exec tclsh $root/benches/qsweep.tcl coarse} "*unknown sweep 'coarse'*"
+}
+
+test qsweep_without_run_folder {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} $saved {
+        unset ::env($name)
+    }
+    set code [catch {exec tclsh $root/benches/qsweep.tcl} message]
+    array set ::env $saved
+    if {!$code || ![string match "*Error:*" $message] || [string match "*reversals =*" $message]} {
+        error "a run with no signoff environment gave '$message'"
+    }
+}
