@@ -6,8 +6,9 @@ REVIEW   := core_op core_pulse core_drive core_startup pfd_reset lf_measure
 CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 LONG_JOBS ?= 2
 CROSSINGS := ff_low_hot,ss_high_cold,ss_cold_bcs,ff_hot_wcs,sf_typical,fs_typical,sf_low_cold,fs_low_cold
-SHORTEST := dc_mismatch pfd_reset lf_measure stability core_startup core_step dump_hold
-WEAKEST  := ss_cold_bcs,fs_low_cold
+SHORTEST  := dc_mismatch pfd_reset lf_measure stability core_startup core_step dump_hold
+# Slowest switches against a bcs reset pulse, and the slowest dump buffer
+WEAKEST   := ss_cold_bcs,fs_low_cold
 
 .PHONY: all typical review test unit signoff mc300 qsweep_fine crossings tools clean
 
@@ -54,7 +55,7 @@ qsweep_fine: tools
 
 # A bench that is missing or fails is reported and the rest still run.
 crossings: tools
-	@status=0; failed=""; \
+	@rm -rf build/crossings; status=0; failed=""; \
 	for bench in $(SHORTEST); do \
 	  $(SIGNOFF) sim long/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(LONG_JOBS) --out build/crossings/$$bench \
 	    || { status=1; failed="$$failed $$bench"; }; \
