@@ -19,17 +19,23 @@ switch -- [lindex $argv 0] {
         exit 1
     }
 }
+
+# In a schematic run of this bench at tt, the first cycle after a step read
+# up to 0.06 fC from the settled charge, against 0.4 fC for a 10 ps step, so
+# skews within 100 ps of zero are held two cycles and measured in the second.
+# A 50 ps step moves 2 fC, and one cycle is enough there.
 set lead 4  ;# cycles at the first skew of a run
-set check 500  ;# skews held a second cycle, to show settling
+set reach 100
+set check 500  ;# further skews held two cycles, to show settling
 
 if {[catch {
-    set skews [sweep::skews -2000 2000 $coarse 10 100]
+    set skews [sweep::skews -2000 2000 $coarse 10 $reach]
     set charges {}
     set settling 0.0
     set run 0
     foreach segment [sweep::segments $skews $size] {
         incr run
-        lassign [sweep::plan $segment $lead $check] cycles plan
+        lassign [sweep::plan $segment $lead $check $reach] cycles plan
         set pattern [lmap skew $cycles {expr {$skew * 1e-12}}]
         # Stopping on a clock edge can end the run with a timestep too small.
         set stop [expr {$bench::edge + ([llength $cycles] - 0.5) * $bench::period + 1e-9}]

@@ -58,25 +58,39 @@ test sweep_segments {
 
 # CYCLES
 test sweep_plan {
-    lassign [sweep::plan {-20 -10 0 10} 2 20] cycles plan
+    lassign [sweep::plan {-20 -10 0 10} 2 20 0] cycles plan
     if {$cycles ne {-20 -20 -20 -10 0 0 10}} {
         error "cycles $cycles"
     }
-    if {$plan ne {{-20 1 2} {-10 3 {}} {0 4 5} {10 6 {}}}} {
+    if {$plan ne {{-20 2 1} {-10 3 {}} {0 5 4} {10 6 {}}}} {
         error "plan $plan"
     }
-    fails {sweep::plan {-20 -10} 0 20} "no plan*"
-    fails {sweep::plan {} 2 20} "no plan*"
+}
+
+test sweep_plan_reach {
+    lassign [sweep::plan {-20 -10 0 10} 1 1000 10] cycles plan
+    if {$cycles ne {-20 -10 -10 0 0 10 10}} {
+        error "cycles $cycles"
+    }
+    if {$plan ne {{-20 0 {}} {-10 2 1} {0 4 3} {10 6 5}}} {
+        error "plan $plan"
+    }
+}
+
+test sweep_plan_bad {
+    fails {sweep::plan {-20 -10} 0 20 0} "no plan*"
+    fails {sweep::plan {-20 -10} 2 20 -1} "no plan*"
+    fails {sweep::plan {} 2 20 0} "no plan*"
 }
 
 # In qsweep_steps.dat cycle k runs from k + 0.5 to k + 1.5, and its charge
 # goes in at k + 1.1 to k + 1.3: -9, -5, -5.3, -2, 0.5, 0.4 and 3 fC.
-set steps_plan {{-20 1 2} {-10 3 {}} {0 4 5} {10 6 {}}}
+set steps_plan {{-20 2 1} {-10 3 {}} {0 5 4} {10 6 {}}}
 
 test sweep_measure_known {
     set table [charge::read_table $cases/qsweep_steps.dat]
     lassign [sweep::measure [charge::column $table time] [charge::column $table charge] 1.0 1.0 $steps_plan] charges settling
-    foreach charge $charges expected {-5 -2 0.5 3} {
+    foreach charge $charges expected {-5.3 -2 0.4 3} {
         near $charge $expected 1e-9
     }
     near $settling 0.3 1e-9
@@ -110,7 +124,7 @@ test sweep_measure_window {
     # edge one period later reads each next cycle
     lassign [cycle_table {-9 -5 -5.3 -2 0.5 0.4 3 7}] times totals
     lassign [sweep::measure $times $totals 2.0 1.0 $::steps_plan] charges settling
-    foreach charge $charges expected {-5.3 0.5 0.4 7} {
+    foreach charge $charges expected {-2 0.5 3 7} {
         near $charge $expected 1e-9
     }
 }
@@ -126,7 +140,7 @@ test sweep_measure_garbled {
 
 test sweep_measure_no_repeat {
     set table [charge::read_table $cases/qsweep_steps.dat]
-    fails {sweep::measure [charge::column $table time] [charge::column $table charge] 1.0 1.0 {{-20 1 {}} {-10 3 {}}}} "no repeated cycle*"
+    fails {sweep::measure [charge::column $table time] [charge::column $table charge] 1.0 1.0 {{-20 1 {}} {-10 3 {}}}} "no skew held*"
 }
 
 # BENCH SCRIPT

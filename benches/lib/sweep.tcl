@@ -45,52 +45,54 @@ proc sweep::segments {skews size} {
 # CYCLES
 
 # The skew of every cycle of one run, and the plan of its measurement: a
-# list of skew, measured cycle and repeat cycle. The run holds the first
-# skew for lead cycles, then steps once a cycle, so each skew is measured in
-# the first cycle after its step. A skew that is a multiple of check is held
-# one cycle more, and that repeat shows how far a single cycle is from
-# settled.
-proc sweep::plan {skews lead check} {
-    if {$lead < 1 || $check < 1 || [llength $skews] < 1} {
-        error "no plan for [llength $skews] skews, $lead lead cycles and checks every $check ps"
+# list of skew, measured cycle and first cycle. The run holds the first skew
+# for lead cycles, then steps once a cycle. A skew within reach of zero, or a
+# multiple of check, is held one cycle more and measured in the second, and
+# its first cycle shows how far a single cycle is from settled. Any other
+# skew is measured in the cycle after its step, and has no first cycle.
+proc sweep::plan {skews lead check reach} {
+    if {$lead < 1 || $check < 1 || $reach < 0 || [llength $skews] < 1} {
+        error "no plan for [llength $skews] skews, $lead lead cycles, checks every $check ps and reach $reach ps"
     }
     set cycles [lrepeat [expr {$lead - 1}] [lindex $skews 0]]
     set plan {}
     foreach skew $skews {
-        set measured [llength $cycles]
-        lappend cycles $skew
-        set repeat {}
-        if {$skew % $check == 0} {
-            set repeat [llength $cycles]
+        set first {}
+        if {abs($skew) <= $reach || $skew % $check == 0} {
+            set first [llength $cycles]
             lappend cycles $skew
         }
-        lappend plan [list $skew $measured $repeat]
+        lappend plan [list $skew [llength $cycles] $first]
+        lappend cycles $skew
     }
     list $cycles $plan
 }
 
-# Net charge of each planned skew in fC, and the largest change from its
-# measured cycle to its repeat. Cycle k runs from half a period before
+# Net charge of each planned skew in fC, and the largest change from a first
+# cycle to its measured one. Cycle k runs from half a period before
 # reference edge k to half a period after it, so a skew of up to half a
 # period keeps both pulses inside it.
 proc sweep::measure {times charges edge period plan} {
     set results {}
     set settling 0.0
-    set repeats 0
+    set held 0
     foreach step $plan {
-        lassign $step skew measured repeat
-        set start [expr {$edge + ($measured - 0.5) * $period}]
-        set charge [expr {1e15 * [charge::per_cycle $times $charges $start $period 1]}]
+        lassign $step skew measured first
+        set charge [cycle_charge $times $charges $edge $period $measured]
         lappend results $charge
-        if {$repeat ne ""} {
-            set start [expr {$edge + ($repeat - 0.5) * $period}]
-            set again [expr {1e15 * [charge::per_cycle $times $charges $start $period 1]}]
-            set settling [expr {max($settling, abs($again - $charge))}]
-            incr repeats
+        if {$first ne ""} {
+            set early [cycle_charge $times $charges $edge $period $first]
+            set settling [expr {max($settling, abs($charge - $early))}]
+            incr held
         }
     }
-    if {$repeats == 0} {
-        error "no repeated cycle to show settling"
+    if {$held == 0} {
+        error "no skew held for two cycles to show settling"
     }
     list $results $settling
+}
+
+proc sweep::cycle_charge {times charges edge period cycle} {
+    set start [expr {$edge + ($cycle - 0.5) * $period}]
+    expr {1e15 * [charge::per_cycle $times $charges $start $period 1]}
 }
