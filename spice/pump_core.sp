@@ -114,22 +114,4 @@ XPrepsw_p rep_p vss r vdd sg13_lv_pmos w=2u l=0.13u
 XNrepsw_n rep_n vdd r vss sg13_lv_nmos w=1u l=0.13u
 XPrepsw_n rep_n vss r vdd sg13_lv_pmos w=2u l=0.13u
 XNrep rep_n vbn vss vss sg13_lv_nmos w=10u l=5u ng=2   ; one NMOS unit
-
-* WIRE LOADS
-Xw_up_inv up_inv vss cparasitic c=2f
-Xw_up_buf up_buf vss cparasitic c=2f
-Xw_up_split_n up_split_n vss cparasitic c=2f
-Xw_up_split_p up_split_p vss cparasitic c=2f
-Xw_up_bar up_bar vss cparasitic c=5f
-Xw_up_true up_true vss cparasitic c=5f
-Xw_dn_inv dn_inv vss cparasitic c=2f
-Xw_dn_buf dn_buf vss cparasitic c=2f
-Xw_dn_split_n dn_split_n vss cparasitic c=2f
-Xw_dn_split_p dn_split_p vss cparasitic c=2f
-Xw_dn_bar dn_bar vss cparasitic c=5f
-Xw_dn_true dn_true vss cparasitic c=5f
-Xw_up_drain up_drain vss cparasitic c=5f
-Xw_dn_drain dn_drain vss cparasitic c=5f
-Xw_rep_p rep_p vss cparasitic c=2f
-Xw_rep_n rep_n vss cparasitic c=2f
 .ends
