@@ -84,6 +84,15 @@ proc pump::mismatch_pct {iup idn inet} {
     return [expr {100.0 * $inet / $mean}]
 }
 
+# Mismatch of the core with an exact replica loop: the net current into
+# vctrl less four replica units' imbalance at R, over the DN current.
+proc pump::core_mismatch_pct {inet ir idn} {
+    if {$idn <= 0} {
+        error "DN current must be positive ($idn)"
+    }
+    return [expr {100.0 * ($inet - 4.0 * $ir) / $idn}]
+}
+
 # Signed value of greatest magnitude among the rows with lo <= x <= hi.
 proc pump::worst_in {xs values lo hi} {
     set worst {}
