@@ -115,7 +115,7 @@ class Device:
         return self.x(self.u + self.span / 2)
 
     def bar(self, side, reach_inner=0.0, reach_outer=0.0):
-        """Poly bar joining every finger beyond the active area; returns its y."""
+        # Poly bar joining every finger beyond the active area, at the returned y
         u0 = self.u + 0.34 - reach_inner
         u1 = self.u + 0.34 + (self.fingers - 1) * self.pitch + self.length + reach_outer
         # The contact sits 0.41 um out, so its pad clears the strip ends.
@@ -127,7 +127,6 @@ class Device:
         return y0 + 0.23 if side == "top" else y0 + 0.15
 
     def extend(self, index, y):
-        """Metal1 strip carried on from the active area to y."""
         x = self.strip(index)
         if y > self.top:
             vline("Metal1", x, self.top - 0.1, y, 0.16)
