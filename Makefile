@@ -10,23 +10,33 @@ SHORTEST  := dc_mismatch pfd_reset lf_measure stability core_startup core_step d
 # Slowest switches against a bcs reset pulse, and the slowest dump buffer
 WEAKEST   := ss_cold_bcs,fs_low_cold
 
-.PHONY: all typical review test unit signoff mc300 qsweep_fine crossings tools clean
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: all typical review test unit signoff layout picture mc300 qsweep_fine crossings tools clean
 
 all: typical
 
 # TOOLS
 tools:
-	@for tool in $(SIGNOFF) ngspice tclsh; do \
+	@for tool in $(SIGNOFF) ngspice tclsh klayout; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
 
+# LAYOUT
+# The script runs in a couple of seconds, so it always runs.
+layout:
+	$(KLAYOUT) -r layout/pump_core.py
+
+picture:
+	$(KLAYOUT) -r layout/pump_core.py -rd png=doc/pump_core.png
+
 # WHOLE CIRCUIT AT TT
-typical: tools
+typical: tools layout
 	$(SIGNOFF) sim signoff/hibpump.toml $(ROWS) --corner tt -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
 
-review: tools
+review: tools layout
 	$(SIGNOFF) sim signoff/hibpump.toml $(REVIEW) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/review
 	$(SIGNOFF) sim signoff/hibpump.toml core_op --corner tt --at vdd=1.08 --samples 8 -j $(JOBS) --out build/review_low
 
@@ -36,7 +46,7 @@ test: unit signoff
 unit: tools
 	tclsh tests/run.tcl
 
-signoff: tools
+signoff: tools layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
@@ -45,16 +55,16 @@ signoff: tools
 	exit $$status
 
 # LONG RUNS OUTSIDE CI
-mc300: tools
+mc300: tools layout
 	$(SIGNOFF) sim signoff/hibpump.toml dc_mismatch --corner tt --samples 300 --at vdd=1.08 -j $(JOBS) --out build/mc300
 	@cat build/mc300/spec/table.md
 
-qsweep_fine: tools
+qsweep_fine: tools layout
 	$(SIGNOFF) sim long/qsweep_fine.toml qsweep_fine --corner tt,ss_cold --samples 0 -j $(LONG_JOBS) --out build/qsweep_fine
 	@cat build/qsweep_fine/spec/table.md
 
 # A bench that is missing or fails is reported and the rest still run.
-crossings: tools
+crossings: tools layout
 	@rm -rf build/crossings; status=0; failed=""; \
 	for bench in $(SHORTEST); do \
 	  $(SIGNOFF) sim long/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(LONG_JOBS) --out build/crossings/$$bench \
