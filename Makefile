@@ -2,7 +2,7 @@ SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ROWS     := dc_mismatch spo ripple qsweep power pump stability
-REVIEW   := core_op core_pulse core_drive core_startup pfd_reset lf_measure
+REVIEW   := core_pulse core_drive core_startup pfd_reset lf_measure
 CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 LONG_JOBS ?= 2
 CROSSINGS := ff_low_hot,ss_high_cold,ss_cold_bcs,ff_hot_wcs,sf_typical,fs_typical,sf_low_cold,fs_low_cold
@@ -36,9 +36,11 @@ typical: tools layout
 	$(SIGNOFF) sim signoff/hibpump.toml $(ROWS) --corner tt -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
 
+# core_op reads device operating points, which only the schematic names.
 review: tools layout
 	$(SIGNOFF) sim signoff/hibpump.toml $(REVIEW) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/review
-	$(SIGNOFF) sim signoff/hibpump.toml core_op --corner tt --at vdd=1.08 --samples 8 -j $(JOBS) --out build/review_low
+	$(SIGNOFF) sim signoff/hibpump.toml core_op --schematic --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/review_op
+	$(SIGNOFF) sim signoff/hibpump.toml core_op --schematic --corner tt --at vdd=1.08 --samples 8 -j $(JOBS) --out build/review_low
 
 # TESTS AND SIGN-OFF
 test: unit signoff

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from the schematic, at tt unless a corner is named. They come from `signoff sim` runs of the bench named, on the version of that step, except where an entry says hand runs, which are plain ngspice decks of the same netlists.
+Each entry is a failure met while the block was built, with its cause and the fix, followed by the records that the design review asked for. Figures are from the schematic, at tt unless a corner is named. They come from `signoff sim` runs of the bench named, on the version of that step, except where an entry says hand runs, which are plain ngspice decks of the same netlists.
 
 ## PFD
 
@@ -47,3 +47,28 @@ Three other levers were measured in hand runs and dropped. The dump switch width
 **Glitches in the driver bench.** The current in the vctrl source crosses 20 uA three to five times in each 1 ns pulse, because of the switching spikes, so a width timed at half current was undefined. core_drive now times each pulse by its charge divided by the current on the flat top of a 5 ns pulse.
 
 **Tables in the wrong folder.** The command benches first ran ngspice from the project's root, so wrdata wrote its tables there and a later run could read an earlier run's file. ngspice now runs in the run's own folder.
+
+**Charge sweep read one cycle too early near zero.** The first 50 ps sweep measured one cycle at each skew. In runs that held one skew for many cycles (schematic, tt), the charge at -80 ps settled at -4.733 fC, but the first cycle after the step from -90 ps read -4.67 fC. That 0.06 fC error is large against the 0.4 fC of a 10 ps step, and it moved min_gain_pct from 87.1 to 101.1. Skews within 100 ps of zero, and every multiple of 500 ps, are now held two cycles and measured in the second, and settling_fc reports the largest change between the two.
+
+## Records
+
+### Split of the pump
+
+The pump was split into pump_core, pump_bias and their parent charge_pump with no device or net changed. The row benches were run at tt with `signoff sim signoff/hibpump.toml BENCH --corner tt --samples 0`, once on the last commit before the split and once after it, on the schematic.
+
+| Bench | Before | After |
+|---|---|---|
+| dc_mismatch | mismatch_pct 0.04264, mismatch_mid_pct 0.0353 | the same |
+| spo | offset_ps 7.03, reset_ps 211.9 | the same |
+| ripple | ripple_mv 1.147 | the same |
+| qsweep (250 ps steps) | reversals 0, min_gain_pct 87.1 | the same |
+| power | power_uw 172.33 | the same |
+| pump | icp_ua 41.244 to 42.349 | 41.249 to 42.353 |
+| stability | replica_pm_deg 75.92, buffer_pm_deg 83.08 | the same |
+| core_startup | startup_ns 94.71 | the same |
+
+Every row figure reads the same, except the pump current, which moved by 0.005 uA, and the charges of the qsweep points beyond 100 ps, which moved by up to 0.05 fC. Both are within the simulator's relative tolerance (reltol = 1e-4), and the new equation order of the flattened netlist explains them. The mismatch samples are dealt to devices in netlist order, so the sampled rows draw new samples after the split and are compared with `make mc300` instead (below).
+
+### rppd warnings
+
+The rppd models print "voltage is greater than specified by vmax" in many logs. We sorted every such warning in 30 logs (dc_mismatch, stability and core_startup at the five corners and at the crossings, run with line-buffered output) and found each one between the start and the end of dynamic gmin stepping, or in the first plain Newton attempt of an operating point that then went to gmin stepping. None comes after a converged operating point, in a DC sweep point, an AC analysis or a transient. The kit's model card leaves vmax at the r3_cmc default of 9.9e9 V, so only a diverging iteration can reach it. The warnings were left as they are. The devices that print them are xrdump, xrcomp, xrrep and xrbias in pump_bias and xrdelay in the PFD.
