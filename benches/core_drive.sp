@@ -22,7 +22,7 @@ Xw_up up 0 cparasitic c=4f
 Xw_dn dn 0 cparasitic c=4f
 
 * DEVICE UNDER TEST
-Xdut up dn ibias vctrl vdd 0 charge_pump
+Xdut up dn ibias vctrl vctrl vdd 0 charge_pump
 Vhold vctrl 0 0.55
 XMvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vco vctrl 0 cparasitic c=20f

@@ -46,7 +46,7 @@ Vctrl vctrl 0 0.55
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl vdd 0 charge_pump
+Xdut up dn ibias vctrl vctrl vdd 0 charge_pump
 
 .control
 option numdgt=9

@@ -21,11 +21,11 @@ Rbias bench ibias 10meg
 Cbias bench ibias 100f
 
 * FILTER AND VCO LOAD
-Xfilter vctrl 0 loop_filter
+Xfilter vctrl c1 0 loop_filter
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl vdd 0 charge_pump
+Xdut up dn ibias vctrl c1 vdd 0 charge_pump
 
 * discharged filter
 .ic v(vctrl)=0

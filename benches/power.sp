@@ -25,7 +25,7 @@ XMvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vco vctrl 0 cparasitic c=20f
 
 * LOCK POINT
-.ic v(vctrl)=0.55 v(xdut.xfilter.c1)=0.55
+.ic v(vctrl)=0.55 v(xdut.c1)=0.55
 
 .control
 set num_threads=1

@@ -30,18 +30,18 @@ Xw_vco vctrl 0 cparasitic c=20f
 * CALIBRATION COPY
 * 100 fC from 1 ns gives C1 and C2 at this corner.
 Ical 0 cal pulse(0 100u 1n 10p 10p 990p 1 1)
-Xcal cal 0 loop_filter
+Xcal cal cal_c1 0 loop_filter
 
-.ic v(vctrl)=0.55 v(xdut.xfilter.c1)=0.55 v(cal)=0.55 v(xcal.c1)=0.55
+.ic v(vctrl)=0.55 v(xdut.c1)=0.55 v(cal)=0.55 v(cal_c1)=0.55
 
 .control
 set num_threads=1
-save v(vctrl) v(xdut.xfilter.c1) v(cal) v(xcal.c1)
+save v(vctrl) v(xdut.c1) v(cal) v(cal_c1)
 tran 100p 905n
 let ctrl = v(vctrl)
-let ctrl_c1 = v(xdut.xfilter.c1)
+let ctrl_c1 = v(xdut.c1)
 let cal = v(cal)
-let cal_c1 = v(xcal.c1)
+let cal_c1 = v(cal_c1)
 set wr_singlescale
 set wr_vecnames
 wrdata pump.dat ctrl ctrl_c1 cal cal_c1

@@ -13,7 +13,7 @@ if {[catch {
     set stop [expr {$start + $count * $bench::period + 1e-9}]
     set body [bench::hibpump [bench::clocks $skew [expr {$settle + $count + 1}]]]
     append body [string map [list @STOP@ $stop @SAVED@ [expr {$start - 1e-9}]] {
-.ic v(vctrl)=0.55 v(xdut.xfilter.c1)=0.55
+.ic v(vctrl)=0.55 v(xdut.c1)=0.55
 
 .control
 save v(vctrl)

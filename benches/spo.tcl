@@ -28,7 +28,7 @@ Xlow low 0 bench 0 sg13g2_buf_2
 Ibias_@CASE@ bench ibias_@CASE@ 10u
 Rbias_@CASE@ bench ibias_@CASE@ 10meg
 Cbias_@CASE@ bench ibias_@CASE@ 100f
-Xcore_@CASE@ @UP@ @DN@ ibias_@CASE@ held_@CASE@ vdd 0 charge_pump
+Xcore_@CASE@ @UP@ @DN@ ibias_@CASE@ held_@CASE@ held_@CASE@ vdd 0 charge_pump
 Vhold_@CASE@ held_@CASE@ 0 0.55
 }]
     }

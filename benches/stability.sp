@@ -24,17 +24,18 @@ Vctrl vctrl 0 0.55
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl vdd 0 charge_pump
+Xdut up dn ibias vctrl vctrl vdd 0 charge_pump
 
 * INJECTION
-* Each loop is broken where its ota output drives a series resistor. A current
-* source across that resistor is a series voltage source (Norton equivalent),
-* and one into the ota output is the shunt current, so no probe element sits
-* inside pump_core.
+* Each loop is broken at a series resistor, the replica loop where its ota
+* output drives vbp and the dump loop where dump reaches its ota input. A
+* current source across that resistor is a series voltage source (Norton
+* equivalent), and one into the driving node is the shunt current, so no
+* probe element sits inside pump_core.
 Irep_series xdut.xbias.rep_out xdut.vbp dc 0 ac 0
 Irep_shunt 0 xdut.xbias.rep_out dc 0 ac 0
-Idump_series xdut.xbias.dump_out xdut.dump dc 0 ac 0
-Idump_shunt 0 xdut.xbias.dump_out dc 0 ac 0
+Idump_series xdut.dump xdut.xbias.dump_sense dc 0 ac 0
+Idump_shunt 0 xdut.dump dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -66,19 +67,19 @@ foreach tag 35 55 75
 
   alter @Idump_series[acmag]=1u
   ac dec 20 0.1 1g
-  let x_re = real(v(xdut.xbias.dump_out))
-  let x_im = imag(v(xdut.xbias.dump_out))
-  let y_re = real(v(xdut.dump))
-  let y_im = imag(v(xdut.dump))
+  let x_re = real(v(xdut.dump))
+  let x_im = imag(v(xdut.dump))
+  let y_re = real(v(xdut.xbias.dump_sense))
+  let y_im = imag(v(xdut.xbias.dump_sense))
   wrdata stability_buffer_series_$tag x_re x_im y_re y_im
   alter @Idump_series[acmag]=0
 
   alter @Idump_shunt[acmag]=1u
   ac dec 20 0.1 1g
-  let x_re = real(v(xdut.xbias.dump_out))
-  let x_im = imag(v(xdut.xbias.dump_out))
-  let y_re = real(v(xdut.dump))
-  let y_im = imag(v(xdut.dump))
+  let x_re = real(v(xdut.dump))
+  let x_im = imag(v(xdut.dump))
+  let y_re = real(v(xdut.xbias.dump_sense))
+  let y_im = imag(v(xdut.xbias.dump_sense))
   wrdata stability_buffer_shunt_$tag x_re x_im y_re y_im
   alter @Idump_shunt[acmag]=0
 end

@@ -1,8 +1,8 @@
 .include charge_pump.sp
 .subckt hibpump vdd vss ref fb ibias vctrl
 Xpfd ref fb up dn vdd vss pfd
-Xpump up dn ibias vctrl vdd vss charge_pump
-Xfilter vctrl vss loop_filter
+Xpump up dn ibias vctrl c1 vdd vss charge_pump
+Xfilter vctrl c1 vss loop_filter
 
 * WIRE LOADS BETWEEN BLOCKS
 Xwire_ref ref vss cparasitic c=5f

@@ -1,4 +1,4 @@
-.subckt loop_filter vctrl vss
+.subckt loop_filter vctrl c1 vss
 
 * SERIES BRANCH
 XR1 vctrl c1 vss rppd w=1u l=38.65u b=0 $ 10 kOhm at 260 Ohm/sq, 1 um wide against width error

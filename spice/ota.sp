@@ -1,8 +1,8 @@
 .subckt ota inp inn out ntail ptail vcn vdd vss
 
 * NMOS INPUT PAIR
-XNin_p na inp ntail vss sg13_lv_nmos w=8u l=2u   ; weak inversion for a low Vgs, sigma about 1.4 mV
-XNin_n nb inn ntail vss sg13_lv_nmos w=8u l=2u
+XNin_p na inp ntail vss sg13_lv_nmos w=3u l=2u   ; weak inversion for a low Vgs, sigma about 1.4 mV
+XNin_n nb inn ntail vss sg13_lv_nmos w=3u l=2u
 
 * PMOS INPUT PAIR
 XPin_p pc inp ptail vdd sg13_lv_pmos w=16u l=2u ng=2   ; low Vsg so that the pairs overlap at ss_cold

@@ -1,42 +1,60 @@
 .include ota.sp
-.subckt pump_bias ibias vbn vbp r dump vctrl vdd vss
+.subckt pump_bias ibias vbn vbp r dump vctrl c1 vdd vss
 
 * VBN FILTER
 XRbias ibias vbn vss rppd w=0.5u l=10u b=0   ; 5 kOhm, filters vbn with XCbn
 XCbn vbn vss cap_cmim w=30u l=30u   ; 1.35 pF decoupling
 
 * REPLICA LOOP
-* The ota drives vbp until R equals vctrl, so each source sees the same Vds
-* as its replica. A series resistor at each ota output lets a bench inject
-* a loop-gain test signal without a probe source.
-Xrep_ota r vctrl rep_out rep_ntail rep_ptail vcn vdd vss ota
-XNrep_tail rep_ntail ota_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA per pair sets the loop bandwidth
-XPrep_tail rep_ptail vbpt vdd vdd sg13_lv_pmos w=4u l=2u
+* The ota drives vbp until R equals the filter's C1 node. C1 equals vctrl at
+* lock and moves at most 2 mV/ns, so the loop never has to follow a pump
+* pulse. A series resistor at each ota output lets a bench inject a
+* loop-gain test signal without a probe source.
+Xrep_ota r c1 rep_out rep_ntail rep_ptail rep_vcn vdd vss ota
+XNrep_tail rep_ntail rep_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA per pair sets the loop bandwidth
+XPrep_tail rep_ptail rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XRrep rep_out vbp vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
 XCbp vbp vdd cap_cmim w=20u l=20u   ; 0.6 pF decoupling
 XCcomp vbp comp cap_cmim w=40u l=40u   ; 2.4 pF Miller capacitor around the replica PMOS
 XRcomp comp r vss rppd w=0.5u l=45u b=0   ; 23 kOhm, its zero cancels the vbp pole
 
-* DUMP BUFFER
-Xdump_ota vctrl dump dump_out dump_ntail dump_ptail vcn vdd vss ota
-XNdump_tail1 dump_ntail ota_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 6 uA per pair for slewing after long pulses
-XNdump_tail2 dump_ntail ota_vbn vss vss sg13_lv_nmos w=2u l=5u
-XNdump_tail3 dump_ntail ota_vbn vss vss sg13_lv_nmos w=2u l=5u
-XPdump_tail1 dump_ptail vbpt vdd vdd sg13_lv_pmos w=4u l=2u
-XPdump_tail2 dump_ptail vbpt vdd vdd sg13_lv_pmos w=4u l=2u
-XPdump_tail3 dump_ptail vbpt vdd vdd sg13_lv_pmos w=4u l=2u
-XRdump dump_out dump vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
-XCdump dump vss cap_cmim w=50u l=50u   ; 3.75 pF holds dump during pulses
+* REPLICA OTA BIAS
+XNrep_bp rep_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
+XPrep_bp rep_vbp rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XPrep_bn rep_vbn rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u   ; 2 uA into the tail diode
+XNrep_bn rep_vbn rep_vbn vss vss sg13_lv_nmos w=2u l=5u
+XPrep_cn rep_vcn rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XNrep_cn rep_vcn rep_vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 150 mV above the mirror Vgs
 
-* OTA BIAS
-* The ota tails hang on their own NMOS diode, so their drain swings do not
-* reach vbn.
-XNbpt vbpt vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA for the ota bias
-XPbpt vbpt vbpt vdd vdd sg13_lv_pmos w=4u l=2u
-XPbno ota_vbn vbpt vdd vdd sg13_lv_pmos w=4u l=2u   ; 2 uA into the ota tail diode, a copy of XPbpt
-XNbno ota_vbn ota_vbn vss vss sg13_lv_nmos w=2u l=5u
-XPcn vcn vbpt vdd vdd sg13_lv_pmos w=4u l=2u
-XNcn vcn vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 150 mV above the mirror Vgs
+* DUMP BUFFER
+* Two stages: the ota drives the gate of a common-source NMOS that sinks from
+* dump against a fixed 60 uA PMOS source, so the buffer sources and sinks
+* more than the 40 uA of one pump side. The loop-gain injection sits at the
+* ota input, because a break at the ota output would leave the Miller
+* capacitor closing a positive loop around the ota.
+XRdump dump dump_sense vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
+Xdump_ota dump_sense vctrl dump_out dump_ntail dump_ptail dump_vcn vdd vss ota
+XNdump_tail1 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 4 uA per pair
+XNdump_tail2 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u
+XPdump_tail1 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XPdump_tail2 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XNdump_sink dump dump_out vss vss sg13_lv_nmos w=20u l=0.5u ng=4   ; 20 to 100 uA
+XPdump_source dump dump_pg vdd vdd sg13_lv_pmos w=48u l=1u ng=12   ; 12 copies of XPdump_ref, 60 uA
+XRdump_pg dump_src dump_pg vss rppd w=0.5u l=200u b=0   ; 100 kOhm, holds the DC level of dump_pg
+XCdump_pg dump_out dump_pg cap_cmim w=26u l=26u   ; 1 pF, drives XPdump_source against XNdump_sink at the pulse edges
+XCdump_comp dump dump_comp cap_cmim w=26u l=26u   ; 1 pF Miller capacitor
+XRdump_comp dump_comp dump_out vss rppd w=0.5u l=10u b=0   ; 5 kOhm, its zero lifts the phase near unity gain
+XCdump dump vss cap_cmim w=50u l=50u   ; 3.75 pF holds dump at the switching edges
+
+* DUMP BUFFER BIAS
+XNdump_ref dump_src vbn vss vss sg13_lv_nmos w=5u l=5u   ; 5 uA
+XPdump_ref dump_src dump_src vdd vdd sg13_lv_pmos w=4u l=1u
+XNdump_bp dump_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
+XPdump_bp dump_vbp dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XPdump_bn dump_vbn dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XNdump_bn dump_vbn dump_vbn vss vss sg13_lv_nmos w=2u l=5u
+XPdump_cn dump_vcn dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XNdump_cn dump_vcn dump_vcn vss vss sg13_lv_nmos w=1u l=4u
 
 * START-UP
 * With vctrl near 0 V the replica loop may ask for no UP current at all, and
@@ -46,16 +64,23 @@ XNcn vcn vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 150 mV above
 * normal operation the loop keeps the UP current at 100%, so XPstart is off
 * over the whole control range.
 XPsense start vbp vdd vdd sg13_lv_pmos w=4u l=2u   ; quarter unit, 2.5 uA in normal operation
-XNsense start ota_vbn vss vss sg13_lv_nmos w=1u l=5u   ; 1 uA, trips below 40% of the UP current
+XNsense start rep_vbn vss vss sg13_lv_nmos w=1u l=5u   ; 1 uA, trips below 40% of the UP current
 XPstart vbp start vss vdd sg13_lv_pmos w=1u l=0.5u   ; pulls vbp down only while XPsense is starved
 
 * WIRE LOADS
 Xw_rep_out rep_out vss cparasitic c=2f
 Xw_dump_out dump_out vss cparasitic c=2f
+Xw_dump_sense dump_sense vss cparasitic c=2f
+Xw_dump_src dump_src vss cparasitic c=2f
+Xw_dump_pg dump_pg vss cparasitic c=2f
 Xw_comp comp vss cparasitic c=2f
-Xw_vbpt vbpt vss cparasitic c=2f
-Xw_vcn vcn vss cparasitic c=2f
-Xw_ota_vbn ota_vbn vss cparasitic c=2f
+Xw_dump_comp dump_comp vss cparasitic c=2f
+Xw_rep_vbp rep_vbp vss cparasitic c=2f
+Xw_rep_vbn rep_vbn vss cparasitic c=2f
+Xw_rep_vcn rep_vcn vss cparasitic c=2f
+Xw_dump_vbp dump_vbp vss cparasitic c=2f
+Xw_dump_vbn dump_vbn vss cparasitic c=2f
+Xw_dump_vcn dump_vcn vss cparasitic c=2f
 Xw_rep_ntail rep_ntail vss cparasitic c=2f
 Xw_rep_ptail rep_ptail vss cparasitic c=2f
 Xw_dump_ntail dump_ntail vss cparasitic c=2f
