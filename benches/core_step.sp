@@ -27,25 +27,36 @@ Vstep step_in 0 pwl(0 0
 Xbuf_step step step_in bench 0 sg13g2_buf_2
 Xw_step step 0 cparasitic c=4f
 
+* LONG DRIVE
+* The long pulse alone drives a twin of each step copy. The twin's sense
+* current is taken from the step copy's, so the current of vctrl settling
+* back towards C1 after the long pulse drops out of each short pulse.
+Vlong long_in 0 pwl(0 0
++ {20n + 2*period} 0 {20n + 2*period + 0.1n} {vdd} {35n + 2*period} {vdd} {35n + 2*period + 0.1n} 0)
+Xbuf_long long long_in bench 0 sg13g2_buf_2
+Xw_long long 0 cparasitic c=4f
+
 * SINGLE DRIVES
 * UP and DN pulses of 0.5, 1, 2 and 4 ns in turn, 35 ns apart from 20 ns.
-Vsingle_up single_up_in 0 pwl(0 0
+Vsingle_up single_up_pwl 0 pwl(0 0
 + 20n 0 20.1n {vdd} 20.5n {vdd} 20.6n 0
 + 90n 0 90.1n {vdd} 91n {vdd} 91.1n 0
 + 160n 0 160.1n {vdd} 162n {vdd} 162.1n 0
 + 230n 0 230.1n {vdd} 234n {vdd} 234.1n 0)
-Vsingle_dn single_dn_in 0 pwl(0 0
+Vsingle_dn single_dn_pwl 0 pwl(0 0
 + 55n 0 55.1n {vdd} 55.5n {vdd} 55.6n 0
 + 125n 0 125.1n {vdd} 126n {vdd} 126.1n 0
 + 195n 0 195.1n {vdd} 197n {vdd} 197.1n 0
 + 265n 0 265.1n {vdd} 269n {vdd} 269.1n 0)
+* Each force source turns its side on for the DC sweeps.
+Vforce_up single_up_in single_up_pwl 0
+Vforce_dn single_dn_in single_dn_pwl 0
 Xbuf_single_up single_up single_up_in bench 0 sg13g2_buf_2
 Xbuf_single_dn single_dn single_dn_in bench 0 sg13g2_buf_2
 Xw_single_up single_up 0 cparasitic c=4f
 Xw_single_dn single_dn 0 cparasitic c=4f
 
-* HELD HIGH AND LOW
-Xbuf_high high bench bench 0 sg13g2_buf_2
+* HELD LOW
 Xbuf_low low 0 bench 0 sg13g2_buf_2
 
 * STEP COPIES IN THE FILTER
@@ -69,6 +80,24 @@ Xfilter_dn ctrl_dn c1_dn 0 loop_filter
 XMvco_dn 0 ctrl_dn 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vco_dn ctrl_dn 0 cparasitic c=20f
 
+Ibias_twin_up bench ibias_twin_up 10u
+Rbias_twin_up bench ibias_twin_up 10meg
+Cbias_twin_up bench ibias_twin_up 100f
+Xtwin_up long low ibias_twin_up pin_twin_up c1_twin_up vdd 0 charge_pump
+Vsense_twin_up pin_twin_up ctrl_twin_up 0
+Xfilter_twin_up ctrl_twin_up c1_twin_up 0 loop_filter
+XMvco_twin_up 0 ctrl_twin_up 0 0 sg13_lv_nmos w=4u l=1u
+Xw_vco_twin_up ctrl_twin_up 0 cparasitic c=20f
+
+Ibias_twin_dn bench ibias_twin_dn 10u
+Rbias_twin_dn bench ibias_twin_dn 10meg
+Cbias_twin_dn bench ibias_twin_dn 100f
+Xtwin_dn low long ibias_twin_dn pin_twin_dn c1_twin_dn vdd 0 charge_pump
+Vsense_twin_dn pin_twin_dn ctrl_twin_dn 0
+Xfilter_twin_dn ctrl_twin_dn c1_twin_dn 0 loop_filter
+XMvco_twin_dn 0 ctrl_twin_dn 0 0 sg13_lv_nmos w=4u l=1u
+Xw_vco_twin_dn ctrl_twin_dn 0 cparasitic c=20f
+
 * SINGLE PULSES, FREE AND HELD
 Ibias_free bench ibias_free 10u
 Rbias_free bench ibias_free 10meg
@@ -88,21 +117,6 @@ Cbias_held bench ibias_held 100f
 Xheld single_up single_dn ibias_held ctrl_held ctrl_held vdd 0 charge_pump
 Vhold ctrl_held 0 dc 0.55 ac 1
 
-* DC CURRENTS
-Ibias_dc_up bench ibias_dc_up 10u
-Rbias_dc_up bench ibias_dc_up 10meg
-Cbias_dc_up bench ibias_dc_up 100f
-Xdc_up high low ibias_dc_up ctrl_dc_up ctrl_dc_up vdd 0 charge_pump
-Vdc_up ctrl_dc_up 0 0.55
-XMvco_dc_up 0 ctrl_dc_up 0 0 sg13_lv_nmos w=4u l=1u
-
-Ibias_dc_dn bench ibias_dc_dn 10u
-Rbias_dc_dn bench ibias_dc_dn 10meg
-Cbias_dc_dn bench ibias_dc_dn 100f
-Xdc_dn low high ibias_dc_dn ctrl_dc_dn ctrl_dc_dn vdd 0 charge_pump
-Vdc_dn ctrl_dc_dn 0 0.55
-XMvco_dc_dn 0 ctrl_dc_dn 0 0 sg13_lv_nmos w=4u l=1u
-
 * DC TIES
 * The filter nodes float at DC, where the sweeps failed to converge. They
 * are tied to 0.55 V for the sweeps and cut loose for the transient.
@@ -110,8 +124,11 @@ Vtie tie 0 0.55
 Rtie_up ctrl_up tie 1k
 Rtie_dn ctrl_dn tie 1k
 Rtie_free ctrl_free tie 1k
+Rtie_twin_up ctrl_twin_up tie 1k
+Rtie_twin_dn ctrl_twin_dn tie 1k
 
 .ic v(ctrl_up)=0.55 v(c1_up)=0.55 v(ctrl_dn)=0.55 v(c1_dn)=0.55 v(ctrl_free)=0.55 v(c1_free)=0.55
++ v(ctrl_twin_up)=0.55 v(c1_twin_up)=0.55 v(ctrl_twin_dn)=0.55 v(c1_twin_dn)=0.55
 
 .control
 set num_threads=1
@@ -119,13 +136,20 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* DC current into vctrl, UP positive
-dc Vdc_up 0.3 0.8 0.01
-let iup = i(Vdc_up)
+* DC current of the held copy, UP positive
+op
+let high = v(vdd)
+set high = "$&high"
+alter Vforce_up dc=$high
+dc Vhold 0.3 0.8 0.01
+let iup = i(Vhold)
 wrdata core_step_up.dat iup
-dc Vdc_dn 0.3 0.8 0.01
-let idn = -i(Vdc_dn)
+alter Vforce_up dc=0
+alter Vforce_dn dc=$high
+dc Vhold 0.3 0.8 0.01
+let idn = -i(Vhold)
 wrdata core_step_dn.dat idn
+alter Vforce_dn dc=0
 
 * capacitance of the pump itself at vctrl
 ac lin 4 5meg 20meg
@@ -136,7 +160,10 @@ wrdata core_step_cap.dat shunt_re shunt_im
 alter Rtie_up 1e15
 alter Rtie_dn 1e15
 alter Rtie_free 1e15
-save v(step) v(single_up) v(single_dn) v(ctrl_up) v(ctrl_dn) v(ctrl_free) i(Vsense_up) i(Vsense_dn) i(Vsense_free) i(Vhold)
+alter Rtie_twin_up 1e15
+alter Rtie_twin_dn 1e15
+save v(step) v(single_up) v(single_dn) v(ctrl_up) v(ctrl_dn) v(ctrl_free) v(ctrl_twin_up) v(ctrl_twin_dn)
+save i(Vsense_up) i(Vsense_dn) i(Vsense_free) i(Vhold) i(Vsense_twin_up) i(Vsense_twin_dn)
 save @n.xstep_up.xbias.xpstart.nsg13_lv_pmos[ids] @n.xstep_dn.xbias.xpstart.nsg13_lv_pmos[ids]
 save @n.xfree.xbias.xpstart.nsg13_lv_pmos[ids] @n.xheld.xbias.xpstart.nsg13_lv_pmos[ids]
 tran 100p 295n
@@ -146,14 +173,18 @@ let single_dn = v(single_dn)
 let ctrl_up = v(ctrl_up)
 let ctrl_dn = v(ctrl_dn)
 let ctrl_free = v(ctrl_free)
+let ctrl_twin_up = v(ctrl_twin_up)
+let ctrl_twin_dn = v(ctrl_twin_dn)
 let current_up = i(Vsense_up)
 let current_dn = i(Vsense_dn)
 let current_free = i(Vsense_free)
 let current_held = i(Vhold)
+let current_twin_up = i(Vsense_twin_up)
+let current_twin_dn = i(Vsense_twin_dn)
 let start_step_up = abs(@n.xstep_up.xbias.xpstart.nsg13_lv_pmos[ids])
 let start_step_dn = abs(@n.xstep_dn.xbias.xpstart.nsg13_lv_pmos[ids])
 let start_free = abs(@n.xfree.xbias.xpstart.nsg13_lv_pmos[ids])
 let start_held = abs(@n.xheld.xbias.xpstart.nsg13_lv_pmos[ids])
-wrdata core_step.dat step single_up single_dn ctrl_up ctrl_dn ctrl_free current_up current_dn current_free current_held start_step_up start_step_dn start_free start_held
+wrdata core_step.dat step single_up single_dn ctrl_up ctrl_dn ctrl_free ctrl_twin_up ctrl_twin_dn current_up current_dn current_free current_held current_twin_up current_twin_dn start_step_up start_step_dn start_free start_held
 .endc
 .end

@@ -25,15 +25,20 @@ if {[catch {
     puts [format "# pump capacitance at vctrl %.1f fF" [expr {1e15 * $capacitance}]]
 
     # STEP RECOVERY
-    # Each window holds one period's pulse and opens 2 ns before it.
+    # Each window holds one period's pulse and opens 2 ns before it. The
+    # twin had the long pulse alone, so its current and vctrl are taken out.
+    foreach side {up dn} {
+        set current_diff($side) [step::difference [step::column $table current_$side] [step::column $table current_twin_$side]]
+        set ctrl_diff($side) [step::difference [step::column $table ctrl_$side] [step::column $table ctrl_twin_$side]]
+    }
     set errors {}
     foreach side {up dn} sign {1 -1} volts [list $up_volts $dn_volts] current [list $up_current $dn_current] {
         set line {}
         for {set cycle 0} {$cycle <= $last} {incr cycle} {
             if {$cycle == $long} continue
             set start [expr {$first + $cycle * $period - 2e-9}]
-            set error [step::pulse_error $times $drive [step::column $table current_$side] \
-                [step::column $table ctrl_$side] $capacitance $volts $current $level $sign $start [expr {$start + $period}]]
+            set error [step::pulse_error $times $drive $current_diff($side) [step::column $table ctrl_$side] \
+                $ctrl_diff($side) $capacitance $volts $current $level $sign $start [expr {$start + $period}]]
             lappend line [format %.2f $error]
             if {$cycle >= $long + 2} {
                 lappend errors $error

@@ -9,7 +9,7 @@ XC1c c1 vss cap_cmim w=57.68u l=57.68u $ 5 pF
 XC1d c1 vss cap_cmim w=57.68u l=57.68u $ 5 pF
 
 * SHUNT
-XC2 vctrl vss cap_cmim w=36.46u l=36.46u $ 2 pF
+XC2 vctrl vss cap_cmim w=34.85u l=34.85u $ 1.82 pF, the pump adds about 0.18 pF at vctrl
 
 * WIRE LOADS
 Xw_c1 c1 vss cparasitic c=10f

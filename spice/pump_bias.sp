@@ -15,8 +15,8 @@ XNrep_tail rep_ntail rep_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA per pair se
 XPrep_tail rep_ptail rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XRrep rep_out vbp vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
 XCbp vbp vdd cap_cmim w=20u l=20u   ; 0.6 pF decoupling
-XCcomp vbp comp cap_cmim w=40u l=40u   ; 2.4 pF Miller capacitor around the replica PMOS
-XRcomp comp r vss rppd w=0.5u l=45u b=0   ; 23 kOhm, its zero cancels the vbp pole
+XCcomp vbp comp cap_cmim w=28u l=28u   ; 2.4 pF Miller capacitor around the replica PMOS
+XRcomp comp r vss rppd w=0.5u l=90u b=0   ; 23 kOhm, its zero cancels the vbp pole
 
 * REPLICA OTA BIAS
 XNrep_bp rep_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
@@ -28,7 +28,7 @@ XNrep_cn rep_vcn rep_vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 
 
 * DUMP BUFFER
 * Two stages: the ota drives the gate of a common-source NMOS that sinks from
-* dump against a fixed 60 uA PMOS source, so the buffer sources and sinks
+* dump against an 80 uA PMOS source, so the buffer sources and sinks
 * more than the 40 uA of one pump side. The loop-gain injection sits at the
 * ota input, because a break at the ota output would leave the Miller
 * capacitor closing a positive loop around the ota.
@@ -38,8 +38,8 @@ XNdump_tail1 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 4 uA per pai
 XNdump_tail2 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u
 XPdump_tail1 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XPdump_tail2 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
-XNdump_sink dump dump_out vss vss sg13_lv_nmos w=20u l=0.5u ng=4   ; 20 to 100 uA
-XPdump_source dump dump_pg vdd vdd sg13_lv_pmos w=48u l=1u ng=12   ; 12 copies of XPdump_ref, 60 uA
+XNdump_sink dump dump_out vss vss sg13_lv_nmos w=28u l=0.5u ng=4   ; 40 to 120 uA, weak inversion for gm
+XPdump_source dump dump_pg vdd vdd sg13_lv_pmos w=48u l=1u ng=12   ; 16 times XPdump_ref, 80 uA
 XRdump_pg dump_src dump_pg vss rppd w=0.5u l=200u b=0   ; 100 kOhm, holds the DC level of dump_pg
 XCdump_pg dump_out dump_pg cap_cmim w=26u l=26u   ; 1 pF, drives XPdump_source against XNdump_sink at the pulse edges
 XCdump_comp dump dump_comp cap_cmim w=26u l=26u   ; 1 pF Miller capacitor
@@ -48,7 +48,7 @@ XCdump dump vss cap_cmim w=50u l=50u   ; 3.75 pF holds dump at the switching edg
 
 * DUMP BUFFER BIAS
 XNdump_ref dump_src vbn vss vss sg13_lv_nmos w=5u l=5u   ; 5 uA
-XPdump_ref dump_src dump_src vdd vdd sg13_lv_pmos w=4u l=1u
+XPdump_ref dump_src dump_src vdd vdd sg13_lv_pmos w=3u l=1u
 XNdump_bp dump_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
 XPdump_bp dump_vbp dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XPdump_bn dump_vbn dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u

@@ -70,9 +70,9 @@ test pulse_error_up_and_dn {
     # 40 uA at 0.6 V between 38 uA at 0.5 V and 42 uA at 0.7 V
     set volts {0.5 0.7}
     set current {38e-6 42e-6}
-    near [step::pulse_error $times $drive $up $ctrl 0 $volts $current 0.6 1 1e-9 19e-9] 5.0 1e-6
-    near [step::pulse_error $times $drive $dn $ctrl 0 $volts $current 0.6 -1 1e-9 19e-9] -5.0 1e-6
-    near [step::pulse_error $times $drive $up $ctrl 0 $volts $current 0.6 -1 1e-9 19e-9] -205.0 1e-6
+    near [step::pulse_error $times $drive $up $ctrl $ctrl 0 $volts $current 0.6 1 1e-9 19e-9] 5.0 1e-6
+    near [step::pulse_error $times $drive $dn $ctrl $ctrl 0 $volts $current 0.6 -1 1e-9 19e-9] -5.0 1e-6
+    near [step::pulse_error $times $drive $up $ctrl $ctrl 0 $volts $current 0.6 -1 1e-9 19e-9] -205.0 1e-6
 }
 
 test pulse_error_counts_pump_capacitance {
@@ -80,12 +80,19 @@ test pulse_error_counts_pump_capacitance {
     lassign [trapezoid 5e-9 1e-9 40e-6] - up
     # vctrl rises 10 mV over the window, so 0.4 pF holds 4 fC more
     set ctrl {0.55 0.55 0.55 0.56 0.56 0.56}
-    near [step::pulse_error $times $drive $up $ctrl 0.4e-12 {0.3 0.8} {40e-6 40e-6} 0.6 1 1e-9 19e-9] 10.0 1e-6
+    near [step::pulse_error $times $drive $up $ctrl $ctrl 0.4e-12 {0.3 0.8} {40e-6 40e-6} 0.6 1 1e-9 19e-9] 10.0 1e-6
 }
 
 test pulse_error_needs_one_pulse {
     set times {0 1e-9 2e-9}
-    fails {step::pulse_error $times {0 0 0} {0 0 0} {0.5 0.5 0.5} 0 {0.3 0.8} {1 1} 0.6 1 0 2e-9} "*not one pulse"
+    fails {step::pulse_error $times {0 0 0} {0 0 0} {0.5 0.5 0.5} {0.5 0.5 0.5} 0 {0.3 0.8} {1 1} 0.6 1 0 2e-9} "*not one pulse"
+}
+
+test difference_known {
+    if {[step::difference {3 5 1} {1 1 2}] ne {2 4 -1}} {
+        error "got [step::difference {3 5 1} {1 1 2}]"
+    }
+    fails {step::difference {1 2} {1}} "2 points against 1"
 }
 
 test gain_error_either_order {
@@ -120,7 +127,8 @@ test vctrl_cap_script_fails {
 
 test core_step_script {
     # UP period 5 delivers 44 uA and period 3, the first after the long
-    # pulse, 60 uA, which is not judged. DN period 7 delivers 37 uA. The free
+    # pulse, 60 uA, which is not judged. DN period 7 delivers 37 uA. A 2 uA
+    # settling current in both the step copies and their twins drops out. The free
     # copy's fourth pulse carries 3% more and 3 fC on the pump's 0.3 pF.
     set output [script_output core_step core_step.tcl]
     near [figures $output step_error_pct] 10.0 0.01

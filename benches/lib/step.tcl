@@ -90,9 +90,10 @@ proc step::delivered {times current ctrl capacitance start stop} {
 
 # Charge error in percent of the one drive pulse within start to stop,
 # against its width at level times the DC current at the vctrl where it
-# begins. The DC current is a positive magnitude and sign turns the charge
-# into one (1 for UP, -1 for DN).
-proc step::pulse_error {times drive current ctrl capacitance dc_volts dc_current level sign start stop} {
+# begins. The charge is the sense current plus the capacitance times the
+# change of moved over the window. The DC current is a positive magnitude
+# and sign turns the charge into one (1 for UP, -1 for DN).
+proc step::pulse_error {times drive current ctrl moved capacitance dc_volts dc_current level sign start stop} {
     lassign [pulse::single $times $drive $level high $start $stop] begin end
     set width [expr {$end - $begin}]
     set volts [interpolate $times $ctrl $begin]
@@ -100,8 +101,16 @@ proc step::pulse_error {times drive current ctrl capacitance dc_volts dc_current
     if {$expected <= 0} {
         error "the DC current at [format %.3f $volts] V is not positive"
     }
-    set charge [expr {$sign * [delivered $times $current $ctrl $capacitance $start $stop]}]
+    set charge [expr {$sign * [delivered $times $current $moved $capacitance $start $stop]}]
     expr {100.0 * ($charge / $expected - 1)}
+}
+
+# Difference of two columns of one run.
+proc step::difference {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "[llength $first] points against [llength $second]"
+    }
+    lmap a $first b $second {expr {$a - $b}}
 }
 
 # Charge with vctrl free against the charge with vctrl held, over one
