@@ -15,8 +15,8 @@ XNrep_tail rep_ntail rep_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA per pair se
 XPrep_tail rep_ptail rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XRrep rep_out vbp vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
 XCbp vbp vdd cap_cmim w=20u l=20u   ; 0.6 pF decoupling
-XCcomp vbp comp cap_cmim w=28u l=28u   ; 2.4 pF Miller capacitor around the replica PMOS
-XRcomp comp r vss rppd w=0.5u l=90u b=0   ; 23 kOhm, its zero cancels the vbp pole
+XCcomp vbp comp cap_cmim w=40u l=40u   ; 2.4 pF Miller capacitor around the replica PMOS
+XRcomp comp r vss rppd w=0.5u l=45u b=0   ; 23 kOhm, its zero cancels the vbp pole
 
 * REPLICA OTA BIAS
 XNrep_bp rep_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
