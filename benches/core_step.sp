@@ -111,11 +111,13 @@ Xw_vco_free ctrl_free 0 cparasitic c=20f
 Ibias_held bench ibias_held 10u
 Rbias_held bench ibias_held 10meg
 Cbias_held bench ibias_held 100f
-* The held copy has no VCO load, so its holding source alone reads the
-* pump's own capacitance at vctrl. That capacitance sits on the pump side of
-* each sense source and hides part of the charge while vctrl moves.
-Xheld single_up single_dn ibias_held ctrl_held ctrl_held vdd 0 charge_pump
+* The held copy has no VCO load, and its C1 input follows vctrl through a
+* source of its own, so the holding source alone reads the pump's own
+* capacitance at vctrl. That capacitance sits on the pump side of each sense
+* source and hides part of the charge while vctrl moves.
+Xheld single_up single_dn ibias_held ctrl_held c1_held vdd 0 charge_pump
 Vhold ctrl_held 0 dc 0.55 ac 1
+Ehold_c1 c1_held 0 ctrl_held 0 1
 
 * DC TIES
 * The filter nodes float at DC, where the sweeps failed to converge. They

@@ -8,15 +8,19 @@ XCbn vbn vss cap_cmim w=30u l=30u   ; 1.35 pF decoupling
 * REPLICA LOOP
 * The ota drives vbp until R equals the filter's C1 node. C1 equals vctrl at
 * lock and moves at most 2 mV/ns, so the loop never has to follow a pump
-* pulse. A series resistor at each ota output lets a bench inject a
-* loop-gain test signal without a probe source.
+* pulse. R still follows C1 through the Miller capacitor, and the replica
+* units would have to charge it, which moved the UP current by 12% after a
+* 15 ns pulse. XCcancel charges it from C1 instead. A series resistor at the
+* ota output lets a bench inject a loop-gain test signal without a probe
+* source.
 Xrep_ota r c1 rep_out rep_ntail rep_ptail rep_vcn vdd vss ota
-XNrep_tail rep_ntail rep_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA per pair sets the loop bandwidth
-XPrep_tail rep_ptail rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XNrep_tail rep_ntail rep_vbn vss vss sg13_lv_nmos w=1u l=5u   ; 1 uA per pair, for margin with XCcancel on R
+XPrep_tail rep_ptail rep_vbp vdd vdd sg13_lv_pmos w=2u l=2u
 XRrep rep_out vbp vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
 XCbp vbp vdd cap_cmim w=20u l=20u   ; 0.6 pF decoupling
 XCcomp vbp comp cap_cmim w=40u l=40u   ; 2.4 pF Miller capacitor around the replica PMOS
 XRcomp comp r vss rppd w=0.5u l=45u b=0   ; 23 kOhm, its zero cancels the vbp pole
+XCcancel c1 r cap_cmim w=40u l=40u   ; equal to XCcomp
 
 * REPLICA OTA BIAS
 XNrep_bp rep_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
@@ -28,10 +32,10 @@ XNrep_cn rep_vcn rep_vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 
 
 * DUMP BUFFER
 * Two stages: the ota drives the gate of a common-source NMOS that sinks from
-* dump against an 80 uA PMOS source, so the buffer sources and sinks
-* more than the 40 uA of one pump side. The loop-gain injection sits at the
-* ota input, because a break at the ota output would leave the Miller
-* capacitor closing a positive loop around the ota.
+* dump against an 80 uA PMOS source, so the buffer sources and sinks more
+* than the 40 uA of one pump side. The loop-gain injection sits at the ota
+* input, because a break at the ota output would leave the Miller capacitor
+* closing a positive loop around the ota.
 XRdump dump dump_sense vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
 Xdump_ota dump_sense vctrl dump_out dump_ntail dump_ptail dump_vcn vdd vss ota
 XNdump_tail1 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 4 uA per pair
@@ -39,9 +43,7 @@ XNdump_tail2 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u
 XPdump_tail1 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XPdump_tail2 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XNdump_sink dump dump_out vss vss sg13_lv_nmos w=28u l=0.5u ng=4   ; 40 to 120 uA, weak inversion for gm
-XPdump_source dump dump_pg vdd vdd sg13_lv_pmos w=48u l=1u ng=12   ; 16 times XPdump_ref, 80 uA
-XRdump_pg dump_src dump_pg vss rppd w=0.5u l=200u b=0   ; 100 kOhm, holds the DC level of dump_pg
-XCdump_pg dump_out dump_pg cap_cmim w=26u l=26u   ; 1 pF, drives XPdump_source against XNdump_sink at the pulse edges
+XPdump_source dump dump_src vdd vdd sg13_lv_pmos w=48u l=1u ng=12   ; 16 times XPdump_ref, 80 uA
 XCdump_comp dump dump_comp cap_cmim w=26u l=26u   ; 1 pF Miller capacitor
 XRdump_comp dump_comp dump_out vss rppd w=0.5u l=10u b=0   ; 5 kOhm, its zero lifts the phase near unity gain
 XCdump dump vss cap_cmim w=50u l=50u   ; 3.75 pF holds dump at the switching edges
@@ -72,7 +74,6 @@ Xw_rep_out rep_out vss cparasitic c=2f
 Xw_dump_out dump_out vss cparasitic c=2f
 Xw_dump_sense dump_sense vss cparasitic c=2f
 Xw_dump_src dump_src vss cparasitic c=2f
-Xw_dump_pg dump_pg vss cparasitic c=2f
 Xw_comp comp vss cparasitic c=2f
 Xw_dump_comp dump_comp vss cparasitic c=2f
 Xw_rep_vbp rep_vbp vss cparasitic c=2f
