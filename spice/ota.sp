@@ -1,7 +1,7 @@
 .subckt ota inp inn out ntail ptail vcn vdd vss
 
 * NMOS INPUT PAIR
-XNin_p na inp ntail vss sg13_lv_nmos w=3u l=2u   ; weak inversion for a low Vgs, sigma about 1.4 mV
+XNin_p na inp ntail vss sg13_lv_nmos w=3u l=2u   ; narrow, so its Vgs keeps it saturated at 0.75 V and 1.08 V; sigma about 2.3 mV
 XNin_n nb inn ntail vss sg13_lv_nmos w=3u l=2u
 
 * PMOS INPUT PAIR
