@@ -59,15 +59,17 @@ XPdump_cn dump_vcn dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XNdump_cn dump_vcn dump_vcn vss vss sg13_lv_nmos w=1u l=4u
 
 * START-UP
-* With vctrl near 0 V the replica loop may ask for no UP current at all, and
-* an ota offset of the wrong sign then holds vbp at vdd. XPsense copies a
-* quarter of an UP unit against 1 uA. Once the UP current falls below about
-* 40% of its nominal value, start goes low and XPstart pulls vbp down. In
-* normal operation the loop keeps the UP current at 100%, so XPstart is off
-* over the whole control range.
+* With C1 near 0 V the replica loop asks for almost no UP current, and an ota
+* offset of the wrong sign then holds vbp at vdd. This lasts through most of
+* the pump-up from a discharged filter, because C1 trails vctrl by the drop
+* across the filter resistor. XPsense copies a quarter of an UP unit against
+* 0.8 uA. Once the UP current falls below about a third of its nominal value,
+* start goes low and XPstart pulls vbp down. In normal operation the loop
+* keeps the UP current at 100%, so XPstart is off over the whole control
+* range.
 XPsense start vbp vdd vdd sg13_lv_pmos w=4u l=2u   ; quarter unit, 2.5 uA in normal operation
-XNsense start rep_vbn vss vss sg13_lv_nmos w=1u l=5u   ; 1 uA, trips below 40% of the UP current
-XPstart vbp start vss vdd sg13_lv_pmos w=1u l=0.5u   ; pulls vbp down only while XPsense is starved
+XNsense start rep_vbn vss vss sg13_lv_nmos w=1u l=6u   ; 0.8 uA, trips below about 33% of the UP current
+XPstart vbp start vss vdd sg13_lv_pmos w=10u l=0.5u   ; pulls vbp down only while XPsense is starved, wide enough to beat the ota
 
 * WIRE LOADS
 Xw_rep_out rep_out vss cparasitic c=2f
