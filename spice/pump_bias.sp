@@ -8,11 +8,11 @@ XCbn vbn vss cap_cmim w=30u l=30u   ; 1.35 pF decoupling
 * REPLICA LOOP
 * The ota drives vbp until R equals the filter's C1 node. C1 equals vctrl at
 * lock and moves at most 2 mV/ns, so the loop never has to follow a pump
-* pulse. R still follows C1 through the Miller capacitor, and the replica
-* units would have to charge it, which moved the UP current by 12% after a
-* 15 ns pulse. XCcancel charges it from C1 instead. A series resistor at the
-* ota output lets a bench inject a loop-gain test signal without a probe
-* source.
+* pulse. R still follows C1, and the replica units alone would charge the
+* Miller capacitor for it, which moved the UP current by 12% after a 15 ns
+* pulse. XCcancel and XCcomp divide a move of C1 onto R, so about half of
+* that charge comes from C1. A series resistor at the ota output lets a
+* bench inject a loop-gain test signal without a probe source.
 Xrep_ota r c1 rep_out rep_ntail rep_ptail rep_vcn vdd vss ota
 XNrep_tail rep_ntail rep_vbn vss vss sg13_lv_nmos w=1u l=5u   ; 1 uA per pair, for margin with XCcancel on R
 XPrep_tail rep_ptail rep_vbp vdd vdd sg13_lv_pmos w=2u l=2u
@@ -20,7 +20,7 @@ XRrep rep_out vbp vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain inj
 XCbp vbp vdd cap_cmim w=20u l=20u   ; 0.6 pF decoupling
 XCcomp vbp comp cap_cmim w=40u l=40u   ; 2.4 pF Miller capacitor around the replica PMOS
 XRcomp comp r vss rppd w=0.5u l=45u b=0   ; 23 kOhm, its zero cancels the vbp pole
-XCcancel c1 r cap_cmim w=40u l=40u   ; equal to XCcomp
+XCcancel c1 r cap_cmim w=40u l=40u   ; equal to XCcomp, larger costs phase margin
 
 * REPLICA OTA BIAS
 XNrep_bp rep_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
