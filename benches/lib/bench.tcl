@@ -39,10 +39,11 @@ proc bench::run {name body} {
     puts $channel ".end"
     close $channel
 
-    # ngspice writes its tables into the folder that it runs in.
+    # ngspice writes its tables into the folder that it runs in. Its output
+    # is line-buffered so that notes on stderr keep their place in the log.
     set here [pwd]
     cd $folder
-    set failed [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
+    set failed [catch {exec -ignorestderr stdbuf -oL ngspice -b $deck >& $log} message]
     cd $here
     set channel [open $log]
     set text [read $channel]
