@@ -8,19 +8,19 @@ XCbn vbn vss cap_cmim w=30u l=30u   ; 1.35 pF decoupling
 * REPLICA LOOP
 * The ota drives vbp until R equals the filter's C1 node. C1 equals vctrl at
 * lock and moves at most 2 mV/ns, so the loop never has to follow a pump
-* pulse. R still follows C1, and the replica units alone would charge the
-* Miller capacitor for it, which moved the UP current by 12% after a 15 ns
-* pulse. XCcancel and XCcomp divide a move of C1 onto R, so about half of
-* that charge comes from C1. A series resistor at the ota output lets a
-* bench inject a loop-gain test signal without a probe source.
+* pulse. R is tied to C1 through XRfollow and XCfollow, so when C1 moves the
+* charge for R comes from C1, and XCbp keeps vbp and the UP current quiet
+* meanwhile. A Miller capacitor at R left the UP current 6% high some
+* periods after a 15 ns pulse. XCfollow blocks the ota offset, which would
+* otherwise flow into C1 as a static current. A series resistor at the ota
+* output lets a bench inject a loop-gain test signal without a probe source.
 Xrep_ota r c1 rep_out rep_ntail rep_ptail rep_vcn vdd vss ota
-XNrep_tail rep_ntail rep_vbn vss vss sg13_lv_nmos w=1u l=5u   ; 1 uA per pair, for margin with XCcancel on R
+XNrep_tail rep_ntail rep_vbn vss vss sg13_lv_nmos w=1u l=5u   ; 1 uA per pair
 XPrep_tail rep_ptail rep_vbp vdd vdd sg13_lv_pmos w=2u l=2u
 XRrep rep_out vbp vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
-XCbp vbp vdd cap_cmim w=20u l=20u   ; 0.6 pF decoupling
-XCcomp vbp comp cap_cmim w=40u l=40u   ; 2.4 pF Miller capacitor around the replica PMOS
-XRcomp comp r vss rppd w=0.5u l=45u b=0   ; 23 kOhm, its zero cancels the vbp pole
-XCcancel c1 r cap_cmim w=40u l=40u   ; equal to XCcomp, larger costs phase margin
+XCbp vbp vdd cap_cmim w=41u l=41u   ; 2.5 pF, dominant pole, small enough for the ota to slew it at pump-up
+XRfollow r follow vss rppd w=0.5u l=50u b=0   ; 25 kOhm, low so the pole at R sits far above unity gain
+XCfollow follow c1 cap_cmim w=58u l=58u   ; 5 pF, its zero at 1.3 MHz sits below unity gain at every corner
 
 * REPLICA OTA BIAS
 XNrep_bp rep_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
@@ -76,7 +76,7 @@ Xw_rep_out rep_out vss cparasitic c=2f
 Xw_dump_out dump_out vss cparasitic c=2f
 Xw_dump_sense dump_sense vss cparasitic c=2f
 Xw_dump_src dump_src vss cparasitic c=2f
-Xw_comp comp vss cparasitic c=2f
+Xw_follow follow vss cparasitic c=2f
 Xw_dump_comp dump_comp vss cparasitic c=2f
 Xw_rep_vbp rep_vbp vss cparasitic c=2f
 Xw_rep_vbn rep_vbn vss cparasitic c=2f
