@@ -18,7 +18,7 @@ Xrep_ota r c1 rep_out rep_ntail rep_ptail rep_vcn vdd vss ota
 XNrep_tail rep_ntail rep_vbn vss vss sg13_lv_nmos w=1u l=5u   ; 1 uA per pair
 XPrep_tail rep_ptail rep_vbp vdd vdd sg13_lv_pmos w=2u l=2u
 XRrep rep_out vbp vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
-XCbp vbp vdd cap_cmim w=41u l=41u   ; 2.5 pF, dominant pole, small enough for the ota to slew it at pump-up
+XCbp vbp vdd cap_cmim w=37u l=37u   ; 2 pF, dominant pole, small enough for the ota to slew it at pump-up
 XRfollow r follow vss rppd w=0.5u l=50u b=0   ; 25 kOhm, low so the pole at R sits far above unity gain
 XCfollow follow c1 cap_cmim w=58u l=58u   ; 5 pF, its zero at 1.3 MHz sits below unity gain at every corner
 
