@@ -3,14 +3,16 @@
 hibpump is the phase-frequency detector, charge pump and loop filter of a microcontroller clock PLL on IHP SG13G2. It compares the 48 MHz reference with the divided feedback clock and pumps 40 uA into a second-order loop filter whose voltage tunes the VCO. The block runs from 1.08 to 1.32 V over -40 to 105 C and uses only 1.2 V sg13_lv MOS, rppd resistors and cap_cmim capacitors. Its main figure is the untrimmed UP/DN current mismatch, at most 2.5% over vctrl 0.35 to 0.75 V.
 
 ```
-          +-----+ up  +--------------------------------------------+ vctrl +-------------+
-  ref --->|     |---->| pump_core                                  |------>| loop_filter |--> VCO
-          | pfd |     |  drivers: inverter + matched TG per input  |       | 10k + 20p   |
-  fb  --->|     |---->|  steering TGs + half-width compensation    |       | 2p shunt    |
-          +-----+ dn  |  always-on long-channel sources            |       +-------------+
-                      |  replica branch + ota (vbp), dump ota      |
-                      |  input diode <- ibias 10 uA                |
-                      +--------------------------------------------+
+          +-----+ up  +------------------------------------------+ vctrl +---------------+
+  ref --->|     |---->| charge_pump                              |------>| loop_filter   |--> VCO
+          | pfd |     |  pump_core (drawn)                       |  c1   | 10k + 20p     |
+  fb  --->|     |---->|   drivers: inverter + matched TG         |<------| 1.82p shunt   |
+          +-----+ dn  |   steering TGs + half-width compensation |       +---------------+
+                      |   always-on sources, replica units       |
+                      |  pump_bias (schematic)                   |
+                      |   replica ota on c1 (vbp), dump buffer   |
+                      |   start-up  <- ibias 10 uA               |
+                      +------------------------------------------+
 ```
 
 ## Results
@@ -42,11 +44,13 @@ Open items are listed in signoff/pending: the model and its agreement row, the d
 
 The PFD is two resettable flops with D tied high and an AND reset whose delay comes partly from an rppd resistor, so the reset pulse spreads less over the corners than gate delay alone. Its up and dn outputs feed the pump core.
 
-The pump core keeps its UP (PMOS) and DN (NMOS) sources on at all times and steers their currents with transmission gates at the drains, either into vctrl or into a dump node that an ota buffer holds at vctrl. A source node never floats, so no gate charge is dumped into vctrl when a switch opens. Each PFD output is squared by an inverter pair and then split into an inverter and an always-on transmission gate, followed by a pair of equal inverters, so the UP and DN paths are identical and both see the same delays. The transmission gate is kept small on purpose, so the complement lags by about 24 ps at tt and the vctrl and dump switches overlap at both edges. Each switch to vctrl carries a compensating device of half its width, driven from the complementary node that feeds its own switch's driver, which cancels its charge injection and clock feed-through on the same edge.
+The pump core keeps its UP (PMOS) and DN (NMOS) sources on at all times and steers their currents with transmission gates at the drains, either into vctrl or into a dump node that a buffer holds at vctrl. A source node never floats, so no gate charge is dumped into vctrl when a switch opens. Each PFD output is squared by an inverter pair and then split into an inverter and an always-on transmission gate, followed by a pair of equal inverters, so the UP and DN paths are identical and both see the same delays. The transmission gate is kept small on purpose, so the complement lags by about 24 ps at tt and the vctrl and dump switches overlap at both edges. Each switch to vctrl carries a compensating device of half its width, driven from the complementary node that feeds its own switch's driver, which cancels its charge injection and clock feed-through on the same edge.
 
-The sources are long-channel unit devices, four for 40 uA against one of 10 uA. The 10 uA at ibias sets vbn through an NMOS diode unit. A replica branch of one PMOS and one NMOS unit, each behind an always-on unit switch, meets at node R, and the replica ota drives vbp until R equals vctrl. Each output source then works at the same drain voltage as its replica over the whole control range. A start-up device pulls vbp down while the UP current is below about 40% of its nominal value, which can only happen near vctrl = 0 V, so the loop always pumps up from a discharged filter.
+The sources are long-channel unit devices, four for 40 uA against one of 10 uA. The 10 uA at ibias sets vbn through an NMOS diode unit. A replica branch of one PMOS and one NMOS unit, each behind an always-on unit switch, meets at node R. The replica ota drives vbp until R equals the loop filter's C1 node, which equals vctrl at lock and moves at most a few mV/ns, so the loop never has to follow a pump pulse. R is tied to C1 through 25 kOhm and a 5 pF blocking capacitor, so a move of C1 is carried to R without any help from vbp, and 2 pF on vbp makes it the dominant pole. A start-up device pulls vbp down while the UP current is below about a third of its nominal value, which can only happen near vctrl = 0 V, so the loop always pumps up from a discharged filter.
 
-The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four plates), with 2 pF of cap_cmim in shunt.
+The dump buffer is an ota driving a common-source NMOS sink against an 80 uA PMOS source, so it sinks or sources the full 40 uA of one side while the other is steered to vctrl. Each ota has a bias line of its own.
+
+The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four plates), with 1.82 pF of cap_cmim in shunt. The pump adds about 0.18 pF at vctrl, so the block presents 2 pF.
 
 ## Ports
 
@@ -65,20 +69,27 @@ The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four pla
 |---|---|
 | spice/hibpump.sp | top level: instances and wire loads between blocks |
 | spice/pfd.sp | phase-frequency detector |
-| spice/pump_core.sp, spice/ota.sp | charge pump core and its transconductance amplifier |
+| spice/charge_pump.sp | parent of the pump core and its bias, with the wire loads between them |
+| spice/pump_core.sp | the drawn core: drivers, switches, compensating devices, source and replica units, input diode |
+| spice/pump_bias.sp, spice/ota.sp | replica loop, dump buffer, bias, start-up and their transconductance amplifier |
 | spice/loop_filter.sp | second-order loop filter |
+| layout/pump_core.py | KLayout script that draws pump_core from the kit's PCells |
 | benches/ | ngspice testbenches and the Tcl that measures their figures |
-| signoff/ | sign-off configuration, the specification's locked limits and the pending list |
-| tests/ | tests of the measurement code, with their cases |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations, the specification's locked limits and the pending list |
+| long/ | configurations of the runs outside CI (crossing corners, fine charge sweep) |
+| tests/ | tests of the measurement code with their cases, and the planted faults |
+| doc/ | design review, design notes and the layout picture |
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, the IHP SG13G2 kit under PDK_ROOT and tclsh. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, KLayout, the IHP SG13G2 kit under PDK_ROOT and tclsh. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 - `make` runs the benches of every row at the typical corner and prints the table of figures.
-- `make review` runs the review benches at every corner.
-- `make test` runs the tests of the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
-- `make mc300` runs 300 mismatch samples of the current mismatch at 1.08 V, outside CI.
+- `make layout` draws the pump core into build/gds/pump_core.gds, and `make picture` writes doc/pump_core.png from it.
+- `make review` runs the review benches at every corner (core_op on the schematic, since it reads device operating points).
+- `make test` runs the tests of the measurement code, draws the core, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+- Outside CI: `make mc300` (300 mismatch samples at 1.08 V), `make qsweep_fine` (10 ps steps over -2 to +2 ns at tt and ss_cold) and `make crossings` (the shortest bench of each block at the crossing corners).
+
+Every script is Tcl except layout/pump_core.py, which is Python because KLayout runs no Tcl.
 
 CI calls `make test` through .ci/run, which installs the Debian packages that the tests use.

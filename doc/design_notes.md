@@ -32,6 +32,30 @@ Each entry is a failure met while the block was built, with its cause and the fi
 
 Three other levers were measured in hand runs and dropped. The dump switch width moves the net charge by the same ratio at every corner, so it cannot correct tt and ff_hot apart. Dummies on the drain nodes left -3.7 fC and spikes of about 10 fC. The compensating device width only trades the positive spike for the negative one.
 
+## Large-signal repairs
+
+Figures in this section are from `signoff sim signoff/hibpump.toml BENCH --corner C --samples 0`, one bench at one corner, on the schematic of pump_bias with the pump core as the run names.
+
+**Replica loop still moved after the C1 reference.** Referencing the replica ota to C1 removed the slewing, but the 2.4 pF Miller capacitor sat between vbp and R. When R followed C1 after a 15 ns pulse, the capacitor coupled most of that move onto vbp, and the UP current ran 12.4% high (core_step, tt). A cancelling capacitor from C1 to R took it to 6.2% at tt and 8.5% at ff_cold, with 48.8 degrees of margin at ff_cold; smaller Miller capacitors (8.8% at 57.9 degrees, 6.5% at 39 degrees) and other nulling resistors (5.6 to 6.9% at about 43 degrees) did no better. We took the Miller capacitor off R, tied R to C1 through 25 kOhm and a 5 pF blocking capacitor, and made 2 pF on vbp the dominant pole. The blocking capacitor keeps the ota offset from flowing into C1. step_error_pct is now within about 4% at every corner, with the pump core extracted (README).
+
+**Start-up slowed by the C1 reference.** C1 trails vctrl by the drop across the filter resistor during pump-up, so the start-up device carried the pump-up, which took 381 ns at ss_cold, and 3 of 10 ss_cold samples missed 400 ns. The start-up device is now 10 um wide and trips at about a third of the UP current. The margin is thin (see the start-up rows).
+
+**Start-up leakage at ff_hot.** With 2.5 pF on vbp the ota slewed vbp too slowly as vctrl passed 0.3 V during pump-up, and the start-up device carried 1.1 nA at ff_hot (row startup_off, 1000 pA). A larger blocking capacitor (20 kOhm and 7.5 pF) made it 1.5 nA. With 2 pF on vbp and 25 kOhm and 5 pF it reads 0.70 nA, against 0.42 nA before the repair, so the margin is smaller.
+
+**Dump buffer with an AC-coupled source gate.** A 100 kOhm and 1 pF network to the PMOS source of the dump buffer cut its error by about 10%, but left a 140 ns settling tail, and the source then averaged 136 uA at lock, so power read 337 uW. The source is now a plain 80 uA mirror.
+
+**Dump loop gain read 394 degrees.** A break at the dump ota's output left the Miller capacitor closing a positive loop around the ota. The injection now sits at the ota input, behind a 2 kOhm series resistor.
+
+**ota offset at ss_hot.** At 0.75 V and ss_hot the 8 um NMOS input pair ran at 50 to 100 mV of Vds and gave a 15 mV systematic offset. The pair is now 3 um wide.
+
+**core_step too slow.** A 10 ps tstep forced a 10 ps maximum step and the run took over 4 minutes. 100 ps brought it to about 100 s.
+
+## Drawn core
+
+**pSD spacing.** The PMOS units sit 0.24 um apart, under the 0.31 um implant spacing (pSD.b, 6 errors). One pSD now covers the whole row.
+
+**Bias loop of core_dc found a false solution.** With an unbounded behavioural loop setting vbp, the bench settled at vbp of 3.5 kV, where gate current fed R. The bench now clamps vbp to the rails.
+
 ## Benches
 
 **Static-offset search in a dead zone.** A plain secant search diverged where the net charge is flat or reversed near zero. The search now steps outward until two points bracket the null, and then takes secant steps or bisects.
@@ -72,3 +96,48 @@ Every row figure reads the same, except the pump current, which moved by 0.005 u
 ### rppd warnings
 
 The rppd models print "voltage is greater than specified by vmax" in many logs. We sorted every such warning in 30 logs (dc_mismatch, stability and core_startup at the five corners and at the crossings, run with line-buffered output) and found each one between the start and the end of dynamic gmin stepping, or in the first plain Newton attempt of an operating point that then went to gmin stepping. None comes after a converged operating point, in a DC sweep point, an AC analysis or a transient. The kit's model card leaves vmax at the r3_cmc default of 9.9e9 V, so only a diverging iteration can reach it. The warnings were left as they are. The devices that print them are xrdump, xrcomp, xrrep and xrbias in pump_bias and xrdelay in the PFD.
+
+### Schematic and extracted core
+
+Runs of `signoff sim signoff/hibpump.toml BENCH --corner C --samples 0` on the circuit before the replica and dump buffer repairs: "loaded" is the schematic with its estimated wire loads, "extracted" uses the drawn core. The repaired circuit's extracted figures are in the README.
+
+| Corner | mismatch_pct loaded / extracted | offset_ps | ripple_mv | icp_ua |
+|---|---|---|---|---|
+| tt | 0.0426 / 0.0426 | 7.03 / 6.45 | 1.147 / 1.038 | 41.25-42.35 / 41.00-41.96 |
+| ss_cold | 0.0968 / 0.0968 | 0.63 / 7.62 | 1.491 / 1.292 | 41.21-42.45 / 41.42-41.92 |
+| ss_hot | -0.0781 / -0.0781 | 6.40 / 6.42 | 1.011 / 0.926 | 42.54-43.48 / 42.14-42.67 |
+| ff_cold | 0.0550 / 0.0550 | 7.50 / 2.04 | 1.223 / 1.091 | 41.04-42.19 / 40.59-42.06 |
+| ff_hot | 0.0532 / 0.0531 | -2.69 / -6.49 | 1.193 / 0.823 | 40.29-42.16 / 39.86-41.87 |
+
+The offset moves by up to 7 ps against the loaded schematic, and the ripple falls at every corner. The bar lines carry about 1.1 fF more wiring than the true lines, because they run on to the outer inverter, which may explain part of the offset shift.
+
+### Coupling in the drawn core
+
+Wiring capacitance between nets, in fF, from `signoff extract signoff/pump_core.toml` (the devices' own overlap capacitance is in the models).
+
+| Net | up_true | up_bar | dn_true | dn_bar | up_split_n | up_split_p | dn_split_n | dn_split_p |
+|---|---|---|---|---|---|---|---|---|
+| up_drain | 0.172 | 0.156 | 0 | 0 | 0.005 | 0.015 | 0 | 0 |
+| dn_drain | 0 | 0 | 0.184 | 0.165 | 0 | 0 | 0.032 | 0.012 |
+| vctrl | 0.144 | 0.139 | 0.144 | 0.139 | 0.107 | 0.118 | 0.107 | 0.118 |
+
+The true-bar imbalance on a drain is 0.016 fF (UP) and 0.019 fF (DN), against the 0.2 fF of the offset budget's wiring term. vctrl sees about 0.51 fF a side from the driver lines, against the 1.6 fF that would reach the ripple limit.
+
+### Crossings
+
+`make crossings` was run once, on the circuit before the replica and dump buffer repairs (schematic core), and every row that it ran was met. It has not been run on the present circuit, and core_step and dump_hold have never run at the crossings; signoff/pending says so.
+
+| Bench | ff_low_hot | ss_high_cold | ss_cold_bcs | ff_hot_wcs | sf_typical | fs_typical | sf_low_cold | fs_low_cold |
+|---|---|---|---|---|---|---|---|---|
+| dc_mismatch mismatch_pct | 0.044 | 0.073 | 0.097 | 0.053 | 0.047 | 0.040 | 0.107 | 0.047 |
+| pfd_reset reset_ps | 204.6 | 228.5 | 275.2 | 196.7 | 211.5 | 226.1 | 248.3 | 268.4 |
+| lf_measure icp_ua | 39.86-39.87 | 39.89-39.90 | 39.87 | 39.88-39.89 | 39.88 | 39.87-39.88 | 39.88 | 39.87-39.88 |
+| stability replica / buffer (deg) | 71.1 / 84.1 | 58.0 / 81.9 | 72.2 / 79.3 | 80.3 / 84.1 | 75.8 / 83.0 | 76.0 / 83.2 | 67.0 / 81.0 | 66.8 / 81.0 |
+| core_startup startup_ns | 83.8 | 104.3 | 146.9 | 75.4 | 100.4 | 90.4 | 111.2 | 115.2 |
+| spo offset_ps | | | 4.26 | | | | | 5.40 |
+
+spo runs at ss_cold_bcs, which has the slowest switch edges against a reset pulse shortened by bcs passives and the least pump current, and at fs_low_cold, which has the slowest PMOS halves and the slowest dump buffer.
+
+### Fine charge sweep
+
+`make qsweep_fine` (schematic, before the repairs, 10 min 35 s on 2 cores): no reversal at tt or ss_cold. The least gain of a 10 ps step within 100 ps of zero is 84.4% (tt) and 108% (ss_cold), and 74.7% (tt) and 59.6% (ss_cold) anywhere over -2 to +2 ns. From 100 to 350 ps, where the pulses pass the reset width, the gain is 80 to 121% at tt and 65 to 130% at ss_cold.
