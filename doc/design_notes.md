@@ -46,6 +46,8 @@ Figures in this section are from `signoff sim signoff/hibpump.toml BENCH --corne
 
 **Dump loop gain read 394 degrees.** A break at the dump ota's output left the Miller capacitor closing a positive loop around the ota. The injection now sits at the ota input, behind a 2 kOhm series resistor.
 
+**Power at lock over its limit.** The class-A dump buffer's 80 uA source took the power at tt to 315.6 uW against 300 uW (signoff run on a clean clone, extracted core). A 60 uA source brought it under the limit, but dump_hold then read 52.5 mV at ss_hot and 53.9 mV at ff_hot against 50 mV (signoff sim, one corner each), so the 80 uA source was kept and the power row stands in signoff/pending until a buffer of lower quiescent current is built.
+
 **ota offset at ss_hot.** At 0.75 V and ss_hot the 8 um NMOS input pair ran at 50 to 100 mV of Vds and gave a 15 mV systematic offset. The pair is now 3 um wide.
 
 **core_step too slow.** A 10 ps tstep forced a 10 ps maximum step and the run took over 4 minutes. 100 ps brought it to about 100 s.
