@@ -32,25 +32,32 @@ XNrep_cn rep_vcn rep_vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 
 
 * DUMP BUFFER
 * Two stages: the ota drives the gate of a common-source NMOS that sinks from
-* dump against an 80 uA PMOS source, so the buffer sources and sinks more
-* than the 40 uA of one pump side. The loop-gain injection sits at the ota
-* input, because a break at the ota output would leave the Miller capacitor
-* closing a positive loop around the ota.
+* dump, and a copy of the sink current turns the PMOS source down as the sink
+* turns up (push-pull), so both halves carry the 40 uA of one pump side and
+* the output transconductance is about 1.8 times that of the sink alone. The
+* source carries 7.9 (I_B - I_sink / 9.7): 61 uA in each half at rest (tt),
+* and 40 uA of either sign moves the sink between 39 and 83 uA. The class-A
+* buffer before it needed an 80 uA source for the same hold. The loop-gain injection
+* sits at the ota input, because a break at the ota output would leave the
+* Miller capacitor closing a positive loop around the ota.
 XRdump dump dump_sense vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
 Xdump_ota dump_sense vctrl dump_out dump_ntail dump_ptail dump_vcn vdd vss ota
 XNdump_tail1 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 4 uA per pair
 XNdump_tail2 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u
 XPdump_tail1 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XPdump_tail2 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
-XNdump_sink dump dump_out vss vss sg13_lv_nmos w=28u l=0.5u ng=4   ; 40 to 120 uA, weak inversion for gm
-XPdump_source dump dump_src vdd vdd sg13_lv_pmos w=48u l=1u ng=12   ; 16 times XPdump_ref, 80 uA
-XCdump_comp dump dump_comp cap_cmim w=26u l=26u   ; 1 pF Miller capacitor
+XNdump_sink dump dump_out vss vss sg13_lv_nmos w=28u l=0.5u ng=4   ; 61 uA at rest, 39 to 83 uA in one-sided pulses
+XNdump_copy dump_copy dump_out vss vss sg13_lv_nmos w=3.5u l=0.5u   ; a 9.7th of the sink (narrower fingers)
+XPcopy_diode dump_copy dump_copy vdd vdd sg13_lv_pmos w=3u l=1u
+XPcopy_mirror dump_src dump_copy vdd vdd sg13_lv_pmos w=3u l=1u   ; takes the copy out of I_B
+XPdump_diode dump_src dump_src vdd vdd sg13_lv_pmos w=3u l=1u   ; carries I_B less the copy
+XPdump_source dump dump_src vdd vdd sg13_lv_pmos w=24u l=1u ng=6   ; 8 times XPdump_diode
+XCdump_comp dump dump_comp cap_cmim w=31u l=31u   ; 1.4 pF Miller capacitor, phase margin above 60 degrees with the larger output gm
 XRdump_comp dump_comp dump_out vss rppd w=0.5u l=10u b=0   ; 5 kOhm, its zero lifts the phase near unity gain
-XCdump dump vss cap_cmim w=50u l=50u   ; 3.75 pF holds dump at the switching edges
+XCdump dump vss cap_cmim w=61u l=61u   ; 5.5 pF holds dump at the switching edges and through the first ns of a long pulse
 
 * DUMP BUFFER BIAS
-XNdump_ref dump_src vbn vss vss sg13_lv_nmos w=5u l=5u   ; 5 uA
-XPdump_ref dump_src dump_src vdd vdd sg13_lv_pmos w=3u l=1u
+XNdump_ref dump_src vbn vss vss sg13_lv_nmos w=11u l=5u   ; I_B, 14 uA, sets the rest current
 XNdump_bp dump_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
 XPdump_bp dump_vbp dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XPdump_bn dump_vbn dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
@@ -76,6 +83,7 @@ Xw_rep_out rep_out vss cparasitic c=2f
 Xw_dump_out dump_out vss cparasitic c=2f
 Xw_dump_sense dump_sense vss cparasitic c=2f
 Xw_dump_src dump_src vss cparasitic c=2f
+Xw_dump_copy dump_copy vss cparasitic c=2f
 Xw_follow follow vss cparasitic c=2f
 Xw_dump_comp dump_comp vss cparasitic c=2f
 Xw_rep_vbp rep_vbp vss cparasitic c=2f
