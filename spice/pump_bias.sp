@@ -70,12 +70,13 @@ XNdump_cn dump_vcn dump_vcn vss vss sg13_lv_nmos w=1u l=4u
 * offset of the wrong sign then holds vbp at vdd. This lasts through most of
 * the pump-up from a discharged filter, because C1 trails vctrl by the drop
 * across the filter resistor. XPsense copies a quarter of an UP unit against
-* 0.8 uA. Once the UP current falls below about a third of its nominal value,
+* 0.74 uA. Once the UP current falls below about 30% of its nominal value,
 * start goes low and XPstart pulls vbp down. In normal operation the loop
 * keeps the UP current at 100%, so XPstart is off over the whole control
-* range.
+* range. A trip at a third left 3.9 nA in XPstart as vctrl passed 0.3 V at
+* ff_hot with wcs passives.
 XPsense start vbp vdd vdd sg13_lv_pmos w=4u l=2u   ; quarter unit, 2.5 uA in normal operation
-XNsense start rep_vbn vss vss sg13_lv_nmos w=1u l=6u   ; 0.8 uA, trips below about 33% of the UP current
+XNsense start rep_vbn vss vss sg13_lv_nmos w=1u l=6.5u   ; 0.74 uA, trips below about 30% of the UP current
 XPstart vbp start vss vdd sg13_lv_pmos w=10u l=0.5u   ; pulls vbp down only while XPsense is starved, wide enough to beat the ota
 
 * WIRE LOADS
