@@ -51,7 +51,7 @@ The pump core keeps its UP (PMOS) and DN (NMOS) sources on at all times and stee
 
 The sources are long-channel unit devices, four for 40 uA against one of 10 uA. The 10 uA at ibias sets vbn through an NMOS diode unit. A replica branch of one PMOS and one NMOS unit, each behind an always-on unit switch, meets at node R. The replica ota drives vbp until R equals the loop filter's C1 node, which equals vctrl at lock and moves at most a few mV/ns, so the loop never has to follow a pump pulse. R is tied to C1 through 25 kOhm and a 5 pF blocking capacitor, so a move of C1 is carried to R without any help from vbp, and 2 pF on vbp makes it the dominant pole. A start-up device pulls vbp down while the UP current is below about a third of its nominal value, which can only happen near vctrl = 0 V, so the loop always pumps up from a discharged filter.
 
-The dump buffer is an ota driving a common-source NMOS sink against an 80 uA PMOS source, so it sinks or sources the full 40 uA of one side while the other is steered to vctrl. Each ota has a bias line of its own.
+The dump buffer is an ota driving a common-source NMOS sink and a PMOS source in push-pull. A copy of the sink current is taken out of the source's mirror, so the source turns down as the sink turns up, and the buffer sinks or sources the full 40 uA of one side while the other is steered to vctrl, with 61 uA in each half at rest. Each ota has a bias line of its own.
 
 The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four plates), with 1.82 pF of cap_cmim in shunt. The pump adds about 0.18 pF at vctrl, so the block presents 2 pF.
 

@@ -38,15 +38,24 @@ Figures in this section are from `signoff sim signoff/hibpump.toml BENCH --corne
 
 **Replica loop still moved after the C1 reference.** Referencing the replica ota to C1 removed the slewing, but the 2.4 pF Miller capacitor sat between vbp and R. When R followed C1 after a 15 ns pulse, the capacitor coupled most of that move onto vbp, and the UP current ran 12.4% high (core_step, tt). A cancelling capacitor from C1 to R took it to 6.2% at tt and 8.5% at ff_cold, with 48.8 degrees of margin at ff_cold; smaller Miller capacitors (8.8% at 57.9 degrees, 6.5% at 39 degrees) and other nulling resistors (5.6 to 6.9% at about 43 degrees) did no better. We took the Miller capacitor off R, tied R to C1 through 25 kOhm and a 5 pF blocking capacitor, and made 2 pF on vbp the dominant pole. The blocking capacitor keeps the ota offset from flowing into C1. step_error_pct is now within about 4% at every corner, with the pump core extracted (README).
 
-**Start-up slowed by the C1 reference.** C1 trails vctrl by the drop across the filter resistor during pump-up, so the start-up device carried the pump-up, which took 381 ns at ss_cold, and 3 of 10 ss_cold samples missed 400 ns. The start-up device is now 10 um wide and trips at about a third of the UP current. The margin is thin (see the start-up rows).
+**Start-up slowed by the C1 reference.** C1 trails vctrl by the drop across the filter resistor during pump-up, so the start-up device carried the pump-up, which took 381 ns at ss_cold, and 3 of 10 ss_cold samples missed 400 ns. The start-up device is now 10 um wide and trips at about a third of the UP current (30% since the entry on the start-up device below). The margin is thin (see the start-up rows).
 
 **Start-up leakage at ff_hot.** With 2.5 pF on vbp the ota slewed vbp too slowly as vctrl passed 0.3 V during pump-up, and the start-up device carried 1.1 nA at ff_hot (row startup_off, 1000 pA). A larger blocking capacitor (20 kOhm and 7.5 pF) made it 1.5 nA. With 2 pF on vbp and 25 kOhm and 5 pF it reads 0.70 nA, against 0.42 nA before the repair, so the margin is smaller.
 
-**Dump buffer with an AC-coupled source gate.** A 100 kOhm and 1 pF network to the PMOS source of the dump buffer cut its error by about 10%, but left a 140 ns settling tail, and the source then averaged 136 uA at lock, so power read 337 uW. The source is now a plain 80 uA mirror.
+**Dump buffer with an AC-coupled source gate.** A 100 kOhm and 1 pF network to the PMOS source of the class-A dump buffer cut its error by about 10%, but left a 140 ns settling tail, and the source then averaged 136 uA at lock, so power read 337 uW.
 
 **Dump loop gain read 394 degrees.** A break at the dump ota's output left the Miller capacitor closing a positive loop around the ota. The injection now sits at the ota input, behind a 2 kOhm series resistor.
 
-**Power at lock over its limit.** The class-A dump buffer's 80 uA source took the power at tt to 315.6 uW against 300 uW (signoff run on a clean clone, extracted core). A 60 uA source brought it under the limit, but dump_hold then read 52.5 mV at ss_hot and 53.9 mV at ff_hot against 50 mV (signoff sim, one corner each), so the 80 uA source was kept and the power row stands in signoff/pending until a buffer of lower quiescent current is built.
+**Power at lock over its limit.** The class-A dump buffer's 80 uA source took the power at tt to 315.6 uW against 300 uW (signoff run on a clean clone, extracted core). A 60 uA source brought it under the limit, but dump_hold then read 52.5 mV at ss_hot and 53.9 mV at ff_hot against 50 mV (signoff sim, one corner each). The dump node sagged for about 8 ns at the start of a one-sided pulse, while the ota moved the sink gate by about 50 mV (hand run, ss_hot). We then tried, each with `signoff sim` at the named corners and the core extracted:
+
+- a 0.6 pF Miller capacitor with the 60 uA source: dump_hold 52.8 mV at ss_hot, and the buffer margin fell to 27.3 degrees at ff_cold;
+- a sink of twice the width with the 60 uA source: 49.8 mV at ss_hot and 57.0 mV at ff_hot;
+- 7.5 pF on dump with the 60 uA source: 38.6 and 41.9 mV, 45.1 degrees at ff_cold, and with a 1.4 pF Miller capacitor 61 degrees, but step_recovery then read 5.8% at ss_hot, and with a 7.5 kOhm nulling resistor 10.1% at ff_hot, because dump overshot after the 15 ns pulse and the next pulse shared that error with the drain capacitance;
+- a push-pull output, in which a copy of the sink current is taken out of the source's mirror, so the source turns down as the sink turns up. With I_B set for about 57 uA at rest, a 1.4 pF Miller capacitor and 3.75 pF on dump, dump_hold read 52.2 mV at ff_hot. With 5.5 pF on dump, 46.8 mV and step_recovery 5.1% at ff_hot. Three tails per ota pair instead of two made dump_hold worse (55.3 mV at ff_hot) and the power 292 uW.
+
+The buffer is now the push-pull version with 61 uA in each half at rest, a 1.4 pF Miller capacitor and 5.5 pF on dump. A signoff run of the whole configuration (extracted core) read 292.97 uW at tt, dump_hold at most 42.6 mV (ff_hot), step_recovery -3.8 to +3.4% and a buffer margin of at least 65.0 degrees. The output transconductance is about 1.8 times that of the sink alone, and this, not the rest current, is what holds dump. At tt the supply carries 168 uA with the PFD idle (hand run, operating point, schematic core) and 244 uA on average at lock, so about 76 uA is the switching current of the drivers and the PFD.
+
+**Start-up device still on at vctrl 0.3 V.** The crossings run of the push-pull circuit read 3.9 nA in the start-up device at ff_hot with wcs passives (row startup_off, 1000 pA), as vctrl passed 0.3 V during pump-up. The device was still switching off there, falling about a decade every 13 mV of vctrl. A sense current of 0.64 uA (trip at about 27%) made it 1.2 pA, but the pump-up at ss_cold took 355 ns against 335 ns. The sense device is now 6.5 um long (0.74 uA, trip at about 30%): 139 pA at ff_hot_wcs, 338 ns at ss_cold and at most 374 ns in the 10 ss_cold samples (signoff sim, core_startup).
 
 **ota offset at ss_hot.** At 0.75 V and ss_hot the 8 um NMOS input pair ran at 50 to 100 mV of Vds and gave a 15 mV systematic offset. The pair is now 3 um wide.
 
@@ -139,6 +148,10 @@ The true-bar imbalance on a drain is 0.016 fF (UP) and 0.019 fF (DN), against th
 | spo offset_ps | | | 4.26 | | | | | 5.40 |
 
 spo runs at ss_cold_bcs, which has the slowest switch edges against a reset pulse shortened by bcs passives and the least pump current, and at fs_low_cold, which has the slowest PMOS halves and the slowest dump buffer.
+
+### Monte Carlo of 300 samples
+
+`make mc300` (300 mismatch samples of dc_mismatch at tt, 1.08 V, 27 C, pump core extracted, on the commit with the push-pull dump buffer and before the start-up trim, which leaves the start-up device off in this DC bench): sigma 0.80% at vctrl 0.55 V, mean and 3 sigma -2.39 to +2.39%, worst sample -2.29 to +2.39% at 0.55 V and -2.29 to +2.65% over 0.35 to 0.75 V. The UP current spread is 0.39 uA (sigma) and the DN current 0.26 uA. The 40-sample row of the signoff run read -2.40 to +2.31% on the same extracted core, and the first cut's 300 samples on the schematic read -2.43 to +2.49%.
 
 ### Fine charge sweep
 
