@@ -136,16 +136,21 @@ The true-bar imbalance on a drain is 0.016 fF (UP) and 0.019 fF (DN), against th
 
 ### Crossings
 
-`make crossings` was run once, on the circuit before the replica and dump buffer repairs (schematic core), and every row that it ran was met. It has not been run on the present circuit, and core_step and dump_hold have never run at the crossings; signoff/pending says so.
+`make crossings LONG_JOBS=3` on commit c452091's circuit (push-pull dump buffer, start-up trip at 30%), with the pump core extracted from its layout and the rest schematic. Every row that it ran was met. The run before the bias repairs (schematic core) also met every row that it ran, without core_step and dump_hold. The first run on the push-pull circuit read 3.9 nA for startup_off at ff_hot_wcs, which the start-up trim mended (entry above). The case stays in the table as the row startup_off at that crossing.
 
-| Bench | ff_low_hot | ss_high_cold | ss_cold_bcs | ff_hot_wcs | sf_typical | fs_typical | sf_low_cold | fs_low_cold |
+| Bench figure | ff_low_hot | ss_high_cold | ss_cold_bcs | ff_hot_wcs | sf_typical | fs_typical | sf_low_cold | fs_low_cold |
 |---|---|---|---|---|---|---|---|---|
-| dc_mismatch mismatch_pct | 0.044 | 0.073 | 0.097 | 0.053 | 0.047 | 0.040 | 0.107 | 0.047 |
+| dc_mismatch mismatch_pct | 0.039 | 0.031 | 0.030 | 0.048 | 0.029 | 0.027 | 0.049 | 0.026 |
 | pfd_reset reset_ps | 204.6 | 228.5 | 275.2 | 196.7 | 211.5 | 226.1 | 248.3 | 268.4 |
-| lf_measure icp_ua | 39.86-39.87 | 39.89-39.90 | 39.87 | 39.88-39.89 | 39.88 | 39.87-39.88 | 39.88 | 39.87-39.88 |
-| stability replica / buffer (deg) | 71.1 / 84.1 | 58.0 / 81.9 | 72.2 / 79.3 | 80.3 / 84.1 | 75.8 / 83.0 | 76.0 / 83.2 | 67.0 / 81.0 | 66.8 / 81.0 |
-| core_startup startup_ns | 83.8 | 104.3 | 146.9 | 75.4 | 100.4 | 90.4 | 111.2 | 115.2 |
-| spo offset_ps | | | 4.26 | | | | | 5.40 |
+| lf_measure icp_ua | 39.86-39.87 | 39.89-39.90 | 39.87 | 39.88-39.89 | 39.88 | 39.87-39.88 | 39.88 | 39.87 |
+| stability replica / buffer (deg) | 55.3 / 70.3 | 56.1 / 78.3 | 55.2 / 75.5 | 59.7 / 77.9 | 57.9 / 75.6 | 58.1 / 76.2 | 56.3 / 76.5 | 56.2 / 79.0 |
+| core_startup startup_ns | 254.1 | 287.5 | 299.0 | 264.4 | 286.4 | 281.9 | 292.6 | 273.0 |
+| core_startup startup_leak_pa | 0.76 | 2.5e-12 | 1.4e-12 | 139.4 | 5.5e-5 | 2.0e-5 | 1.7e-9 | 2.1e-11 |
+| core_step step_error_pct | 4.32 | -2.63 | -2.19 | 2.21 | -2.65 | -2.28 | -3.00 | -2.13 |
+| core_step free_gain_pct | -1.29 | -3.41 | 0.89 | -1.22 | -1.66 | -2.39 | -0.60 | -0.51 |
+| core_step startup_peak_na | 3.1e-5 | 8.9e-17 | 8.4e-17 | 3.3e-5 | 2.2e-9 | 6.4e-11 | 8.8e-14 | 8.8e-16 |
+| dump_hold dump_error_mv | 42.8 | 28.4 | 27.1 | 40.2 | 28.3 | 28.9 | 27.6 | 27.9 |
+| spo offset_ps | | | 6.34 | | | | | 4.69 |
 
 spo runs at ss_cold_bcs, which has the slowest switch edges against a reset pulse shortened by bcs passives and the least pump current, and at fs_low_cold, which has the slowest PMOS halves and the slowest dump buffer.
 
