@@ -26,7 +26,7 @@ Before any circuit was drawn, the plan went to reviewers who had no part in it a
      - high
      - With an exact replica at a fixed 0.55 V the kit's NMOS at L = 4 um moves by -3.9% and +3.2% at the ends of the control range, which gives about 4% of mismatch there. A fixed-reference NMOS-input amplifier cannot follow vctrl.
      - The replica ota compares R with vctrl and drives vbp. It has NMOS and PMOS input pairs in parallel for the 0.3 to 0.8 V range at ss_cold and 1.08 V.
-     - dc_mismatch (run): worst mismatch over 0.35 to 0.75 V is 0.04 to 0.10% at the five corners, and -0.43% over 0.3 to 0.8 V (ss_hot). stability (run): replica loop 62.0 to 84.7 degrees, dump loop 78.8 to 85.5 degrees.
+     - dc_mismatch (run): worst mismatch over 0.35 to 0.75 V is 0.027 to 0.048% at the five corners, and at most 0.054% over 0.3 to 0.8 V (ff_hot). stability (run): replica loop 54.1 to 59.9 degrees, dump loop 65.0 to 84.4 degrees.
    * - R4
      - medium
      - A copy of the whole 40 uA switch in a 10 uA branch drops a quarter of the voltage, so the output settles near 31.8 uA and the two sides differ by about 4.5%.
@@ -36,12 +36,12 @@ Before any circuit was drawn, the plan went to reviewers who had no part in it a
      - medium
      - NMOS units of L = 2 um give a sigma of about 1.9% per pair, so 3 sigma is about 6.6% before the mean.
      - NMOS units of L = 5 um, PMOS units of 2 um, switch copies from units, for a target of 4%.
-     - mismatch_mc (run): 40 samples at 1.08 V, mean and 3 sigma from -2.23 to +1.91%. ``make mc300``: 300 samples at 1.08 V, sigma 0.82% at vctrl 0.55 V, mean and 3 sigma from -2.43 to +2.49%, worst sample +2.94%.
+     - mismatch_mc (run, extracted core): 40 samples at 1.08 V, mean and 3 sigma from -2.40 to +2.31%. ``make mc300`` (extracted core): 300 samples at 1.08 V, sigma 0.80% at vctrl 0.55 V, mean and 3 sigma from -2.39 to +2.39%, worst sample +2.65% over 0.35 to 0.75 V. The first cut's schematic gave -2.43 to +2.49%.
    * - R6
      - medium
      - The offset terms summed to the 20 ps limit itself, and they add linearly at a corner. The reset pulse varies more than two times over the corners.
      - A budget of 13 ps as a linear sum, and the reset pulse held inside a window.
-     - spo (run): +7.0 ps at tt, +0.9 (ss_cold), +6.4 (ss_hot), +7.5 (ff_cold) and -2.7 ps (ff_hot), inside the 13 ps budget. Mismatch at 0.55 V is at most 0.05%. pfd_reset (review): reset pulse 171 to 311 ps, longer than planned at the ss corners (design notes).
+     - spo (run): +0.1 ps at tt, +5.0 (ss_cold), +2.8 (ss_hot), +1.3 (ff_cold) and +3.4 ps (ff_hot), inside the 16 ps budget (13 ps and the wiring term of C1). Mismatch at 0.55 V is at most 0.05%. pfd_reset (review): reset pulse 171 to 311 ps, longer than planned at the ss corners (design notes).
    * - R7
      - medium
      - At ss_cold Vtn + Vtp is above the supply, so the driver inverter and the TG switch at different input levels and the UP window is 10 to 20 ps wider than DN.
@@ -55,8 +55,8 @@ Before any circuit was drawn, the plan went to reviewers who had no part in it a
    * - S1
      - high
      - Second review. The replica loop sets the UP current equal to the DN replica's at Vds = vctrl, which is zero at 0 V. With a discharged filter, an ota offset that asks for R below vctrl holds vbp at vdd, the UP source stays off and the PLL never starts. A power bench ramped from 0 V reads the dead pump about 60 uW low.
-     - A start-up device senses a quarter-size copy of an UP unit and pulls vbp down while the UP current is below about a third of nominal. In the control range the loop holds the full current and the device is off. The power bench starts at the 0.55 V lock point.
-     - core_startup (run, rows startup, startup_mc and startup_off): vctrl reaches 0.35 V from 0 V in 212.7 to 335.6 ns at the five corners, and 247.9 to 351 ns in 10 mismatch samples at tt and at ss_cold. The first cut sampled tt alone, on the false reason that the kit draws mismatch only there; it draws it at each row's corners, and ss_cold gives the weakest start. The device carries at most 701.5 pA over 0.3 to 0.8 V.
+     - A start-up device senses a quarter-size copy of an UP unit and pulls vbp down while the UP current is below about 30% of nominal. In the control range the loop holds the full current and the device is off. The power bench starts at the 0.55 V lock point.
+     - core_startup (run, rows startup, startup_mc and startup_off): vctrl reaches 0.35 V from 0 V in 222.3 to 352.3 ns at the five corners, and 250.0 to 374.1 ns in 10 mismatch samples at tt and at ss_cold. The first cut sampled tt alone, on the false reason that the kit draws mismatch only there; it draws it at each row's corners, and ss_cold gives the weakest start. The device carries at most 8.6 pA over 0.3 to 0.8 V, and 139.4 pA at the crossing ff_hot_wcs.
 
 Review of the first cut
 -----------------------
@@ -76,32 +76,32 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - high
      - The replica loop slewed R at about 4 mV/ns while a pump pulse moves vctrl at 20 mV/ns. After a 15 ns UP pulse in the filter the next pulse carried 1.38 times its charge, the start-up device conducted after vctrl was returned from near vdd, and pulses in a free filter delivered up to 24.8 fC more than with vctrl held.
      - The replica ota compares R with the filter's C1 node, which equals vctrl at lock and moves slowly. R is tied to C1 through 25 kOhm and a 5 pF blocking capacitor, and vbp carries 2 pF as the dominant pole, so a move of C1 reaches R without moving vbp. With a Miller capacitor at R instead, vbp still moved about 10 mV after the long pulse (12.4% step error with the C1 reference alone, 6.2% with a cancelling capacitor from C1 to R).
-     - core_step (run): step_error_pct -3.3 to +4.1% (row step_recovery, 5%), free_gain_pct -2.8 to +1.0% (row free_gain, 5%), start-up device at most 3.6e-5 nA (row startup_quiet, 10 nA). stability: replica loop 54.1 to 60.0 degrees.
+     - core_step (run): step_error_pct -3.7 to +3.5% (row step_recovery, 5%), free_gain_pct -2.8 to +0.7% (row free_gain, 5%), start-up device at most 3.3e-5 nA (row startup_quiet, 10 nA). stability: replica loop 54.1 to 60.0 degrees.
    * - F2
      - high
      - The dump ota sourced about 17 uA, but the dump node must take the other side's full 40 uA while one side is steered to vctrl, so dump fell to 0.05 V with UP held. The two otas shared their bias lines.
-     - A two-stage dump buffer: the ota drives an NMOS sink against an 80 uA PMOS source. A class-AB stage was ruled out because two PMOS gate drops and headroom take about 1.0 V of 1.08 V at ss_cold. Each ota has a bias line of its own. Power rose from 172 to 315.6 uW at tt, over the 300 uW limit, and a 60 uA source missed dump_hold at ss_hot and ff_hot, so the power row stands in signoff/pending.
-     - dump_hold (run): dump within 27.2 to 44.1 mV of vctrl during one-sided 10 ns pulses at 0.35, 0.55 and 0.75 V (row dump_hold, 50 mV). stability: dump loop 59.3 to 72.5 degrees. power 315.6 (the locked limit of 300 uW is missed and the row is pending) uW at tt.
+     - A two-stage dump buffer in push-pull: the ota drives an NMOS sink, and a copy of the sink current is taken out of the PMOS source's mirror, so the source turns down as the sink turns up. Both halves rest at 61 uA, and the output transconductance is about 1.8 times that of the sink alone. A class-A version with an 80 uA source held dump as well but drew 315.6 uW at tt, and a floating class-AB stage was ruled out because two gate drops and headroom take about 1.0 V of 1.08 V at ss_cold. Each ota has a bias line of its own.
+     - dump_hold (run): dump within 25.4 to 42.6 mV of vctrl during one-sided 10 ns pulses at 0.35, 0.55 and 0.75 V (row dump_hold, 50 mV), and within 42.8 mV at the crossings. stability: dump loop 65.0 to 84.4 degrees. power 293.7 uW at tt (limit 300 uW).
    * - F3
      - medium
      - The ota inputs put about 0.45 pF on vctrl, so the shunt was 2.45 pF and the third pole about 18% low.
      - The replica ota moved to C1, and the shunt capacitor is 1.82 pF, because the pump still adds about 0.18 pF.
-     - vctrl_cap (run): 1.985 to 2.045 pF from 5 to 20 MHz at tt (row shunt_cap, 1.9 to 2.1 pF). The planted fault that draws C2 at the full 2 pF is caught by this row.
+     - vctrl_cap (run): 1.992 to 2.050 pF from 5 to 20 MHz at tt (row shunt_cap, 1.9 to 2.1 pF). The planted fault that draws C2 at the full 2 pF is caught by this row.
    * - F4
      - medium
      - qsweep stepped by 250 ps beyond 100 ps, so 100 to 250 ps, where the pulses pass the reset width, was never sampled.
      - 50 ps steps over -2 to +2 ns and 10 ps steps within 100 ps, those held two cycles and measured in the second. ``make qsweep_fine`` takes 10 ps steps everywhere at tt and ss_cold.
-     - qsweep (run): no reversal at any corner, least gain of a 10 ps step 74.3% (ff_cold) to 97.7%. qsweep_fine (schematic, before the repairs): no reversal, least gain 84.4% (tt) and 108% (ss_cold) within 100 ps, 59.6% or more anywhere.
+     - qsweep (run): no reversal at any corner, least gain of a 10 ps step 69.0% (ff_hot) to 97.7%. qsweep_fine (schematic, before the repairs): no reversal, least gain 84.4% (tt) and 108% (ss_cold) within 100 ps, 59.6% or more anywhere.
    * - C1
      - high
      - A driver line that couples 1 fF more to a source drain than its complement leaves about 0.66 fC a cycle, about 16 ps of offset.
      - up_drain runs on Metal2 between vdd shields and dn_drain between the vss source lines. No driver line crosses a drain, and each true and bar pair runs side by side. The offset budget carries a wiring term of 3 ps (0.2 fF of imbalance a drain).
-     - Extraction: true minus bar coupling 0.016 fF on up_drain and 0.019 fF on dn_drain (design notes). spo on the extracted core (run): -1.02 to +5.23 ps.
+     - Extraction: true minus bar coupling 0.016 fF on up_drain and 0.019 fF on dn_drain (design notes). spo on the extracted core (run): +0.1 to +5.0 ps.
    * - C2
      - medium
      - Each fF from a driver line onto vctrl gives about 0.47 mV of ripple at 1.08 V, doubled by the mirrored half.
      - vctrl runs on Metal3 over a vss shield between the two groups. Inside each switch group, about 9 um a side, it is not over the shield, where the Metal2 strips join.
-     - Extraction: about 0.51 fF a side from every driver line. ripple on the extracted core (run): 1.00 to 1.46 mV.
+     - Extraction: about 0.51 fF a side from every driver line. ripple on the extracted core (run): 0.99 to 1.49 mV.
    * - C3
      - medium
      - The start-up sample row sampled tt alone on the false reason that the kit draws mismatch only there. ss_cold gives the weakest start.
@@ -111,5 +111,5 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - medium
      - Seeds are dealt in netlist order, so the split and the flat extracted core draw new samples, and mismatch_mc can move by about 0.3 point with nothing wrong.
      - The corner rows were compared across the split (design notes). mismatch_mc runs on the extracted core.
-     - Split at tt: every row figure equal, the pump current within 0.005 uA. mismatch_mc (run, extracted core): mean and 3 sigma -2.40 to +2.31%. ``make mc300`` was not run again after the repairs; the first cut gave -2.43 to +2.49%.
+     - Split at tt: every row figure equal, the pump current within 0.005 uA. mismatch_mc (run, extracted core): mean and 3 sigma -2.40 to +2.31%. ``make mc300`` on the extracted core: mean and 3 sigma -2.39 to +2.39% (design notes), against -2.43 to +2.49% for the first cut's schematic.
 

@@ -17,29 +17,29 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
 
 ## Results
 
-Every figure below is from `signoff run signoff/hibpump.toml` on this commit's circuit (clean clone, .ci/run), with the pump core extracted from its layout and every other block schematic with estimated wire loads, worst over the corners that the row names. The run ends SIGNOFF OPEN: the model and its agreement row are not built yet, and the power at lock misses its limit.
+Every figure below is from `signoff run signoff/hibpump.toml` on commit 6b4a263 (clean clone, .ci/run), with the pump core extracted from its layout and every other block schematic with estimated wire loads, worst over the corners that the row names. signoff's own tables label these figures "schematic" because not every cell is drawn. The run ends SIGNOFF OPEN: the model and its agreement row are not built yet.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
 | Current mismatch, vctrl 0.35 to 0.75 V | within 2.5% | 0.048% | ff_hot | extracted core |
 | Current mismatch, mean and 3 sigma of 40 samples at 1.08 V | within 6% | -2.40% | tt | extracted core |
 | Current mismatch, vctrl 0.3 to 0.8 V (stretch) | within 1.5% | 0.054% | ff_hot | extracted core |
-| Static phase offset, vctrl 0.55 V | within 20 ps | 5.2 ps | ss_cold | extracted core |
-| vctrl ripple at the offset skew | at most 3 mV | 1.46 mV | ss_cold | extracted core |
+| Static phase offset, vctrl 0.55 V | within 20 ps | 5.0 ps | ss_cold | extracted core |
+| vctrl ripple at the offset skew | at most 3 mV | 1.49 mV | ss_cold | extracted core |
 | Reversals of charge from -2 to +2 ns | 0 | 0 | all | extracted core |
-| Least gain of a 10 ps step within 100 ps | at least 50% | 74.3% | ff_cold | extracted core |
-| Power at lock, 1.2 V, 27 C | at most 300 uW | 315.6 uW, missed | tt | extracted core |
-| Pump current at 1 ns either way, tt | 36 to 44 uA | 40.3 to 40.9 uA | tt | extracted core |
-| Pump current at 1 ns either way | 34 to 46 uA | 39.6 to 41.7 uA | all | extracted core |
+| Least gain of a 10 ps step within 100 ps | at least 50% | 69.0% | ff_hot | extracted core |
+| Power at lock, 1.2 V, 27 C | at most 300 uW | 293.7 uW | tt | extracted core |
+| Pump current at 1 ns either way, tt | 36 to 44 uA | 40.6 to 41.1 uA | tt | extracted core |
+| Pump current at 1 ns either way | 34 to 46 uA | 39.4 to 41.9 uA | all | extracted core |
 | Replica loop phase margin | at least 45 degrees | 54.1 degrees | ff_cold | extracted core |
-| Dump buffer loop phase margin | at least 45 degrees | 59.3 degrees | ff_cold | extracted core |
-| Pump-up from 0 V to 0.35 V | at most 400 ns | 335.6 ns | ss_hot | extracted core |
-| Pump-up in 10 samples at tt and ss_cold | at most 400 ns | 351 ns | ss_cold | extracted core |
+| Dump buffer loop phase margin | at least 45 degrees | 65.0 degrees | ff_cold | extracted core |
+| Pump-up from 0 V to 0.35 V | at most 400 ns | 352.3 ns | ss_hot | extracted core |
+| Pump-up in 10 samples at tt and ss_cold | at most 400 ns | 374.1 ns | ss_cold | extracted core |
 | Model agreement with the transistors | within 5% | not measured | | |
 
 The power figure counts the vdd supply alone. The 10 uA reference at ibias comes from the bench and draws another 12 uW at 1.2 V, which the figure leaves out.
 
-The project's own rows, from the same run: recovery of 1 ns pulses after a 15 ns pulse within -3.3 to +4.1% (limit 5%), single pulses in a free filter within -2.8 to +1.0% of the held charge (5%), the start-up device at most 3.6e-5 nA during those runs (10 nA) and at most 701.5 pA over vctrl 0.3 to 0.8 V (1000 pA), dump within 44.1 mV of vctrl during one-sided 10 ns pulses (50 mV), 1.985 to 2.045 pF of shunt capacitance at vctrl at tt (1.9 to 2.1 pF), and the pump measurement's known answer of 40 uA read as 39.86 to 39.90 uA. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the core alone gives a mismatch within 0.003% with an exact replica loop. The core measures 125.4 x 33.2 um. `make mc300` was last run on the first cut, with the schematic core (-2.43 to +2.49%), and not on this circuit.
+The project's own rows, from the same run: recovery of 1 ns pulses after a 15 ns pulse within -3.7 to +3.5% (limit 5%), single pulses in a free filter within -2.8 to +0.7% of the held charge (5%), the start-up device at most 3.3e-5 nA during those runs (10 nA) and at most 8.6 pA over vctrl 0.3 to 0.8 V (1000 pA), dump within 42.6 mV of vctrl during one-sided 10 ns pulses (50 mV), 1.992 to 2.050 pF of shunt capacitance at vctrl at tt (1.9 to 2.1 pF), and the pump measurement's known answer of 40 uA read as 39.86 to 39.90 uA. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the core alone gives a mismatch within 0.003% with an exact replica loop. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core) gives a mean and 3 sigma of -2.39 to +2.39%, and `make crossings` met every row at the eight crossing corners (design notes).
 
 Open items are listed in signoff/pending.
 
