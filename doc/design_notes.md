@@ -55,7 +55,7 @@ Figures in this section are from `signoff sim signoff/hibpump.toml BENCH --corne
 
 The buffer is now the push-pull version with 61 uA in each half at rest, a 1.4 pF Miller capacitor and 5.5 pF on dump. A signoff run of the whole configuration (extracted core) read 292.97 uW at tt, dump_hold at most 42.6 mV (ff_hot), step_recovery -3.8 to +3.4% and a buffer margin of at least 65.0 degrees. The output transconductance is about 1.8 times that of the sink alone, and this, not the rest current, is what holds dump. At tt the supply carries 168 uA with the PFD idle (hand run, operating point, schematic core) and 244 uA on average at lock, so about 76 uA is the switching current of the drivers and the PFD.
 
-**Start-up device still on at vctrl 0.3 V.** The crossings run of the push-pull circuit read 3.9 nA in the start-up device at ff_hot with wcs passives (row startup_off, 1000 pA), as vctrl passed 0.3 V during pump-up. The device was still switching off there, falling about a decade every 13 mV of vctrl. A sense current of 0.64 uA (trip at about 27%) made it 1.2 pA, but the pump-up at ss_cold took 355 ns against 335 ns. The sense device is now 6.5 um long (0.74 uA, trip at about 30%): 139 pA at ff_hot_wcs, 338 ns at ss_cold and at most 374 ns in the 10 ss_cold samples (signoff sim, core_startup).
+**Start-up device still on at vctrl 0.3 V.** The crossings run of the push-pull circuit read 3.9 nA in the start-up device at ff_hot with wcs passives (row startup_off, 1000 pA), as vctrl passed 0.3 V during pump-up. The device was still switching off there, falling about a decade every 13 mV of vctrl. A sense current of 0.64 uA (trip at about 27%) made it 1.2 pA, but the pump-up at ss_cold took 355 ns against 335 ns. The sense device is now 6.5 um long (0.74 uA, trip at about 30%): 139 pA at ff_hot_wcs, 338 ns at ss_cold and at most 374 ns in the 10 ss_cold samples (signoff sim, core_startup). The clean-clone signoff run of commit 6b4a263 then read 352.3 ns at ss_hot (335.8 ns before the trim), the thinnest start-up margin at the five corners.
 
 **ota offset at ss_hot.** At 0.75 V and ss_hot the 8 um NMOS input pair ran at 50 to 100 mV of Vds and gave a 15 mV systematic offset. The pair is now 3 um wide.
 
