@@ -12,7 +12,7 @@ WEAKEST   := ss_cold_bcs,fs_low_cold
 
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all typical review test unit signoff layout picture mc300 qsweep_fine crossings tools clean
+.PHONY: all typical review test unit signoff layout picture plots mc300 qsweep_fine crossings tools clean
 
 all: typical
 
@@ -30,6 +30,16 @@ layout:
 
 picture:
 	$(KLAYOUT) -r layout/pump_core.py -rd png=doc/pump_core.png
+
+# DATASHEET PLOTS
+# MODEL = yes adds the model bench's charge, which the run must then hold.
+RUN   ?= build/signoff/hibpump
+MC    ?= build/mc300
+MODEL ?= no
+
+plots:
+	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot"; exit 1; }
+	tclsh doc/plots.tcl -run $(RUN) -mc $(MC) -model $(MODEL) -out doc -work build/plots
 
 # WHOLE CIRCUIT AT TT
 typical: tools layout
