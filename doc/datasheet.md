@@ -1,0 +1,161 @@
+# hibpump datasheet
+
+hibpump is the phase-frequency detector, charge pump and loop filter of a microcontroller clock PLL on IHP SG13G2. It compares the rising edges of a 48 MHz reference with those of the divided feedback clock and pumps 40 uA into a second-order loop filter, whose voltage (vctrl) tunes the VCO. The block runs from one supply of 1.08 to 1.32 V over -40 to 105 C. Every device is a 1.2 V sg13_lv MOS, an rppd resistor or a cap_cmim capacitor. Its main figure is the UP/DN current mismatch, which we keep within 2.5% over vctrl 0.35 to 0.75 V without trimming.
+
+```
+          +-----+ up  +------------------------------------------+ vctrl +---------------+
+  ref --->|     |---->| charge_pump                              |------>| loop_filter   |--> VCO
+          | pfd |     |  pump_core (drawn)                       |  c1   | 10k + 4 x 5p  |
+  fb  --->|     |---->|   drivers: inverter + small TG           |<------| 1.82p shunt   |
+          +-----+ dn  |   steering TGs + half-width compensation |       +---------------+
+                      |   always-on sources, replica units       |
+                      |  pump_bias (schematic)                   |
+                      |   replica ota on c1 (vbp)                |
+                      |   push-pull dump buffer, start-up        |
+                      |   <- ibias 10 uA                         |
+                      +------------------------------------------+
+```
+
+## Operation
+
+### Phase-frequency detector
+
+The PFD holds two resettable flops with D tied high, one clocked by ref and one by fb. A rising ref edge asserts up and a rising fb edge asserts dn. Once both are asserted, a NAND built from two mirrored halves (so that both flops see the same load) clears them through a reset driver. An rppd resistor of 0.5 x 18 um sits in front of the reset driver's gate. The RC delay follows the process corner less than gate delay does, so the reset pulse spreads less over the corners. The pulse is long enough for both steering switches of each side to change state fully, which keeps the charge gain near zero phase error close to that of larger errors. Each flop is re-armed by a latch when its clock falls, half a period before the next rising edge, so the PFD detects frequency and recovers from any power-up state.
+
+### Pump core
+
+The UP source (four PMOS units, W/L 16/2 um each) and the DN source (four NMOS units, 10/5 um each) are never switched off. Their currents are steered at the drains. Each source drain feeds two transmission-gate switches, one to vctrl and one to a dump node that a buffer holds at vctrl. A drain therefore sits at vctrl in both states, and no source gate charge is dumped into vctrl when a switch changes state. The switches are transmission gates because a single NMOS or PMOS has too little gate drive somewhere in 0.35 to 0.75 V at 1.08 V. Each steering switch is four unit switches (NMOS 1/0.13 um, PMOS 2/0.13 um), one per source unit.
+
+The UP and DN drivers are identical. Each PFD output is squared by two inverters and then split into an inverter and an always-on transmission gate, and a final pair of equal inverters makes the true and bar lines. The transmission gate is kept small, so the bar line lags the true line and the vctrl and dump paths overlap at both edges (make before break). Each vctrl switch carries a compensating device of half its width with drain and source on vctrl. It is driven from the input of the inverter that drives its own switch, so it cancels that switch's charge injection and clock feed-through on the same edge.
+
+### Bias and replica loop
+
+The 10 uA at ibias enters an NMOS diode unit, which sets vbn for the DN source. A replica branch of one PMOS unit and one NMOS unit, each behind an always-on copy of a unit switch, meets at node R. The replica ota drives vbp until R equals the filter's C1 node, so the replica UP and DN currents are equal, and each output source sees the same Vds as its replica at every vctrl and supply. C1 equals vctrl at lock and moves slowly, so the loop does not have to follow a pump pulse. R is tied to C1 through 25 kOhm and a 5 pF blocking capacitor, and 2 pF on vbp sets the dominant pole. The ota has NMOS and PMOS input pairs in parallel, because neither pair type alone covers 0.3 to 0.8 V at ss_cold and 1.08 V.
+
+With a discharged filter the replica loop may ask for almost no UP current. A sense device copies a quarter of an UP unit against 0.8 uA, and while the UP current is below about a third of its nominal value a start-up device pulls vbp down. In normal operation the loop holds the UP current at its nominal value, so the start-up device is off over the whole control range.
+
+### Dump buffer
+
+The dump buffer is a second ota driving a common-source NMOS sink from the dump node, with a PMOS source whose current is reduced by a copy of the sink current (push-pull). Both halves can therefore carry the 40 uA of one pump side while the other side is steered to vctrl, at a lower rest current than a class-A buffer would need. The two otas have separate bias lines.
+
+### Loop filter
+
+The filter is an rppd of 10 kOhm (1 x 38.65 um) in series with C1 of 20 pF (four 5 pF cap_cmim plates), with 1.82 pF of cap_cmim in shunt. The pump adds about 0.18 pF at vctrl, so the block presents about 2 pF of shunt capacitance to the loop (row shunt_cap below).
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | one supply for every block |
+| vss | ground | 0 V | |
+| ref | input | CMOS | 48 MHz reference, rising edges compared |
+| fb | input | CMOS | 48 MHz feedback from the divider, rising edges compared |
+| ibias | input | about 0.4 V | 10 uA sunk by the block from an external reference |
+| vctrl | output | 0.35 to 0.75 V | loop filter node, to the VCO control input |
+
+Phase error is positive when ref leads fb. A positive phase error pumps charge into vctrl.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Reference current at ibias | 10 uA, from a source with 10 MOhm and 100 fF in parallel |
+| ref and fb | 48 MHz, 100 ps edges through an sg13g2_buf_2 on a separate supply |
+| vctrl range | 0.35 to 0.75 V |
+| VCO load at vctrl | gate of a 4/1 um sg13_lv_nmos and 20 fF of wire |
+
+The rows are judged at the five corners of the specification, except where the results say otherwise.
+
+| Corner | Process | vdd | Temperature | res, cap, hbt |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ss_hot | ss | 1.08 V | 105 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+| ff_hot | ff | 1.32 V | 105 C | bcs |
+
+The power figure counts the vdd supply alone, at zero phase error with the filter started at vctrl 0.55 V. It includes the PFD, the drivers, both sources, the replica loop, the dump buffer and the bias. It leaves out the 10 uA reference at ibias, which draws another 12 uW at 1.2 V from the bench supply, and the clock buffers of the testbench.
+
+## Results
+
+Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of the commit on main that holds the push-pull dump buffer. In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| mismatch | UP/DN current mismatch at DC, worst over vctrl 0.35 to 0.75 V (%) | -2.5 to 2.5 | 0.027 | 0.030 | 0.032 | 0.034 | 0.048 | extracted |
+| mismatch_wide | the same over vctrl 0.3 to 0.8 V, stretch (%) | -1.5 to 1.5 | 0.028 | 0.030 | 0.032 | 0.034 | 0.054 | extracted |
+| spo | static phase offset, vctrl held at 0.55 V (ps) | -20 to 20 | -0.10 | 5.02 | 2.80 | 1.29 | 3.39 | extracted |
+| ripple | peak vctrl ripple at the offset skew, in the loop filter (mV) | at most 3 | 1.181 | 1.486 | 1.060 | 1.256 | 0.989 | extracted |
+| monotonic | steps of phase error from -2 to +2 ns where the net charge does not rise | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| dead_zone | least charge gain of a 10 ps step within 100 ps of zero, against the gain at 1 ns (%) | at least 50 | 90.0 | 83.9 | 97.8 | 74.5 | 69.0 | extracted |
+| power | supply power at lock (uW) | at most 300 | 292.97 | | | | | extracted |
+| function_typical | pump current at +1 ns / -1 ns of phase error, in the loop filter (uA) | 36 to 44 | 41.06 / 40.60 | | | | | extracted |
+| function | the same at every corner (uA) | 34 to 46 | 41.06 / 40.60 | 40.69 / 40.98 | 41.81 / 41.88 | 40.01 / 39.41 | 40.65 / 40.66 | extracted |
+| stability_replica | phase margin of the replica loop, worst of vctrl 0.35, 0.55 and 0.75 V (degrees) | at least 45 | 58.01 | 57.38 | 59.94 | 54.13 | 55.64 | extracted |
+| stability_buffer | phase margin of the dump buffer loop, the same vctrl points (degrees) | at least 45 | 75.89 | 84.38 | 80.38 | 64.98 | 68.94 | extracted |
+| model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | to be filled from the model bench run | | | | | model |
+| startup | pump-up from a discharged filter to vctrl 0.35 V (ns) | at most 400 | 262.5 | 329.1 | 335.8 | 213.3 | 226.1 | extracted |
+| startup_off | current of the start-up device over vctrl 0.3 to 0.8 V (pA) | at most 1000 | 1.8e-5 | 2.4e-12 | 0.014 | 8.7e-6 | 236.1 | extracted |
+| step_recovery | charge of 1 ns pulses after a 15 ns pulse, against 1 ns times the DC current (%) | -5 to 5 | -2.49 | -2.06 | -2.00 | -3.77 | 3.41 | extracted |
+| startup_quiet | largest start-up device current during the pulse runs (nA) | at most 10 | 4.0e-10 | 8.8e-17 | 1.1e-7 | 1.1e-12 | 3.6e-5 | extracted |
+| free_gain | charge of single 0.5 to 4 ns pulses in a free filter, against vctrl held (%) | -5 to 5 | -2.00 | 0.75 | 0.56 | -2.81 | -1.65 | extracted |
+| dump_hold | largest dump to vctrl difference in one-sided 10 ns pulses (mV) | at most 50 | 28.65 | 25.38 | 39.87 | 37.23 | 42.55 | extracted |
+| shunt_cap | shunt capacitance at vctrl from 5 to 20 MHz, lowest and highest (pF) | 1.9 to 2.1 | 1.992 to 2.050 | | | | | extracted |
+| pump_measure | known answer of the pump bench's charge measurement, 40 uA for 1 ns a period (uA) | 39.6 to 40.4 | 39.876 to 39.879 | 39.887 to 39.896 | 39.889 to 39.899 | 39.858 to 39.863 | 39.856 to 39.870 | schematic |
+
+The power, function_typical and shunt_cap rows are judged at tt alone, as the specification states. The rows from startup_off down are the project's own rows. They check the start-up device, the replica loop and dump buffer repairs made after the review of the first cut, the shunt capacitance and the pump bench's measurement, on the same circuit.
+
+Two rows are judged on mismatch samples, with fixed seeds, in the same run:
+
+| Row | Figure | Limit | Result | Netlist |
+|---|---|---|---|---|
+| mismatch_mc | UP/DN mismatch at vctrl 0.55 V, mean and 3 sigma of 40 samples at tt, 1.08 V | -6 to 6% | -2.40 to +2.31% (mean -0.04%, 3 sigma 2.36%) | extracted |
+| startup_mc | pump-up to 0.35 V in each of 10 samples at tt and at ss_cold | at most 400 ns | 239.3 to 280.6 ns at tt, 274.6 to 363.5 ns at ss_cold | extracted |
+
+Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of the same circuit. At vctrl 0.55 V the samples spread from -2.29 to +2.39%, with a mean of -0.002% and a 3 sigma of 2.39% (sample standard deviation 0.80%). Mean and 3 sigma run from -2.39 to +2.39%, against the 6% limit of the 40-sample row. The nominal circuit at that supply gives 0.030% over 0.35 to 0.75 V.
+
+## Curves
+
+Every curve below was drawn by `make plots` from the run named under Results and from `make mc300`. The netlist of each is given in its caption.
+
+![Net charge per cycle against phase error](charge_sweep.png)
+
+*Net charge into vctrl per reference cycle against phase error, vctrl held at 0.55 V, at the five corners (qsweep bench, extracted core). Steps are 50 ps, and 10 ps within 100 ps of zero. This picture holds the transistors alone. With the model bench's results in the run, `make plots MODEL=yes` adds the model's charge at the same skews as dashed lines and its single pulses in a free filter as points.*
+
+![Net charge per cycle near zero phase error](charge_zoom.png)
+
+*The same sweep within 100 ps of zero phase error (qsweep bench, extracted core). The charge rises at every 10 ps step at every corner, and the least gain of a step is 69% of the gain at 1 ns (ff_hot).*
+
+![UP and DN currents against vctrl](pump_currents.png)
+
+*UP current (lines) and DN current (circles) at DC with both switches held on, against vctrl at the five corners (dc_mismatch bench, extracted core). The dotted lines mark the control range of 0.35 to 0.75 V. The two currents follow each other because the replica loop sets the UP source from the DN side at every vctrl. The step in the ss_cold currents near 0.7 V appears on both sides, so the mismatch stays small there.*
+
+![UP/DN mismatch against vctrl](pump_mismatch.png)
+
+*UP/DN mismatch, the net current with both sides on over the mean of the two, against vctrl at the five corners (dc_mismatch bench, extracted core).*
+
+![Monte Carlo spread of the mismatch](mismatch_mc300.png)
+
+*Mismatch at vctrl 0.55 V in 300 mismatch samples at tt, 1.08 V, 27 C (`make mc300`, extracted core), in bins of 0.2%. The dashed lines mark the mean and 3 sigma.*
+
+![vctrl at lock over three reference periods](ripple.png)
+
+*vctrl in the loop filter over three reference periods at the static-offset skew of each corner, after 8 settling cycles (ripple bench, extracted core). Time is counted from a rising edge of the reference source.*
+
+![vctrl at one reference edge](ripple_edge.png)
+
+*The same runs around one reference edge (ripple bench, extracted core). The disturbance is over within about 1.5 ns of the source edge.*
+
+![Pump-up from a discharged filter](startup.png)
+
+*vctrl during pump-up from a discharged filter with ref present and fb absent, so up is held high, at the five corners (core_startup bench, extracted core). The dotted line marks 0.35 V, the bottom of the control range.*
+
+## Layout
+
+The pump core is drawn by layout/pump_core.py from the kit's PCells. The PMOS source units and the PMOS replica form one common-centroid row, with the replica in the middle and a dummy at each end. The DN units, the NMOS replica and the input diode form a common-centroid group of two rows below it. The UP drivers and switches sit on the left and the DN ones on the right, mirrored about the vertical axis of both groups, so the two sides see the same wiring. `make layout` reports a bounding box of 125.38 x 33.20 um (0.0042 mm2). The PFD, pump_bias and the loop filter are not drawn yet.
+
+![Layout of the pump core](pump_core.png)
+
+*Layout of pump_core (`make picture`).*
