@@ -171,7 +171,7 @@ proc plots::histogram {values low high width} {
 
 # Charge of the model bench: rows "held|free skew_ps transistor_fc model_fc",
 # with # comments. Returns a dict of held and free rows, each {skew tr model}
-# in rising skew. Held rows are required, free rows are not.
+# in rising skew. Both sets are required.
 proc plots::model_charge {path} {
     set rows [dict create held {} free {}]
     set row 0
@@ -195,6 +195,9 @@ proc plots::model_charge {path} {
     }
     if {[llength [dict get $rows held]] < 2} {
         error "$path holds no held sweep"
+    }
+    if {[llength [dict get $rows free]] == 0} {
+        error "$path holds no free-filter pulses"
     }
     foreach mark {held free} {
         dict set rows $mark [lsort -real -index 0 [dict get $rows $mark]]
@@ -263,12 +266,10 @@ proc plots::charge {run work model} {
             write_rows [file join $work model_held_$corner.dat] [dict get $rows held]
             lappend full "'$work/model_held_$corner.dat' using (\$1/1000):3 with lines dt 2 lc rgb '[colour $corner]' title '$corner model'"
             lappend zoom "'$work/model_held_$corner.dat' using 1:3 with lines dt 2 lc rgb '[colour $corner]' title '$corner model'"
-            if {[llength [dict get $rows free]]} {
-                write_rows [file join $work model_free_$corner.dat] [dict get $rows free]
-                set titles [expr {$corner eq "tt" ? {{title 'single pulse, free filter'} {title 'single pulse, model'}} : {notitle notitle}}]
-                lappend full "'$work/model_free_$corner.dat' using (\$1/1000):2 with points pt 6 ps 1.2 lc rgb '[colour $corner]' [lindex $titles 0]"
-                lappend full "'$work/model_free_$corner.dat' using (\$1/1000):3 with points pt 2 ps 1.2 lc rgb '[colour $corner]' [lindex $titles 1]"
-            }
+            write_rows [file join $work model_free_$corner.dat] [dict get $rows free]
+            set titles [expr {$corner eq "tt" ? {{title 'single pulse, free filter'} {title 'single pulse, model'}} : {notitle notitle}}]
+            lappend full "'$work/model_free_$corner.dat' using (\$1/1000):2 with points pt 6 ps 1.2 lc rgb '[colour $corner]' [lindex $titles 0]"
+            lappend full "'$work/model_free_$corner.dat' using (\$1/1000):3 with points pt 2 ps 1.2 lc rgb '[colour $corner]' [lindex $titles 1]"
         }
     }
     draw $work charge_sweep "

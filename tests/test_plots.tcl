@@ -115,6 +115,7 @@ test plots_model_bad {
     fails {plots::model_charge $cases/plots_model_mark.dat} "*marked 'hold'*"
     fails {plots::model_charge $cases/plots_model_short.dat} "*3 fields, not 4"
     fails {plots::model_charge $cases/plots_model_unheld.dat} "*no held sweep"
+    fails {plots::model_charge $cases/plots_model_held_only.dat} "*no free-filter pulses"
 }
 
 # A model curve that is asked for must exist at every corner.
