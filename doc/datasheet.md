@@ -32,7 +32,7 @@ The UP and DN drivers are identical. Each PFD output is squared by two inverters
 
 The 10 uA at ibias enters an NMOS diode unit, which sets vbn for the DN source. A replica branch of one PMOS unit and one NMOS unit, each behind an always-on copy of a unit switch, meets at node R. The replica ota drives vbp until R equals the filter's C1 node, so the replica UP and DN currents are equal, and each output source sees the same Vds as its replica at every vctrl and supply. C1 equals vctrl at lock and moves slowly, so the loop does not have to follow a pump pulse. R is tied to C1 through 25 kOhm and a 5 pF blocking capacitor, and 2 pF on vbp sets the dominant pole. The ota has NMOS and PMOS input pairs in parallel, because neither pair type alone covers 0.3 to 0.8 V at ss_cold and 1.08 V.
 
-With a discharged filter the replica loop may ask for almost no UP current. A sense device copies a quarter of an UP unit against 0.8 uA, and while the UP current is below about a third of its nominal value a start-up device pulls vbp down. In normal operation the loop holds the UP current at its nominal value, so the start-up device is off over the whole control range.
+With a discharged filter the replica loop may ask for almost no UP current. A sense device copies a quarter of an UP unit against 0.74 uA, and while the UP current is below about 30% of its nominal value a start-up device pulls vbp down. In normal operation the loop holds the UP current at its nominal value, so the start-up device is off over the whole control range.
 
 ### Dump buffer
 
