@@ -12,13 +12,18 @@ WEAKEST   := ss_cold_bcs,fs_low_cold
 
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all typical review test unit signoff layout picture mc300 qsweep_fine crossings tools clean
+IVERILOG := iverilog -g2012
+VVP      := vvp -n
+# Parameter files of the model's long runs, one per corner
+MODEL_PARAMS ?= tests/cases/model_params_tt.txt
+
+.PHONY: all typical review test unit signoff layout picture mc300 qsweep_fine crossings model_test model_linearity model_loop tools clean
 
 all: typical
 
 # TOOLS
 tools:
-	@for tool in $(SIGNOFF) ngspice tclsh klayout; do \
+	@for tool in $(SIGNOFF) ngspice tclsh klayout iverilog vvp; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
@@ -45,8 +50,14 @@ review: tools layout
 # TESTS AND SIGN-OFF
 test: unit signoff
 
-unit: tools
+unit: tools model_test
 	tclsh tests/run.tcl
+
+# MODEL
+model_test: tools
+	@mkdir -p build/model
+	$(IVERILOG) -o build/model/hibpump_tb model/hibpump.sv model/hibpump_tb.sv
+	$(VVP) build/model/hibpump_tb +params=tests/cases/model_params_tt.txt +step_params=tests/cases/model_params_flat.txt
 
 signoff: tools layout
 	@status=0; \
@@ -77,6 +88,32 @@ crossings: tools layout
 	for table in build/crossings/*/spec/table.md; do echo "$$table"; cat "$$table"; done; \
 	test $$status -eq 0 || echo "crossings failed:$$failed"; \
 	exit $$status
+
+# Charge per cycle at 1 ps steps over -2 to +2 ns, vctrl held at 0.55 V
+model_linearity: tools
+	@rm -rf build/model_linearity; mkdir -p build/model_linearity
+	tclsh model/linearity.tcl grid build/model_linearity/skews.txt
+	$(IVERILOG) -o build/model_linearity/charge_tb model/hibpump.sv model/charge_tb.sv
+	@for params in $(MODEL_PARAMS); do \
+	  name=$$(basename $$params .txt); \
+	  $(VVP) build/model_linearity/charge_tb +params=$$params +mode=held +vctrl=0.55 \
+	    +skews=build/model_linearity/skews.txt +out=build/model_linearity/$$name.dat >/dev/null || exit 1; \
+	  tclsh model/linearity.tcl report $$name build/model_linearity/$$name.dat >>build/model_linearity/report.txt || exit 1; \
+	done
+	@cat build/model_linearity/report.txt
+
+# Acquisition from 0 V at 48 MHz, then a reference step to 50 MHz
+model_loop: tools
+	@rm -rf build/model_loop; mkdir -p build/model_loop
+	$(IVERILOG) -o build/model_loop/loop_tb model/hibpump.sv model/loop_tb.sv
+	@for params in $(MODEL_PARAMS); do \
+	  name=$$(basename $$params .txt); \
+	  echo "$$name" >>build/model_loop/report.txt; \
+	  $(VVP) build/model_loop/loop_tb +params=$$params +out=build/model_loop/$$name.dat \
+	    >build/model_loop/$$name.log || { cat build/model_loop/$$name.log; exit 1; }; \
+	  grep ' = ' build/model_loop/$$name.log >>build/model_loop/report.txt; \
+	done
+	@cat build/model_loop/report.txt
 
 clean:
 	rm -rf build
