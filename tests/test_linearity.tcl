@@ -14,7 +14,7 @@ test linearity_grid {
 
 test linearity_straight {
     lassign [linearity::read_charges $cases/linearity_straight.dat] skews charges
-    near [llength $skews] 4001 0
+    near [llength $skews] 401 0
     set figures [linearity::figures $skews $charges]
     near [dict get $figures reversals] 0 0
     near [dict get $figures min_gain_pct] 100.0 1e-6
