@@ -121,7 +121,9 @@ module loop_tb;
     wait (dut.ready);
     #(STOP_PS);
 
-    // Toihria et al., section 3, equations 7, 8 and 10, with Kvco in Hz/V
+    // Analysis of a Third-Order Charge-Pump Phase-Locked Loops used for
+    // Wireless Sensor Transceiver (Toihria et al.), section 3, equations 7,
+    // 8 and 10, with Kvco in Hz/V and C2 left out as there
     icp_ua = 0.5 * (dut.iup_ua[5] + dut.idn_ua[5]);
     c1_f = dut.c1_pf * 1.0e-12;
     wn_theory = $sqrt(icp_ua * 1.0e-6 * KVCO_HZ / (DIVIDE * c1_f));
