@@ -188,7 +188,7 @@ module hibpump_tb;
 
   // TESTS
   initial begin
-    real charge, expected, t_ps, window_fc [0:2];
+    real charge, expected, t_ps, fb_lead, window_fc [0:2];
     int k, wrong, right;
 
     wait (held.ready && step.ready);
@@ -241,35 +241,41 @@ module hibpump_tb;
     held.update();
     check_near("pfd_idle", held.charge_fc - charge, 0.0, 1.0e-9);
 
-    // Edge lost during reset: a period without fb leaves UP set, then fb
-    // comes 150 ps before ref. The ref edge is lost, so the next period
-    // carries a DN pulse of about 150 ps, as the transistor PFD did.
-    held.restart(VCTRL_V);
-    t_ps = $realtime;
-    fork
-      for (int pulse = 0; pulse < 3; pulse++) begin
-        wait_until(t_ps + (pulse + 0.5) * PERIOD_PS);
-        ref_held = 1'b1;
-        #(PERIOD_PS / 2.0) ref_held = 1'b0;
-      end
-      for (int pulse = 1; pulse < 3; pulse++) begin
-        wait_until(t_ps + (pulse + 0.5) * PERIOD_PS - 150.0);
-        fb_held = 1'b1;
-        #(PERIOD_PS / 2.0) fb_held = 1'b0;
-      end
-      begin
-        wait_until(t_ps + 1.5 * PERIOD_PS + 1000.0);
-        check("lost_edge_up_clear", held.up == 1'b0, $sformatf("UP %b after the reset", held.up));
-        wait_until(t_ps + 2.0 * PERIOD_PS);
-        held.update();
-        window_fc[0] = held.charge_fc;
-        wait_until(t_ps + 3.0 * PERIOD_PS);
-        held.update();
-        window_fc[1] = held.charge_fc;
-      end
-    join
-    check_near("lost_edge_dn_pulse", window_fc[1] - window_fc[0], expected_charge(-150.0, 1.0), 0.1);
-    #(PERIOD_PS);
+    // Edge lost while UP is set: a period without fb leaves UP set, then fb
+    // comes 150 ps before ref, as in the transistor run, or 250 ps before,
+    // so that the ref edge would set UP after the reset ends if it were
+    // taken. Either way the next period carries only a DN pulse.
+    for (int lead = 0; lead < 2; lead++) begin
+      fb_lead = lead == 0 ? 150.0 : 250.0;
+      held.restart(VCTRL_V);
+      t_ps = $realtime;
+      fork
+        for (int pulse = 0; pulse < 3; pulse++) begin
+          wait_until(t_ps + (pulse + 0.5) * PERIOD_PS);
+          ref_held = 1'b1;
+          #(PERIOD_PS / 2.0) ref_held = 1'b0;
+        end
+        for (int pulse = 1; pulse < 3; pulse++) begin
+          wait_until(t_ps + (pulse + 0.5) * PERIOD_PS - fb_lead);
+          fb_held = 1'b1;
+          #(PERIOD_PS / 2.0) fb_held = 1'b0;
+        end
+        begin
+          wait_until(t_ps + 1.5 * PERIOD_PS + 1000.0);
+          check($sformatf("lost_edge_%0dps_up_clear", $rtoi(fb_lead)), held.up == 1'b0,
+                $sformatf("UP %b after the reset", held.up));
+          wait_until(t_ps + 2.0 * PERIOD_PS);
+          held.update();
+          window_fc[0] = held.charge_fc;
+          wait_until(t_ps + 3.0 * PERIOD_PS);
+          held.update();
+          window_fc[1] = held.charge_fc;
+        end
+      join
+      check_near($sformatf("lost_edge_%0dps_dn_pulse", $rtoi(fb_lead)), window_fc[1] - window_fc[0],
+                 expected_charge(-fb_lead, 1.0), 0.1);
+      #(PERIOD_PS);
+    end
 
     // Frequency detection from every power-up state
     wait (counted);
