@@ -163,6 +163,7 @@ module hibpump_tb;
     end
   endgenerate
 
+  // COUNTING WINDOW
   bit counted = 1'b0;
 
   initial begin
@@ -188,7 +189,7 @@ module hibpump_tb;
 
   // TESTS
   initial begin
-    real charge, expected, t_ps, fb_lead, window_fc [0:2];
+    real charge, t_ps, fb_lead, window_fc [0:1];
     int k, wrong, right;
 
     wait (held.ready && step.ready);
