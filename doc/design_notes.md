@@ -85,6 +85,14 @@ The buffer is now the push-pull version with 61 uA in each half at rest, a 1.4 p
 
 **Charge sweep read one cycle too early near zero.** The first 50 ps sweep measured one cycle at each skew. In runs that held one skew for many cycles (schematic, tt), the charge at -80 ps settled at -4.733 fC, but the first cycle after the step from -90 ps read -4.67 fC. That 0.06 fC error is large against the 0.4 fC of a 10 ps step, and it moved min_gain_pct from 87.1 to 101.1. Skews within 100 ps of zero, and every multiple of 500 ps, are now held two cycles and measured in the second, and settling_fc reports the largest change between the two.
 
+## Model
+
+**Icarus versions.** The model and its testbenches must run on Icarus 12 (the Debian package that CI installs) as well as 13. Icarus 12 has no break, continue or return in tasks and cannot read a line into a string with $fgets, so the parameter reader and the event loop avoid them.
+
+**Unknown check through generate scopes.** $isunknown reported known bits as unknown through generate scopes in Icarus 13, so the model's testbench tests each output for x by comparison instead.
+
+**An edge during reset is lost.** One hand run of hibpump (tt, extracted core, vctrl held at 0.55 V) showed that a ref edge 150 ps after fb, arriving while UP had stayed set for a period, gave no UP after the reset, and the next period carried a DN pulse of -9.5 fC. The model's PFD loses such an edge too. The same run gave 258.6 ps from clock to state for the leading flop and 277.1 ps for the trailing one, which the first parameter set of the model did not separate.
+
 ## Records
 
 ### Split of the pump
