@@ -1,0 +1,259 @@
+source [file join [file dirname [info script]] pulse.tcl]
+
+namespace eval model {
+    namespace import ::table::*
+    variable table_volts {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80}
+}
+
+# CURRENT TABLES
+
+# Values of a DC sweep at each table point, to within 1 mV of a sweep point.
+proc model::table_points {volts currents} {
+    variable table_volts
+    if {[llength $volts] != [llength $currents] || [llength $volts] < 2} {
+        error "[llength $currents] currents for [llength $volts] sweep points"
+    }
+    set result {}
+    foreach point $table_volts {
+        set found {}
+        foreach volt $volts current $currents {
+            if {![number $volt] || ![number $current]} {
+                error "sweep value '$volt $current' is not a number"
+            }
+            if {abs($volt - $point) < 1e-3} {
+                set found $current
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "the sweep has no point at $point V"
+        }
+        if {$found <= 0} {
+            error "the current at $point V is [format %.4g $found] A, not positive"
+        }
+        lappend result $found
+    }
+    return $result
+}
+
+# Table name of a point, iup_ua_550 for UP at 0.55 V.
+proc model::table_name {side volt} {
+    format "i%s_ua_%03d" $side [expr {round($volt * 1000)}]
+}
+
+# The table's value at volt, by the model's own rule: linear between points
+# and held at the end values.
+proc model::table_at {currents volt} {
+    variable table_volts
+    if {[llength $currents] != [llength $table_volts]} {
+        error "[llength $currents] table values, not [llength $table_volts]"
+    }
+    if {$volt <= [lindex $table_volts 0]} {
+        return [lindex $currents 0]
+    }
+    if {$volt >= [lindex $table_volts end]} {
+        return [lindex $currents end]
+    }
+    pulse_interpolate $table_volts $currents $volt
+}
+
+proc model::pulse_interpolate {xs ys x} {
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x <= $x1} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    lindex $ys end
+}
+
+# EDGES
+
+# Effective turn-on and turn-off times of one side's current pulse, which
+# must be flat at the middle of its state pulse. Each half of the pulse's
+# charge, divided by the DC current, places one edge, so the charge of a
+# switching spike counts in the time of its own edge. Returns the on and
+# off delays from the state's edges.
+proc model::edges {times current state_begin state_end dc_current before after} {
+    if {$dc_current <= 0} {
+        error "the DC current [format %.4g $dc_current] A is not positive"
+    }
+    if {$state_end <= $state_begin} {
+        error "the state pulse ends before it begins"
+    }
+    set middle [expr {($state_begin + $state_end) / 2}]
+    set first [pulse::charge $times $current [expr {$state_begin - $before}] $middle]
+    set second [pulse::charge $times $current $middle [expr {$state_end + $after}]]
+    set on [expr {$middle - $first / $dc_current}]
+    set off [expr {$middle + $second / $dc_current}]
+    if {$on < $state_begin - $before || $off > $state_end + $after || $off <= $on} {
+        error [format "current pulse from %.4g to %.4g s does not fit its window" $on $off]
+    }
+    list [expr {$on - $state_begin}] [expr {$off - $state_end}]
+}
+
+# Held charge at zero skew that the table, the reset pulse and the delays
+# account for, in fC, from currents in uA and times in ps.
+proc model::predicted_zero {iup idn reset up_on up_off dn_on dn_off} {
+    expr {1e-3 * ($iup * ($reset + $up_off - $up_on) - $idn * ($reset + $dn_off - $dn_on))}
+}
+
+# PARAMETERS
+
+proc model::write_params {path params} {
+    set channel [open $path w]
+    dict for {name value} $params {
+        if {![number $value]} {
+            close $channel
+            error "parameter $name is '$value'"
+        }
+        puts $channel [format "%s %.6g" $name $value]
+    }
+    close $channel
+}
+
+# CLOCKS
+
+# Source lines of ref_in and fb_in with a rising edge at each listed time
+# and low otherwise. Each pulse lasts half a period, with 100 ps edges, and
+# must end before the next begins.
+proc model::clocks {ref_rises fb_rises period high} {
+    set lines {}
+    foreach name {ref fb} rises [list $ref_rises $fb_rises] {
+        set points [list "0 0"]
+        set last -Inf
+        foreach rise $rises {
+            if {![number $rise] || $rise < $last + $period / 2 + 200e-12 || $rise <= 0} {
+                error "$name edge at $rise comes before time 0 or before the last pulse has ended"
+            }
+            set fall [expr {$rise + $period / 2}]
+            foreach time [list $rise [expr {$rise + 100e-12}] $fall [expr {$fall + 100e-12}]] level [list 0 $high $high 0] {
+                lappend points [format "%.9e %s" $time $level]
+            }
+            set last $rise
+        }
+        lappend lines "V$name ${name}_in 0 pwl(\n+ [join $points "\n+ "])"
+    }
+    join $lines \n
+}
+
+# STORED CHARGE
+
+# Charge in fC that went into the filter between two instants, from the
+# series capacitance c1 and all that vctrl sees besides, in F.
+proc model::stored {times c1_volts ctrl_volts c1 c2 start stop} {
+    set c1_step [expr {[pulse_at $times $c1_volts $stop] - [pulse_at $times $c1_volts $start]}]
+    set ctrl_step [expr {[pulse_at $times $ctrl_volts $stop] - [pulse_at $times $ctrl_volts $start]}]
+    expr {1e15 * ($c1 * $c1_step + $c2 * $ctrl_step)}
+}
+
+proc model::pulse_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time is outside the run"
+    }
+    pulse_interpolate $times $values $time
+}
+
+# MODEL OUTPUT
+
+# Reads the skew and charge lines that the model's driver writes, and checks
+# that they hold exactly the skews asked for, in order.
+proc model::read_charges {path skews} {
+    if {![file readable $path]} {
+        error "no model output $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] != [llength $skews]} {
+        error "$path holds [llength $lines] lines for [llength $skews] skews"
+    }
+    set charges {}
+    foreach line $lines skew $skews {
+        if {[llength $line] != 2 || ![number [lindex $line 0]] || ![number [lindex $line 1]]} {
+            error "$path: cannot read '$line'"
+        }
+        if {abs([lindex $line 0] - $skew) > 1e-3 * max(1.0, abs($skew))} {
+            error "$path gives skew [lindex $line 0] where $skew was asked for"
+        }
+        lappend charges [lindex $line 1]
+    }
+    return $charges
+}
+
+# AGREEMENT
+
+# Signed gap of greatest magnitude between the model's and the transistors'
+# charges, in percent of reference, with the skew where it falls.
+proc model::worst_gap {skews transistor model reference} {
+    if {![number $reference] || $reference <= 0} {
+        error "the reference charge '$reference' is not positive"
+    }
+    if {[llength $skews] == 0 || [llength $transistor] != [llength $skews] || [llength $model] != [llength $skews]} {
+        error "[llength $transistor] transistor and [llength $model] model charges for [llength $skews] skews"
+    }
+    set worst {}
+    foreach skew $skews measured $transistor modelled $model {
+        if {![number $measured] || ![number $modelled]} {
+            error "charge '$measured' or '$modelled' at $skew ps is not a number"
+        }
+        set gap [expr {100.0 * ($modelled - $measured) / $reference}]
+        if {$worst eq "" || abs($gap) > abs([lindex $worst 0])} {
+            set worst [list $gap $skew]
+        }
+    }
+    return $worst
+}
+
+# Transistor charge at one skew of a sweep.
+proc model::charge_at {skews charges skew} {
+    set index [lsearch -exact -real $skews $skew]
+    if {$index < 0} {
+        error "no charge at $skew ps"
+    }
+    lindex $charges $index
+}
+
+# RUNS IN THE BACKGROUND
+
+# Writes a deck as bench::run does and starts ngspice on it in the run
+# folder. Returns the channel that model::collect reads.
+proc model::launch {name body} {
+    global env
+    set folder $env(SIGNOFF_DIR)
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "* $name"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set pipe [open [list | stdbuf -oL ngspice -b $deck 2>@1] r]
+    cd $here
+    return $pipe
+}
+
+# Waits for a launched run and returns its log, failing as bench::run does.
+proc model::collect {name pipe} {
+    global env
+    set text [read $pipe]
+    set failed [catch {close $pipe} message]
+    set channel [open [file join $env(SIGNOFF_DIR) $name.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    set errors [bench::errors $text]
+    if {$failed && ![llength $errors]} {
+        lappend errors $message
+    }
+    if {[llength $errors]} {
+        error "ngspice $name: [join [lrange $errors 0 2] {; }]"
+    }
+    return $text
+}

@@ -1,0 +1,410 @@
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib sweep.tcl]
+source [file join [file dirname [info script]] lib model.tcl]
+source [file join [file dirname [info script]] lib pump.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set period $bench::period
+set high $env(SIGNOFF_VDD)
+
+# HELD SWEEP
+# 100 ps steps, and 10 ps steps within 100 ps of zero. Skews near zero and
+# at whole ns are held two cycles, as in qsweep.
+proc held_body {clocks stop} {
+    append body [bench::hibpump $clocks] [string map [list @STOP@ $stop] {
+Vhold vctrl 0 0.55
+
+.control
+set num_threads=1
+save i(vhold)
+tran 100p @STOP@
+let charge = integ(i(vhold))
+set wr_singlescale
+set wr_vecnames
+wrdata model_held.dat charge
+.endc
+}]
+}
+
+# FREE PULSES
+# Each single pulse follows the last by ten periods, in which the filter
+# settles to within e^-11 and the bias loops recover. The clocks stay low
+# between pulses, so the PFD sees exactly one edge of each.
+set free_skews {500 -500 1000 -1000 2000 -2000}
+set gap 10
+set free_first [expr {$bench::edge + 2 * $period}]
+
+proc free_body {clocks stop} {
+    append body [bench::hibpump $clocks] [string map [list @STOP@ $stop] {
+.ic v(vctrl)=0.55 v(xdut.c1)=0.55
+
+.control
+set num_threads=1
+save v(vctrl) v(xdut.c1)
+tran 100p @STOP@
+let ctrl = v(vctrl)
+let ctrl_c1 = v(xdut.c1)
+set wr_singlescale
+set wr_vecnames
+wrdata model_free.dat ctrl ctrl_c1
+.endc
+}]
+}
+
+# DC TABLES AND CAPACITANCES
+proc tables_body {} {
+    global env
+    string map [list @ROOT@ $bench::root @PDK@ $env(PDK_ROOT)] {
+.include @ROOT@/spice/hibpump.sp
+.include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vbench bench 0 {vdd}
+
+* DRIVES
+Vhigh high_in 0 {vdd}
+Xhigh high high_in bench 0 sg13g2_buf_2
+Xlow low 0 bench 0 sg13g2_buf_2
+
+* ONE SIDE ON
+* Each pump reads its own current through a 0 V source from the swept node.
+Vsweep sweep 0 0.55
+Ibias_up bench ibias_up 10u
+Rbias_up bench ibias_up 10meg
+Cbias_up bench ibias_up 100f
+Xup high low ibias_up ctrl_up ctrl_up vdd 0 charge_pump
+Vsense_up ctrl_up sweep 0
+Ibias_dn bench ibias_dn 10u
+Rbias_dn bench ibias_dn 10meg
+Cbias_dn bench ibias_dn 100f
+Xdn low high ibias_dn ctrl_dn ctrl_dn vdd 0 charge_pump
+Vsense_dn ctrl_dn sweep 0
+
+* WHOLE BLOCK AT VCTRL
+* Both clocks rest low, so the PFD holds UP and DN low.
+Ibias bench ibias 10u
+Rbias bench ibias 10meg
+Cbias bench ibias 100f
+Xbuf_ref ref 0 bench 0 sg13g2_buf_2
+Xbuf_fb fb 0 bench 0 sg13g2_buf_2
+Xdut vdd 0 ref fb ibias vctrl hibpump
+Vtest vctrl 0 dc 0.55 ac 1
+
+* FILTER RESISTOR
+Xcopy copy copy_c1 0 loop_filter
+Vcopy copy 0 dc 0.55 ac 0
+Vcopy_c1 copy_c1 0 dc 0.55 ac 1
+
+* VCO LOAD
+Vload load 0 dc 0.55 ac 1
+XMvco 0 load 0 0 sg13_lv_nmos w=4u l=1u
+Xw_vco load 0 cparasitic c=20f
+
+.nodeset v(xdut.up)=0 v(xdut.dn)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+op
+print v(xdut.up) v(xdut.dn) v(vdd) > model_op.txt
+dc Vsweep 0.3 0.8 0.01
+let iup = i(Vsense_up)
+let idn = -i(Vsense_dn)
+wrdata model_dc.dat iup idn
+
+* The series branch is taken out of the block's admittance at 5 to 20 MHz
+* as vctrl_cap does. At 10 kHz the whole filter is one capacitance.
+ac lin 4 5meg 20meg
+let total_re = real(-i(Vtest))
+let total_im = imag(-i(Vtest))
+let c1_re = real(v(xdut.c1))
+let c1_im = imag(v(xdut.c1))
+let conductance_re = real(i(Vcopy))
+let conductance_im = imag(i(Vcopy))
+let load_im = imag(-i(Vload))
+wrdata model_ac.dat total_re total_im c1_re c1_im conductance_re conductance_im load_im
+ac lin 2 10k 20k
+let total_im = imag(-i(Vtest))
+wrdata model_low.dat total_im
+.endc
+}
+}
+
+# EDGES
+# The whole block with vctrl held gives the reset pulse, the PFD delay and
+# the net charge at zero skew. A second PFD drives two more pumps, one with
+# only UP and one with only DN connected, so each side's current is seen
+# alone. The second PFD has buffers of its own, so the clock edges match.
+set edge_skews {2000 2000 -2000 -2000 0 0}
+set up_cycle 1
+set dn_cycle 3
+set zero_cycle 5
+
+proc edges_body {clocks stop} {
+    append body [bench::hibpump $clocks] [string map [list @STOP@ $stop] {
+Vhold vctrl 0 0.55
+
+* SIDES ALONE
+Xbuf_ref_side ref_side ref_in bench 0 sg13g2_buf_2
+Xbuf_fb_side fb_side fb_in bench 0 sg13g2_buf_2
+Xw_ref_side ref_side 0 cparasitic c=5f
+Xw_fb_side fb_side 0 cparasitic c=5f
+Xpfd_side ref_side fb_side up_side dn_side vdd 0 pfd
+Xw_up_side up_side 0 cparasitic c=4f
+Xw_dn_side dn_side 0 cparasitic c=4f
+Xlow low 0 bench 0 sg13g2_buf_2
+Ibias_up bench ibias_up 10u
+Rbias_up bench ibias_up 10meg
+Cbias_up bench ibias_up 100f
+Xup up_side low ibias_up ctrl_up ctrl_up vdd 0 charge_pump
+Vside_up ctrl_up 0 0.55
+Ibias_dn bench ibias_dn 10u
+Rbias_dn bench ibias_dn 10meg
+Cbias_dn bench ibias_dn 100f
+Xdn low dn_side ibias_dn ctrl_dn ctrl_dn vdd 0 charge_pump
+Vside_dn ctrl_dn 0 0.55
+
+.control
+set num_threads=1
+save i(vhold) i(vside_up) i(vside_dn) v(ref) v(fb) v(xdut.up) v(xdut.dn) v(up_side) v(dn_side)
+tran 100p @STOP@
+let charge = integ(i(vhold))
+let up_current = i(vside_up)
+let dn_current = -i(vside_dn)
+let ref = v(ref)
+let fb = v(fb)
+let up = v(xdut.up)
+let dn = v(xdut.dn)
+let up_side = v(up_side)
+let dn_side = v(dn_side)
+set wr_singlescale
+set wr_vecnames
+wrdata model_edges.dat charge up_current dn_current ref fb up dn up_side dn_side
+.endc
+}]
+}
+
+proc cycle_start {cycle} {
+    expr {$bench::edge + ($cycle - 0.5) * $bench::period}
+}
+
+proc read_dat {name} {
+    charge::read_table [file join $::env(SIGNOFF_DIR) $name]
+}
+
+# One state pulse of a PFD output within a cycle.
+proc state {times values cycle} {
+    set start [cycle_start $cycle]
+    pulse::single $times $values [expr {$::high / 2}] high $start [expr {$start + $bench::period}]
+}
+
+proc first_rise {times values cycle} {
+    set start [cycle_start $cycle]
+    set found [pulse::crossings $times $values [expr {$::high / 2}] rise $start [expr {$start + $bench::period}]]
+    if {[llength $found] != 1} {
+        error "[llength $found] clock edges in cycle $cycle"
+    }
+    lindex $found 0
+}
+
+proc run_model {params mode skews out {volts 0.55}} {
+    global folder
+    set file [file join $folder $out.skews]
+    set channel [open $file w]
+    puts $channel [join $skews \n]
+    close $channel
+    set result [file join $folder $out.txt]
+    file delete $result
+    if {[catch {exec vvp [file join $folder model.vvp] +params=$params +mode=$mode +skews=$file +out=$result +vctrl=$volts >& [file join $folder $out.log]}]} {
+        error "the model's $mode run failed, see $out.log"
+    }
+    model::read_charges $result $skews
+}
+
+if {[catch {
+    # TRANSISTOR RUNS
+    # The held sweep is the longest run, so it goes in the background and
+    # the other three runs follow one another beside it.
+    set held_skews [sweep::skews -2000 2000 100 10 100]
+    lassign [sweep::plan $held_skews 4 1000 100] held_cycles held_plan
+    set stop [expr {$bench::edge + ([llength $held_cycles] - 0.5) * $period + 1e-9}]
+    set held_pipe [model::launch model_held [held_body [bench::clocks_pwl [lmap skew $held_cycles {expr {$skew * 1e-12}}]] $stop]]
+
+    set failed [catch {
+        bench::run model_tables [tables_body]
+        set stop [expr {$bench::edge + ([llength $edge_skews] - 0.5) * $period + 1e-9}]
+        bench::run model_edges [edges_body [bench::clocks_pwl [lmap skew $edge_skews {expr {$skew * 1e-12}}]] $stop]
+
+        set ref_rises {}
+        set fb_rises {}
+        for {set cycle 0} {$cycle < $bench::aligned} {incr cycle} {
+            lappend ref_rises [expr {$bench::first + $cycle * $period}]
+            lappend fb_rises [expr {$bench::first + $cycle * $period + $bench::lag}]
+        }
+        set pulse 0
+        foreach skew $free_skews {
+            set rise [expr {$free_first + $pulse * $gap * $period}]
+            lappend ref_rises $rise
+            lappend fb_rises [expr {$rise + $skew * 1e-12}]
+            incr pulse
+        }
+        set free_stop [expr {$free_first + $pulse * $gap * $period - 4e-9}]
+        bench::run model_free [free_body [model::clocks $ref_rises $fb_rises $period $high] [expr {$free_stop + 1e-9}]]
+    } message]
+    set held_failed [catch {model::collect model_held $held_pipe} held_message]
+    if {$failed} {
+        error $message
+    }
+    if {$held_failed} {
+        error $held_message
+    }
+
+    # CURRENT TABLES
+    set levels [pump::read_values [file join $folder model_op.txt]]
+    foreach name {v(xdut.up) v(xdut.dn)} {
+        if {[pump::value $levels $name] > [pump::value $levels v(vdd)] / 2} {
+            error "$name is high at the operating point, so a switch is on"
+        }
+    }
+    set table [read_dat model_dc.dat]
+    set volts [charge::column $table v-sweep]
+    set params [dict create]
+    foreach side {up dn} {
+        set currents($side) [lmap current [model::table_points $volts [charge::column $table i$side]] {expr {$current * 1e6}}]
+        foreach volt $model::table_volts current $currents($side) {
+            dict set params [model::table_name $side $volt] $current
+        }
+    }
+    set iup [model::table_at $currents(up) 0.55]
+    set idn [model::table_at $currents(dn) 0.55]
+
+    # EDGES AND RESET
+    set table [read_dat model_edges.dat]
+    set times [charge::column $table time]
+    set up_state [state $times [charge::column $table up_side] $up_cycle]
+    set dn_state [state $times [charge::column $table dn_side] $dn_cycle]
+    lassign [model::edges $times [charge::column $table up_current] {*}$up_state [expr {$iup * 1e-6}] 1e-9 1.5e-9] up_on up_off
+    lassign [model::edges $times [charge::column $table dn_current] {*}$dn_state [expr {$idn * 1e-6}] 1e-9 1.5e-9] dn_on dn_off
+
+    set delays {}
+    set resets {}
+    foreach cycle [list $up_cycle $dn_cycle $zero_cycle] {
+        set up [state $times [charge::column $table up] $cycle]
+        set dn [state $times [charge::column $table dn] $cycle]
+        set cleared [expr {([lindex $up 1] + [lindex $dn 1]) / 2}]
+        lappend resets [expr {$cleared - max([lindex $up 0], [lindex $dn 0])}]
+        if {$cycle == $up_cycle} {
+            lappend delays [expr {[lindex $up 0] - [first_rise $times [charge::column $table ref] $cycle]}]
+        } elseif {$cycle == $dn_cycle} {
+            lappend delays [expr {[lindex $dn 0] - [first_rise $times [charge::column $table fb] $cycle]}]
+        }
+    }
+    set clk_q [expr {1e12 * ([lindex $delays 0] + [lindex $delays 1]) / 2}]
+    set reset [expr {1e12 * [tcl::mathop::+ {*}$resets] / [llength $resets]}]
+    foreach name {up_on up_off dn_on dn_off} {
+        set $name [expr {[set $name] * 1e12}]
+    }
+    set zero [expr {1e15 * [charge::per_cycle $times [charge::column $table charge] [cycle_start $zero_cycle] $period 1]}]
+    set residue [expr {$zero - [model::predicted_zero $iup $idn $reset $up_on $up_off $dn_on $dn_off]}]
+    foreach name {clk_q reset up_on up_off dn_on dn_off} {
+        dict set params ${name}_ps [set $name]
+    }
+    dict set params residue_fc $residue
+
+    # FILTER AND LOADS
+    set table [read_dat model_ac.dat]
+    set shunt {}
+    set load {}
+    set resistance {}
+    foreach frequency [charge::column $table frequency] \
+            total_re [charge::column $table total_re] total_im [charge::column $table total_im] \
+            c1_re [charge::column $table c1_re] c1_im [charge::column $table c1_im] \
+            g_re [charge::column $table conductance_re] g_im [charge::column $table conductance_im] \
+            load_im [charge::column $table load_im] {
+        set omega [expr {2 * acos(-1) * $frequency}]
+        set series [pump::cmul [pump::csub {1 0} [list $c1_re $c1_im]] [list $g_re $g_im]]
+        lappend shunt [expr {[lindex [pump::csub [list $total_re $total_im] $series] 1] / $omega}]
+        lappend load [expr {$load_im / $omega}]
+        lappend resistance [expr {1.0 / $g_re}]
+    }
+    set c2 [expr {[tcl::mathop::+ {*}$shunt] / [llength $shunt]}]
+    set cvco [expr {[tcl::mathop::+ {*}$load] / [llength $load]}]
+    set r [expr {[tcl::mathop::+ {*}$resistance] / [llength $resistance]}]
+    set table [read_dat model_low.dat]
+    set whole [lmap frequency [charge::column $table frequency] im [charge::column $table total_im] {
+        expr {$im / (2 * acos(-1) * $frequency)}
+    }]
+    set c1 [expr {[tcl::mathop::+ {*}$whole] / [llength $whole] - $c2}]
+    foreach value [list $c1 $c2 $cvco $r] {
+        if {!($value > 0)} {
+            error "a filter part came out as [format %.4g $value]"
+        }
+    }
+    dict set params r_ohm $r
+    dict set params c1_pf [expr {$c1 * 1e12}]
+    dict set params c2_pf [expr {$c2 * 1e12}]
+    dict set params cvco_pf [expr {$cvco * 1e12}]
+    set params_file [file join $folder model_params.txt]
+    model::write_params $params_file $params
+
+    # TRANSISTOR CHARGES
+    set table [read_dat model_held.dat]
+    lassign [sweep::measure [charge::column $table time] [charge::column $table charge] $bench::edge $period $held_plan] held settling
+    set reference [model::charge_at $held_skews $held 1000]
+
+    set table [read_dat model_free.dat]
+    set times [charge::column $table time]
+    set ctrl [charge::column $table ctrl]
+    set ctrl_c1 [charge::column $table ctrl_c1]
+    set free {}
+    set starts {}
+    set pulse 0
+    foreach skew $free_skews {
+        set start [expr {$free_first + $pulse * $gap * $period - 4e-9}]
+        set stop [expr {$start + $gap * $period}]
+        lappend free [model::stored $times $ctrl_c1 $ctrl $c1 [expr {$c2 + $cvco}] $start $stop]
+        lappend starts [charge::at $times $ctrl $start]
+        incr pulse
+    }
+
+    # MODEL RUNS
+    set model_dir [file join $bench::root model]
+    if {[catch {exec iverilog -g2012 -o [file join $folder model.vvp] [file join $model_dir hibpump.sv] [file join $model_dir charge_tb.sv] >& [file join $folder model_build.log]}]} {
+        error "the model does not compile, see model_build.log"
+    }
+    set held_model [run_model $params_file held $held_skews model_held_charge]
+    set free_model {}
+    foreach skew $free_skews volts $starts {
+        lappend free_model {*}[run_model $params_file free [list $skew] model_free_charge [format %.6f $volts]]
+    }
+
+    # AGREEMENT
+    set channel [open [file join $folder model_charge.dat] w]
+    puts $channel "set skew_ps transistor_fc model_fc"
+    foreach set {held free} skews [list $held_skews $free_skews] transistor [list $held $free] modelled [list $held_model $free_model] {
+        foreach skew $skews measured $transistor value $modelled {
+            puts $channel [format "%s %d %.4f %.4f" $set $skew $measured $value]
+        }
+    }
+    close $channel
+    lassign [model::worst_gap $held_skews $held $held_model $reference] held_gap held_at
+    lassign [model::worst_gap $free_skews $free $free_model $reference] free_gap free_at
+
+    puts [format "agreement_pct = %.3f" [expr {max(abs($held_gap), abs($free_gap))}]]
+    puts [format "held_gap_pct = %.3f" $held_gap]
+    puts [format "held_gap_at_ps = %d" $held_at]
+    puts [format "free_gap_pct = %.3f" $free_gap]
+    puts [format "free_gap_at_ps = %d" $free_at]
+    puts [format "charge_1ns_fc = %.3f" $reference]
+    puts [format "settling_fc = %.3f" $settling]
+    puts [format "skew_ps = %.2f" [expr {$up_on - $dn_on}]]
+    dict for {name value} $params {
+        puts [format "%s = %.6g" $name $value]
+    }
+} message]} {
+    puts "Error: $message"
+    exit 1
+}

@@ -1,0 +1,152 @@
+source [file join $root benches lib model.tcl]
+
+set cases [file join $root tests cases]
+
+# Trapezoid of height from begin to end at half height, with 10 ps edges,
+# sampled every 5 ps over 0 to 10 ns.
+proc trapezoid {begin end height} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 2000} {incr step} {
+        set time [expr {$step * 5e-12}]
+        set rise [expr {min(1.0, max(0.0, ($time - $begin) / 10e-12 + 0.5))}]
+        set fall [expr {min(1.0, max(0.0, ($end - $time) / 10e-12 + 0.5))}]
+        lappend times $time
+        lappend values [expr {$height * min($rise, $fall)}]
+    }
+    list $times $values
+}
+
+# CURRENT TABLES
+test model_table_points {
+    set volts {}
+    set currents {}
+    for {set step 0} {$step <= 50} {incr step} {
+        set volt [expr {0.3 + $step * 0.01}]
+        lappend volts $volt
+        lappend currents [expr {40e-6 + ($volt - 0.3) * 1e-5}]
+    }
+    set points [model::table_points $volts $currents]
+    near [llength $points] 11 0
+    near [lindex $points 0] 40e-6 1e-12
+    near [lindex $points 5] 42.5e-6 1e-12
+    near [lindex $points end] 45e-6 1e-12
+    fails {model::table_points [lrange $volts 0 45] [lrange $currents 0 45]} "*no point at 0.8*"
+    fails {model::table_points $volts [lreplace $currents 3 3 nan]} "*not a number*"
+    fails {model::table_points $volts [lreplace $currents 25 25 -1e-6]} "*not positive*"
+    fails {model::table_points $volts [lrange $currents 1 end]} "*currents for*"
+}
+
+test model_table_names {
+    if {[model::table_name up 0.55] ne "iup_ua_550" || [model::table_name dn 0.3] ne "idn_ua_300"} {
+        error "[model::table_name up 0.55] [model::table_name dn 0.3]"
+    }
+}
+
+test model_table_at {
+    set table {40 41 42 43 44 45 46 47 48 49 50}
+    near [model::table_at $table 0.525] 44.5 1e-9
+    near [model::table_at $table 0.1] 40 0
+    near [model::table_at $table 0.9] 50 0
+    fails {model::table_at {40 41} 0.5} "*table values*"
+}
+
+# EDGES
+test model_edges_known {
+    # current from 1.15 to 3.35 ns against a state pulse of 1 to 3.25 ns
+    lassign [trapezoid 1.15e-9 3.35e-9 40e-6] times values
+    lassign [model::edges $times $values 1e-9 3.25e-9 40e-6 0.8e-9 1.5e-9] on off
+    near [expr {$on * 1e12}] 150 0.5
+    near [expr {$off * 1e12}] 100 0.5
+    # a DC current twice the pulse's halves both delays' share of the width
+    lassign [model::edges $times $values 1e-9 3.25e-9 80e-6 0.8e-9 1.5e-9] on off
+    near [expr {$on * 1e12}] 637.5 0.5
+    fails {model::edges $times $values 3.25e-9 1e-9 40e-6 0.8e-9 1.5e-9} "*ends before it begins*"
+    fails {model::edges $times $values 1e-9 3.25e-9 -40e-6 0.8e-9 1.5e-9} "*not positive*"
+    fails {model::edges $times $values 1e-9 3.25e-9 40e-6 0.8e-9 7e-9} "*outside*"
+}
+
+test model_edges_spike {
+    # 0.4 fC more at turn-on moves that edge 10 ps earlier, and no other
+    lassign [trapezoid 1.15e-9 3.35e-9 40e-6] times values
+    set values [lmap time $times value $values {
+        expr {abs($time - 1.2e-9) < 2.5e-12 ? $value + 80e-6 : $value}
+    }]
+    lassign [model::edges $times $values 1e-9 3.25e-9 40e-6 0.8e-9 1.5e-9] on off
+    near [expr {$on * 1e12}] 140 0.5
+    near [expr {$off * 1e12}] 100 0.5
+}
+
+test model_predicted_zero {
+    near [model::predicted_zero 40 40 200 100 50 100 60] -0.4 1e-9
+    near [model::predicted_zero 40 40 200 100 60 100 50] 0.4 1e-9
+    near [model::predicted_zero 44 40 200 100 50 100 50] 0.6 1e-9
+}
+
+# PARAMETERS
+test model_write_params {
+    set path [file join [file dirname $cases] model_params_written.txt]
+    model::write_params $path [dict create r_ohm 9999.86 c1_pf 20.0462 residue_fc -0.125]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    file delete $path
+    if {$text ne "r_ohm 9999.86\nc1_pf 20.0462\nresidue_fc -0.125\n"} {
+        error "wrote '$text'"
+    }
+    fails {model::write_params $path [dict create r_ohm nan]} "*r_ohm is 'nan'*"
+    file delete $path
+}
+
+# CLOCKS
+test model_clocks {
+    set lines [model::clocks {10e-9} {10.5e-9} 20e-9 1.2]
+    if {![regexp {Vref ref_in 0 pwl\(\s*\+ 0 0\s*\+ 1.000000000e-08 0\s*\+ 1.010000000e-08 1.2\s*\+ 2.000000000e-08 1.2\s*\+ 2.010000000e-08 0\)} $lines]} {
+        error "ref source '$lines'"
+    }
+    if {![regexp {Vfb fb_in 0 pwl\(\s*\+ 0 0\s*\+ 1.050000000e-08 0} $lines]} {
+        error "fb source '$lines'"
+    }
+    fails {model::clocks {10e-9 15e-9} {10e-9} 20e-9 1.2} "*before the last pulse has ended*"
+    fails {model::clocks {-1e-9} {10e-9} 20e-9 1.2} "*before time 0*"
+}
+
+# STORED CHARGE
+test model_stored {
+    set times {0 1e-9 2e-9 3e-9}
+    set c1 {0.55 0.55 0.551 0.551}
+    set ctrl {0.55 0.55 0.552 0.552}
+    near [model::stored $times $c1 $ctrl 20e-12 2e-12 0.5e-9 2.5e-9] 24 1e-6
+    near [model::stored $times $ctrl $c1 20e-12 2e-12 0.5e-9 2.5e-9] 42 1e-6
+    near [model::stored $times $c1 $ctrl 20e-12 2e-12 2.5e-9 0.5e-9] -24 1e-6
+    fails {model::stored $times $c1 $ctrl 20e-12 2e-12 0.5e-9 4e-9} "*outside the run"
+}
+
+# MODEL OUTPUT
+test model_read_charges {
+    set charges [model::read_charges [file join $cases model_charges.txt] {-1000 0 1000}]
+    near [lindex $charges 0] -40.1 0
+    near [lindex $charges 2] 40.4 0
+    fails {model::read_charges [file join $cases model_charges_garbled.txt] {-1000 0 1000}} "*cannot read*"
+    fails {model::read_charges [file join $cases model_charges_shifted.txt] {-1000 0 1000}} "*gives skew 10 where 0*"
+    fails {model::read_charges [file join $cases model_charges.txt] {-1000 0}} "*3 lines for 2 skews"
+    fails {model::read_charges [file join $cases model_missing.txt] {0}} "no model output*"
+}
+
+# AGREEMENT
+test model_worst_gap_either_order {
+    lassign [model::worst_gap {-1000 0 1000} {-40 0 40} {-41 0.5 40.2} 40] gap skew
+    near $gap -2.5 1e-9
+    near $skew -1000 0
+    lassign [model::worst_gap {-1000 0 1000} {-40 0 40} {-40.2 0.5 41} 40] gap skew
+    near $gap 2.5 1e-9
+    near $skew 1000 0
+    fails {model::worst_gap {0} {1} {1} 0} "*not positive*"
+    fails {model::worst_gap {0 1} {1 nan} {1 1} 40} "*not a number*"
+    fails {model::worst_gap {0 1} {1} {1 1} 40} "*charges for 2 skews"
+}
+
+test model_charge_at {
+    near [model::charge_at {-1000 0 1000} {-40 0 40.5} 1000] 40.5 0
+    fails {model::charge_at {-1000 0} {-40 0} 1000} "no charge at 1000*"
+}
