@@ -135,10 +135,13 @@ wrdata model_low.dat total_im
 
 # EDGES
 # The whole block with vctrl held gives the reset pulse, the PFD delay and
-# the net charge at zero skew. A second PFD drives two more pumps, one with
+# the net charge near zero skew. A second PFD drives two more pumps, one with
 # only UP and one with only DN connected, so each side's current is seen
 # alone. The second PFD has buffers of its own, so the clock edges match.
-set edge_skews {2000 2000 -2000 -2000 0 0}
+# The last cycles are 5 ps apart rather than aligned, because coincident
+# edges ended a run at ss_cold with a timestep too small.
+set near_zero 5
+set edge_skews [list 2000 2000 -2000 -2000 $near_zero $near_zero]
 set up_cycle 1
 set dn_cycle 3
 set zero_cycle 5
@@ -308,7 +311,7 @@ if {[catch {
         set $name [expr {[set $name] * 1e12}]
     }
     set zero [expr {1e15 * [charge::per_cycle $times [charge::column $table charge] [cycle_start $zero_cycle] $period 1]}]
-    set residue [expr {$zero - [model::predicted_zero $iup $idn $reset $up_on $up_off $dn_on $dn_off]}]
+    set residue [expr {$zero - [model::predicted $iup $idn $reset $up_on $up_off $dn_on $dn_off $near_zero]}]
     foreach name {clk_q reset up_on up_off dn_on dn_off} {
         dict set params ${name}_ps [set $name]
     }

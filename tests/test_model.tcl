@@ -77,10 +77,14 @@ test model_edges_spike {
     near [expr {$off * 1e12}] 100 0.5
 }
 
-test model_predicted_zero {
-    near [model::predicted_zero 40 40 200 100 50 100 60] -0.4 1e-9
-    near [model::predicted_zero 40 40 200 100 60 100 50] 0.4 1e-9
-    near [model::predicted_zero 44 40 200 100 50 100 50] 0.6 1e-9
+test model_predicted {
+    near [model::predicted 40 40 200 100 50 100 60 0] -0.4 1e-9
+    near [model::predicted 40 40 200 100 60 100 50 0] 0.4 1e-9
+    near [model::predicted 44 40 200 100 50 100 50 0] 0.6 1e-9
+    # 5 ps of lead adds 0.2 fC on its own side
+    near [model::predicted 40 40 200 100 50 100 50 5] 0.2 1e-9
+    near [model::predicted 40 40 200 100 50 100 50 -5] -0.2 1e-9
+    fails {model::predicted 40 40 200 100 50 100 50 250} "*not within*"
 }
 
 # PARAMETERS

@@ -95,10 +95,16 @@ proc model::edges {times current state_begin state_end dc_current before after} 
     list [expr {$on - $state_begin}] [expr {$off - $state_end}]
 }
 
-# Held charge at zero skew that the table, the reset pulse and the delays
-# account for, in fC, from currents in uA and times in ps.
-proc model::predicted_zero {iup idn reset up_on up_off dn_on dn_off} {
-    expr {1e-3 * ($iup * ($reset + $up_off - $up_on) - $idn * ($reset + $dn_off - $dn_on))}
+# Held charge at a skew shorter than the reset pulse that the table, the
+# reset pulse and the delays account for, in fC, from currents in uA and
+# times in ps. The leading side's state lasts the skew longer.
+proc model::predicted {iup idn reset up_on up_off dn_on dn_off skew} {
+    if {abs($skew) >= $reset} {
+        error "skew $skew ps is not within the $reset ps reset pulse"
+    }
+    set up_width [expr {$reset + max($skew, 0) + $up_off - $up_on}]
+    set dn_width [expr {$reset + max(-$skew, 0) + $dn_off - $dn_on}]
+    expr {1e-3 * ($iup * $up_width - $idn * $dn_width)}
 }
 
 # PARAMETERS
