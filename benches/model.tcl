@@ -292,6 +292,15 @@ if {[catch {
     lassign [model::edges $times [charge::column $table up_current] {*}$up_state [expr {$iup * 1e-6}] 1e-9 1.5e-9] up_on up_off
     lassign [model::edges $times [charge::column $table dn_current] {*}$dn_state [expr {$idn * 1e-6}] 1e-9 1.5e-9] dn_on dn_off
 
+    # The lagging side's pulse lasts only the reset. The model gives it the
+    # long-pulse delays, so what it delivers beyond them is printed.
+    set up_short [state $times [charge::column $table up_side] $dn_cycle]
+    set dn_short [state $times [charge::column $table dn_side] $up_cycle]
+    set up_short_charge [pulse::charge $times [charge::column $table up_current] [expr {[lindex $up_short 0] - 1e-9}] [expr {[lindex $up_short 1] + 1.5e-9}]]
+    set dn_short_charge [pulse::charge $times [charge::column $table dn_current] [expr {[lindex $dn_short 0] - 1e-9}] [expr {[lindex $dn_short 1] + 1.5e-9}]]
+    set up_short_extra [model::short_extra $up_short_charge [expr {$iup * 1e-6}] {*}$up_short $up_on $up_off]
+    set dn_short_extra [model::short_extra $dn_short_charge [expr {$idn * 1e-6}] {*}$dn_short $dn_on $dn_off]
+
     set delays {}
     set resets {}
     foreach cycle [list $up_cycle $dn_cycle $zero_cycle] {
@@ -404,6 +413,8 @@ if {[catch {
     puts [format "charge_1ns_fc = %.3f" $reference]
     puts [format "settling_fc = %.3f" $settling]
     puts [format "skew_ps = %.2f" [expr {$up_on - $dn_on}]]
+    puts [format "up_short_extra_ps = %.2f" $up_short_extra]
+    puts [format "dn_short_extra_ps = %.2f" $dn_short_extra]
     dict for {name value} $params {
         puts [format "%s = %.6g" $name $value]
     }

@@ -77,6 +77,15 @@ test model_edges_spike {
     near [expr {$off * 1e12}] 100 0.5
 }
 
+test model_short_extra {
+    # 200 ps of state, delays of 150 on and 100 off, 5.2 fC at 40 uA
+    near [model::short_extra 5.2e-15 40e-6 1e-9 1.2e-9 150e-12 100e-12] -20 1e-6
+    near [model::short_extra 5.2e-15 40e-6 1e-9 1.2e-9 100e-12 150e-12] -120 1e-6
+    near [model::short_extra 5.2e-15 80e-6 1e-9 1.2e-9 150e-12 100e-12] -85 1e-6
+    fails {model::short_extra 5.2e-15 40e-6 1.2e-9 1e-9 150e-12 100e-12} "*ends before it begins*"
+    fails {model::short_extra 5.2e-15 0 1e-9 1.2e-9 150e-12 100e-12} "*not positive*"
+}
+
 test model_predicted {
     near [model::predicted 40 40 200 100 50 100 60 0] -0.4 1e-9
     near [model::predicted 40 40 200 100 60 100 50 0] 0.4 1e-9

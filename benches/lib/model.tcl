@@ -95,6 +95,19 @@ proc model::edges {times current state_begin state_end dc_current before after} 
     list [expr {$on - $state_begin}] [expr {$off - $state_end}]
 }
 
+# Width in ps that a short pulse of one side gains over what the long-pulse
+# delays give it: its charge over the DC current, less its state width and
+# the off delay, plus the on delay. Charge in C, current in A, times in s.
+proc model::short_extra {charge dc_current state_begin state_end on off} {
+    if {$dc_current <= 0} {
+        error "the DC current [format %.4g $dc_current] A is not positive"
+    }
+    if {$state_end <= $state_begin} {
+        error "the state pulse ends before it begins"
+    }
+    expr {1e12 * ($charge / $dc_current - ($state_end - $state_begin + $off - $on))}
+}
+
 # Held charge at a skew shorter than the reset pulse that the table, the
 # reset pulse and the delays account for, in fC, from currents in uA and
 # times in ps. The leading side's state lasts the skew longer.
