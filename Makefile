@@ -1,7 +1,7 @@
 SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ROWS     := dc_mismatch spo ripple qsweep power pump stability core_startup lf_measure core_step dump_hold vctrl_cap
+ROWS     := dc_mismatch spo ripple qsweep power pump stability core_startup lf_measure core_step dump_hold vctrl_cap model
 REVIEW   := core_pulse core_drive core_startup pfd_reset lf_measure
 CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 LONG_JOBS ?= 2
