@@ -77,21 +77,24 @@ The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four pla
 | spice/pump_bias.sp, spice/ota.sp | replica loop, dump buffer, bias, start-up and their transconductance amplifier |
 | spice/loop_filter.sp | second-order loop filter |
 | layout/pump_core.py | KLayout script that draws pump_core from the kit's PCells |
+| model/ | real-number SystemVerilog model of the block, its self-checking testbench, the charge driver that the model bench runs, and the closed-loop testbench |
 | benches/ | ngspice testbenches and the Tcl that measures their figures |
 | signoff/ | sign-off configurations, the specification's locked limits and the pending list |
 | long/ | configurations of the runs outside CI (crossing corners, fine charge sweep) |
 | tests/ | tests of the measurement code with their cases, and the planted faults |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet and its plots (doc/plots.tcl), design review, design notes and the layout picture |
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, KLayout, the IHP SG13G2 kit under PDK_ROOT and tclsh. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, KLayout, Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under PDK_ROOT and tclsh. `make plots` also needs gnuplot. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 - `make` runs the benches of every row at the typical corner and prints the table of figures.
 - `make layout` draws the pump core into build/gds/pump_core.gds, and `make picture` writes doc/pump_core.png from it.
 - `make review` runs the review benches at every corner (core_op on the schematic, since it reads device operating points).
-- `make test` runs the tests of the measurement code, draws the core, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
-- Outside CI: `make mc300` (300 mismatch samples at 1.08 V), `make qsweep_fine` (10 ps steps over -2 to +2 ns at tt and ss_cold) and `make crossings` (the shortest bench of each block at the crossing corners).
+- `make model_test` runs the model's own testbench in Icarus. `make unit` runs it and the tests of the measurement code.
+- `make plots RUN=<signoff run folder> MC=<mc300 folder> MODEL=yes` draws the datasheet's curves into doc/ from a `signoff run` and `make mc300`.
+- `make test` runs the unit tests, draws the core, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+- Outside CI: `make mc300` (300 mismatch samples at 1.08 V), `make qsweep_fine` (10 ps steps over -2 to +2 ns at tt and ss_cold) `make crossings` (the shortest bench of each block at the crossing corners), and on the model `make model_linearity` (charge per cycle at 1 ps steps, MODEL_PARAMS names the parameter files of the corners) and `make model_loop` (a closed loop with a behavioural VCO).
 
 Every script is Tcl except layout/pump_core.py, which is Python because KLayout runs no Tcl.
 

@@ -166,6 +166,20 @@ spo runs at ss_cold_bcs, which has the slowest switch edges against a reset puls
 
 `make mc300` (300 mismatch samples of dc_mismatch at tt, 1.08 V, 27 C, pump core extracted, on the commit with the push-pull dump buffer and before the start-up trim, which leaves the start-up device off in this DC bench): sigma 0.80% at vctrl 0.55 V, mean and 3 sigma -2.39 to +2.39%, worst sample -2.29 to +2.39% at 0.55 V and -2.29 to +2.65% over 0.35 to 0.75 V. The UP current spread is 0.39 uA (sigma) and the DN current 0.26 uA. The 40-sample row of the signoff run read -2.40 to +2.31% on the same extracted core, and the first cut's 300 samples on the schematic read -2.43 to +2.49%.
 
+### Closed loop on the model
+
+`make model_loop` with tests/cases/model_params_tt.txt (model; currents from the dc_mismatch tables of the signoff run of commit cac9f16 at tt, timing and residue from one hand run at tt, R and C1 at their design values, C2 2.02 pF from vctrl_cap and a VCO load of 0.067 pF). The behavioural VCO has Kvco = 200 MHz/V with 480 MHz at 0.55 V, and the divider divides by 10.
+
+| Figure | Model | Third-order analysis |
+|---|---|---|
+| acquisition from vctrl = 0 V (VCO within 200 kHz of 480 MHz) | 1729 ns | |
+| settling after a 48 to 50 MHz reference step | 1160 ns | 552 ns (Ts) |
+| natural frequency fn | 1.069 MHz (fit to the step response) | 1.028 MHz |
+| damping | 0.504 (rms fit error 0.0076) | 0.646 |
+| vctrl after the step | 0.650 V | |
+
+The analysis column uses the s-domain model of Toihria et al., "Analysis of a Third-Order Charge-Pump Phase-Locked Loops used for Wireless Sensor Transceiver", section 3 (equations 7, 8 and 10), with Icp 41.7 uA, R 10 kOhm, C1 20 pF, Kvco 200 MHz/V and N = 10. Its natural frequency agrees within 4%. Its damping leaves out the third pole of C2 and the VCO load (2.09 pF against 20 pF), which we expect to lower the damping and lengthen the settling as the fit shows. We have not checked that further.
+
 ### Fine charge sweep
 
 `make qsweep_fine` (schematic, before the repairs, 10 min 35 s on 2 cores): no reversal at tt or ss_cold. The least gain of a 10 ps step within 100 ps of zero is 84.4% (tt) and 108% (ss_cold), and 74.7% (tt) and 59.6% (ss_cold) anywhere over -2 to +2 ns. From 100 to 350 ps, where the pulses pass the reset width, the gain is 80 to 121% at tt and 65 to 130% at ss_cold.
