@@ -170,7 +170,7 @@ proc plots::histogram {values low high width} {
 }
 
 # Charge of the model bench: rows "held|free skew_ps transistor_fc model_fc",
-# with # comments. Returns a dict of held and free rows, each {skew tr model}
+# with # comments and the bench's header line "set skew_ps transistor_fc model_fc". Returns a dict of held and free rows, each {skew tr model}
 # in rising skew. Both sets are required.
 proc plots::model_charge {path} {
     set rows [dict create held {} free {}]
@@ -179,6 +179,7 @@ proc plots::model_charge {path} {
         incr row
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$row == 1 && $line eq "set skew_ps transistor_fc model_fc"} continue
         if {[llength $line] != 4} {
             error "$path line $row has [llength $line] fields, not 4"
         }

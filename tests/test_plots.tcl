@@ -110,6 +110,13 @@ test plots_model_known {
     near [lindex $free 1 2] 20.2 1e-12
 }
 
+test plots_model_header {
+    set rows [plots::model_charge $cases/plots_model_header.dat]
+    near [llength [dict get $rows held]] 2 0
+    near [lindex [dict get $rows held] 0 1] -40.5 1e-12
+    fails {plots::model_charge $cases/plots_model_header_late.dat} "*line 2 is marked 'set'*"
+}
+
 test plots_model_bad {
     fails {plots::model_charge $cases/no_such.dat} "no file*"
     fails {plots::model_charge $cases/plots_model_mark.dat} "*marked 'hold'*"

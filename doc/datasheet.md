@@ -80,27 +80,27 @@ The power figure counts the vdd supply alone, at zero phase error with the filte
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of the commit on main that holds the push-pull dump buffer. In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
+Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of commit 1b10637 on a clean clone (.ci/run). In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | mismatch | UP/DN current mismatch at DC, worst over vctrl 0.35 to 0.75 V (%) | -2.5 to 2.5 | 0.027 | 0.030 | 0.032 | 0.034 | 0.048 | extracted |
 | mismatch_wide | the same over vctrl 0.3 to 0.8 V, stretch (%) | -1.5 to 1.5 | 0.028 | 0.030 | 0.032 | 0.034 | 0.054 | extracted |
-| spo | static phase offset, vctrl held at 0.55 V (ps) | -20 to 20 | -0.10 | 5.02 | 2.80 | 1.29 | 3.39 | extracted |
-| ripple | peak vctrl ripple at the offset skew, in the loop filter (mV) | at most 3 | 1.181 | 1.486 | 1.060 | 1.256 | 0.989 | extracted |
+| spo | static phase offset, vctrl held at 0.55 V (ps) | -20 to 20 | 0.11 | 5.02 | 2.80 | 1.29 | 3.39 | extracted |
+| ripple | peak vctrl ripple at the offset skew, in the loop filter (mV) | at most 3 | 1.186 | 1.486 | 1.060 | 1.256 | 0.989 | extracted |
 | monotonic | steps of phase error from -2 to +2 ns where the net charge does not rise | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| dead_zone | least charge gain of a 10 ps step within 100 ps of zero, against the gain at 1 ns (%) | at least 50 | 90.0 | 83.9 | 97.8 | 74.5 | 69.0 | extracted |
-| power | supply power at lock (uW) | at most 300 | 292.97 | | | | | extracted |
+| dead_zone | least charge gain of a 10 ps step within 100 ps of zero, against the gain at 1 ns (%) | at least 50 | 82.6 | 83.9 | 97.7 | 74.6 | 69.0 | extracted |
+| power | supply power at lock (uW) | at most 300 | 293.67 | | | | | extracted |
 | function_typical | pump current at +1 ns / -1 ns of phase error, in the loop filter (uA) | 36 to 44 | 41.06 / 40.60 | | | | | extracted |
 | function | the same at every corner (uA) | 34 to 46 | 41.06 / 40.60 | 40.69 / 40.98 | 41.81 / 41.88 | 40.01 / 39.41 | 40.65 / 40.66 | extracted |
 | stability_replica | phase margin of the replica loop, worst of vctrl 0.35, 0.55 and 0.75 V (degrees) | at least 45 | 58.01 | 57.38 | 59.94 | 54.13 | 55.64 | extracted |
 | stability_buffer | phase margin of the dump buffer loop, the same vctrl points (degrees) | at least 45 | 75.89 | 84.38 | 80.38 | 64.98 | 68.94 | extracted |
-| model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | to be filled from the model bench run | | | | | model |
-| startup | pump-up from a discharged filter to vctrl 0.35 V (ns) | at most 400 | 262.5 | 329.1 | 335.8 | 213.3 | 226.1 | extracted |
-| startup_off | current of the start-up device over vctrl 0.3 to 0.8 V (pA) | at most 1000 | 1.8e-5 | 2.4e-12 | 0.014 | 8.7e-6 | 236.1 | extracted |
-| step_recovery | charge of 1 ns pulses after a 15 ns pulse, against 1 ns times the DC current (%) | -5 to 5 | -2.49 | -2.06 | -2.00 | -3.77 | 3.41 | extracted |
-| startup_quiet | largest start-up device current during the pulse runs (nA) | at most 10 | 4.0e-10 | 8.8e-17 | 1.1e-7 | 1.1e-12 | 3.6e-5 | extracted |
-| free_gain | charge of single 0.5 to 4 ns pulses in a free filter, against vctrl held (%) | -5 to 5 | -2.00 | 0.75 | 0.56 | -2.81 | -1.65 | extracted |
+| model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | 8.87 | 4.69 | 5.97 | 13.64 | 12.38 | model against extracted, unmet |
+| startup | pump-up from a discharged filter to vctrl 0.35 V (ns) | at most 400 | 275.5 | 338.2 | 352.3 | 222.3 | 240.7 | extracted |
+| startup_off | current of the start-up device over vctrl 0.3 to 0.8 V (pA) | at most 1000 | 1e-05 | 2.1e-12 | 0.0046 | 9.4e-08 | 8.62 | extracted |
+| step_recovery | charge of 1 ns pulses after a 15 ns pulse, against 1 ns times the DC current (%) | -5 to 5 | -2.41 | -2.00 | -2.01 | -3.73 | 3.54 | extracted |
+| startup_quiet | largest start-up device current during the pulse runs (nA) | at most 10 | 3.7e-10 | 8.3e-17 | 1.1e-07 | 1e-12 | 3.3e-05 | extracted |
+| free_gain | charge of single 0.5 to 4 ns pulses in a free filter, against vctrl held (%) | -5 to 5 | -1.99 | 0.74 | 0.56 | -2.81 | -1.65 | extracted |
 | dump_hold | largest dump to vctrl difference in one-sided 10 ns pulses (mV) | at most 50 | 28.65 | 25.38 | 39.87 | 37.23 | 42.55 | extracted |
 | shunt_cap | shunt capacitance at vctrl from 5 to 20 MHz, lowest and highest (pF) | 1.9 to 2.1 | 1.992 to 2.050 | | | | | extracted |
 | pump_measure | known answer of the pump bench's charge measurement, 40 uA for 1 ns a period (uA) | 39.6 to 40.4 | 39.876 to 39.879 | 39.887 to 39.896 | 39.889 to 39.899 | 39.858 to 39.863 | 39.856 to 39.870 | schematic |
@@ -112,7 +112,7 @@ Two rows are judged on mismatch samples, with fixed seeds, in the same run:
 | Row | Figure | Limit | Result | Netlist |
 |---|---|---|---|---|
 | mismatch_mc | UP/DN mismatch at vctrl 0.55 V, mean and 3 sigma of 40 samples at tt, 1.08 V | -6 to 6% | -2.40 to +2.31% (mean -0.04%, 3 sigma 2.36%) | extracted |
-| startup_mc | pump-up to 0.35 V in each of 10 samples at tt and at ss_cold | at most 400 ns | 239.3 to 280.6 ns at tt, 274.6 to 363.5 ns at ss_cold | extracted |
+| startup_mc | pump-up to 0.35 V in each of 10 samples at tt and at ss_cold | at most 400 ns | 250.0 to 295.1 ns at tt, 281.7 to 374.1 ns at ss_cold | extracted |
 
 Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of the same circuit. At vctrl 0.55 V the samples spread from -2.29 to +2.39%, with a mean of -0.002% and a 3 sigma of 2.39% (sample standard deviation 0.80%). Mean and 3 sigma run from -2.39 to +2.39%, against the 6% limit of the 40-sample row. The nominal circuit at that supply gives 0.030% over 0.35 to 0.75 V.
 
@@ -122,7 +122,7 @@ Every curve below was drawn by `make plots` from the run named under Results and
 
 ![Net charge per cycle against phase error](charge_sweep.png)
 
-*Net charge into vctrl per reference cycle against phase error, vctrl held at 0.55 V, at the five corners (qsweep bench, extracted core). Steps are 50 ps, and 10 ps within 100 ps of zero. This picture holds the transistors alone. With the model bench's results in the run, `make plots MODEL=yes` adds the model's charge at the same skews as dashed lines and its single pulses in a free filter as points.*
+*Net charge into vctrl per reference cycle against phase error, vctrl held at 0.55 V, at the five corners (qsweep bench, extracted core). Steps are 50 ps, and 10 ps within 100 ps of zero. The model's charge at the same skews, from the model bench of the same run with the parameters that it measured at each corner, is drawn dashed, and its single pulses in a free filter as points. The model_agreement row is not met at tt, ss_hot, ff_cold and ff_hot (signoff/pending).*
 
 ![Net charge per cycle near zero phase error](charge_zoom.png)
 

@@ -166,6 +166,22 @@ spo runs at ss_cold_bcs, which has the slowest switch edges against a reset puls
 
 `make mc300` (300 mismatch samples of dc_mismatch at tt, 1.08 V, 27 C, pump core extracted, on the commit with the push-pull dump buffer and before the start-up trim, which leaves the start-up device off in this DC bench): sigma 0.80% at vctrl 0.55 V, mean and 3 sigma -2.39 to +2.39%, worst sample -2.29 to +2.39% at 0.55 V and -2.29 to +2.65% over 0.35 to 0.75 V. The UP current spread is 0.39 uA (sigma) and the DN current 0.26 uA. The 40-sample row of the signoff run read -2.40 to +2.31% on the same extracted core, and the first cut's 300 samples on the schematic read -2.43 to +2.49%.
 
+### Model agreement
+
+Each attempt is one run of the model bench (`signoff sim signoff/hibpump.toml model --corner C --samples 0 -j 1`, extracted core), worst gap between the model's and the transistors' charge as a share of the held charge at 1 ns. Attempt 1 is the landed bench, and its figures are those of the signoff run of commit 1b10637. Attempts 2 and 3 are on the branch attempt and were not landed.
+
+| Corner | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|
+| tt | 8.87 | 10.72 | 3.46 |
+| ss_cold | 4.69 | 1.58 | not run |
+| ss_hot | 5.97 | 4.35 | not run |
+| ff_cold | 13.64 | 14.77 | 6.83 |
+| ff_hot | 12.38 | 13.56 | not run |
+
+- Attempt 1: current tables, delays, reset pulse, residue and filter parts. Single pulses in a free filter carried 2 to 5% less charge in the transistors than in the model. A hand run at tt showed dump 49 mV below vctrl at the reset after a free 2 ns UP pulse, and the lagging side's drain shares that charge with vctrl when it joins it. Held charge beyond 100 ps also sat 0.4 to 2.3 fC above a linear model.
+- Attempt 2 added the trailing flop's clock-to-state (277.3 against 258.9 ps at tt), blended over the state node's rise (149 ps) so that the charge stays continuous through zero. It mended the held sweep (1.58% at ss_cold, 4.35% at ss_hot), but the free pulses still set the figure.
+- Attempt 3 added a dump node to the model: a first-order node pulled towards vctrl by the buffer (11.6 ns at tt) and loaded by the side steered to it (5.8 pF), with the charge that each side's drain brings from dump on its on and off edges (65.5 and 44.4 fF on, 12.2 and 5.7 fF off at tt), all measured by the bench with dump forced by a bench source. tt met 5% (3.46%) and ff_cold did not (6.83%). In a 2 ns ramp of vctrl dump did not move at all, so the buffer slews there rather than lags, and about 2 fC enters vctrl over the next 20 ns while dump recovers. Neither is in the model yet.
+
 ### Closed loop on the model
 
 `make model_loop` with tests/cases/model_params_tt.txt (model; currents from the dc_mismatch tables of the signoff run of commit cac9f16 at tt, timing and residue from one hand run at tt, R and C1 at their design values, C2 2.02 pF from vctrl_cap and a VCO load of 0.067 pF). The behavioural VCO has Kvco = 200 MHz/V with 480 MHz at 0.55 V, and the divider divides by 10.
