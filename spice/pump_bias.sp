@@ -48,7 +48,7 @@ XPdump_tail1 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XPdump_tail2 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XNdump_sink dump dump_out vss vss sg13_lv_nmos w=28u l=0.5u ng=4   ; 61 uA at rest, 39 to 83 uA in one-sided pulses
 XNdump_copy dump_copy dump_out vss vss sg13_lv_nmos w=3.5u l=0.5u   ; a 9.7th of the sink (narrower fingers)
-XPcopy_diode dump_copy dump_copy vdd vdd sg13_lv_pmos w=3u l=1u
+XPcopy_diode dump_copy dump_copy vdd vdd sg13_lv_pmos w=3u l=1u   ; same size as XPdump_diode, so the copy mirrors one to one
 XPcopy_mirror dump_src dump_copy vdd vdd sg13_lv_pmos w=3u l=1u   ; takes the copy out of I_B
 XPdump_diode dump_src dump_src vdd vdd sg13_lv_pmos w=3u l=1u   ; carries I_B less the copy
 XPdump_source dump dump_src vdd vdd sg13_lv_pmos w=24u l=1u ng=6   ; 8 times XPdump_diode

@@ -114,7 +114,7 @@ Two rows are judged on mismatch samples, with fixed seeds, in the same run:
 | mismatch_mc | UP/DN mismatch at vctrl 0.55 V, mean and 3 sigma of 40 samples at tt, 1.08 V | -6 to 6% | -2.40 to +2.31% (mean -0.04%, 3 sigma 2.36%) | extracted |
 | startup_mc | pump-up to 0.35 V in each of 10 samples at tt and at ss_cold | at most 400 ns | 250.0 to 295.1 ns at tt, 281.7 to 374.1 ns at ss_cold | extracted |
 
-Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of the same circuit. At vctrl 0.55 V the samples spread from -2.29 to +2.39%, with a mean of -0.002% and a 3 sigma of 2.39% (sample standard deviation 0.80%). Mean and 3 sigma run from -2.39 to +2.39%, against the 6% limit of the 40-sample row. The nominal circuit at that supply gives 0.030% over 0.35 to 0.75 V.
+Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of commit 132dcba, before the start-up trim, which leaves the start-up device off in this DC bench. At vctrl 0.55 V the samples spread from -2.29 to +2.39%, with a mean of -0.002% and a 3 sigma of 2.39% (sample standard deviation 0.80%). Mean and 3 sigma run from -2.39 to +2.39%, against the 6% limit of the 40-sample row. The nominal circuit at that supply gives 0.030% over 0.35 to 0.75 V.
 
 ## Curves
 
