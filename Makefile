@@ -67,7 +67,7 @@ unit: tools model_test
 model_test: tools
 	@mkdir -p build/model
 	$(IVERILOG) -o build/model/hibpump_tb model/hibpump.sv model/hibpump_tb.sv
-	$(VVP) build/model/hibpump_tb +params=tests/cases/model_params_tt.txt +step_params=tests/cases/model_params_flat.txt
+	$(VVP) build/model/hibpump_tb +params=tests/cases/model_params_tt.txt +step_params=tests/cases/model_params_flat.txt +drain_params=tests/cases/model_params_drain.txt
 
 signoff: tools layout
 	@status=0; \

@@ -190,8 +190,110 @@ wrdata model_edges.dat charge up_current dn_current ref fb up dn up_side dn_side
 }]
 }
 
+# DUMP AND DRAINS
+# Five pump cores, each with its own pump_bias and vctrl held by a source
+# that takes its charge, all driven by one UP pulse and one DN pulse of 2 ns
+# from buffers. A: dump from its own buffer, whose sag gives the dump node.
+# B and C: dump forced 50 mV below vctrl and at vctrl, so their difference is
+# the drain charge shared at each edge. D and E: dump forced at vctrl and
+# vctrl ramped by 50 mV while a side conducts, with the pulses and without,
+# which gives the drain capacitance that follows vctrl. The buffers of B to
+# E drive nodes of their own.
+set dump_up 20e-9
+set dump_dn 50e-9
+set dump_width 2e-9
+set dump_offset 0.05
+set dump_stop 56e-9
+set ramp_times {0 20.6e-9 22.0e-9 23.5e-9 45e-9 50.6e-9 52.0e-9 56e-9}
+set ramp_volts {0.55 0.55 0.60 0.60 0.55 0.55 0.60 0.60}
+
+proc dump_body {} {
+    global env dump_up dump_dn dump_width dump_offset dump_stop ramp_times ramp_volts
+    set drive {}
+    foreach name {up dn} start [list $dump_up $dump_dn] {
+        set end [expr {$start + $dump_width}]
+        lappend drive [format "V%s_in %s_in 0 pwl(0 0 %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0)" \
+            $name $name $start [expr {$start + 100e-12}] $end [expr {$end + 100e-12}]]
+    }
+    set ramp [join [lmap time $ramp_times volt $ramp_volts {format "%.6e %.4f" $time $volt}] " "]
+    string map [list @ROOT@ $bench::root @PDK@ $env(PDK_ROOT) @DRIVE@ [join $drive \n] @RAMP@ $ramp \
+            @LOW@ [expr {0.55 - $dump_offset}] @STOP@ $dump_stop] {
+.include @ROOT@/spice/hibpump.sp
+.include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES AND DRIVES
+Vdd vdd 0 {vdd}
+Vbench bench 0 {vdd}
+@DRIVE@
+Xbuf_up up up_in bench 0 sg13g2_buf_2
+Xbuf_dn dn dn_in bench 0 sg13g2_buf_2
+Xlow low 0 bench 0 sg13g2_buf_2
+Xw_up up 0 cparasitic c=4f
+Xw_dn dn 0 cparasitic c=4f
+Vhalf half 0 0.55
+Vramp ramp 0 pwl(@RAMP@)
+
+* A: DUMP FROM ITS BUFFER
+Ia bench ibias_a 10u
+Xcore_a up dn ibias_a vbn_a vbp_a r_a dump_a ctrl_a vdd 0 pump_core
+Xbias_a ibias_a vbn_a vbp_a r_a dump_a ctrl_a half vdd 0 pump_bias
+Vctrl_a ctrl_a 0 0.55
+
+* B: DUMP BELOW VCTRL
+Ib bench ibias_b 10u
+Xcore_b up dn ibias_b vbn_b vbp_b r_b dump_b ctrl_b vdd 0 pump_core
+Xbias_b ibias_b vbn_b vbp_b r_b own_b ctrl_b half vdd 0 pump_bias
+Vctrl_b ctrl_b 0 0.55
+Vdump_b dump_b 0 @LOW@
+
+* C: DUMP AT VCTRL
+Ic bench ibias_c 10u
+Xcore_c up dn ibias_c vbn_c vbp_c r_c dump_c ctrl_c vdd 0 pump_core
+Xbias_c ibias_c vbn_c vbp_c r_c own_c ctrl_c half vdd 0 pump_bias
+Vctrl_c ctrl_c 0 0.55
+Vdump_c dump_c 0 0.55
+
+* D: VCTRL RAMPED
+Id bench ibias_d 10u
+Xcore_d up dn ibias_d vbn_d vbp_d r_d dump_d ctrl_d vdd 0 pump_core
+Xbias_d ibias_d vbn_d vbp_d r_d own_d ctrl_d half vdd 0 pump_bias
+Vctrl_d ctrl_d ramp 0
+Vdump_d dump_d 0 0.55
+
+* E: VCTRL RAMPED, NO PULSES
+Ie bench ibias_e 10u
+Xcore_e low low ibias_e vbn_e vbp_e r_e dump_e ctrl_e vdd 0 pump_core
+Xbias_e ibias_e vbn_e vbp_e r_e own_e ctrl_e half vdd 0 pump_bias
+Vctrl_e ctrl_e ramp 0
+Vdump_e dump_e 0 0.55
+
+.control
+set num_threads=1
+save v(up) v(dn) v(dump_a) i(vctrl_b) i(vctrl_c) i(vctrl_d) i(vctrl_e)
+tran 20p @STOP@
+let up = v(up)
+let dn = v(dn)
+let dump = v(dump_a)
+let forced = integ(i(vctrl_b))
+let level = integ(i(vctrl_c))
+let ramped = integ(i(vctrl_d))
+let idle = integ(i(vctrl_e))
+set wr_singlescale
+set wr_vecnames
+wrdata model_dump.dat up dn dump forced level ramped idle
+.endc
+}
+}
+
 proc cycle_start {cycle} {
     expr {$bench::edge + ($cycle - 0.5) * $bench::period}
+}
+
+# Time from the cycle's start to a state pulse, and from the pulse's end to
+# the cycle's end.
+proc in_cycle {state cycle} {
+    set start [cycle_start $cycle]
+    list [expr {[lindex $state 0] - $start}] [expr {$start + $bench::period - [lindex $state 1]}]
 }
 
 proc read_dat {name} {
@@ -235,6 +337,7 @@ if {[catch {
     lassign [sweep::plan $held_skews 4 1000 100] held_cycles held_plan
     set stop [expr {$bench::edge + ([llength $held_cycles] - 0.5) * $period + 1e-9}]
     set held_pipe [model::launch model_held [held_body [bench::clocks_pwl [lmap skew $held_cycles {expr {$skew * 1e-12}}]] $stop]]
+    set dump_pipe [model::launch model_dump [dump_body]]
 
     set failed [catch {
         bench::run model_tables [tables_body]
@@ -258,11 +361,15 @@ if {[catch {
         bench::run model_free [free_body [model::clocks $ref_rises $fb_rises $period $high] [expr {$free_stop + 1e-9}]]
     } message]
     set held_failed [catch {model::collect model_held $held_pipe} held_message]
+    set dump_failed [catch {model::collect model_dump $dump_pipe} dump_message]
     if {$failed} {
         error $message
     }
     if {$held_failed} {
         error $held_message
+    }
+    if {$dump_failed} {
+        error $dump_message
     }
 
     # CURRENT TABLES
@@ -289,42 +396,95 @@ if {[catch {
     set times [charge::column $table time]
     set up_state [state $times [charge::column $table up_side] $up_cycle]
     set dn_state [state $times [charge::column $table dn_side] $dn_cycle]
-    lassign [model::edges $times [charge::column $table up_current] {*}$up_state [expr {$iup * 1e-6}] 1e-9 1.5e-9] up_on up_off
-    lassign [model::edges $times [charge::column $table dn_current] {*}$dn_state [expr {$idn * 1e-6}] 1e-9 1.5e-9] dn_on dn_off
+    # Each edge takes the charge of half the cycle, not of a window near the
+    # pulse: the dump sag lends charge to the buffer's input at vctrl during
+    # the pulse, and it comes back over the next 20 ns. A window closing
+    # 1.5 ns after the pulse left out 1.1 fC (ss_hot) to 1.4 fC (tt) of each
+    # pulse, which a held cycle or a settled free pulse does carry.
+    lassign [model::edges $times [charge::column $table up_current] {*}$up_state [expr {$iup * 1e-6}] {*}[in_cycle $up_state $up_cycle]] up_on up_off
+    lassign [model::edges $times [charge::column $table dn_current] {*}$dn_state [expr {$idn * 1e-6}] {*}[in_cycle $dn_state $dn_cycle]] dn_on dn_off
 
     # The lagging side's pulse lasts only the reset. The model gives it the
     # long-pulse delays, so what it delivers beyond them is printed.
     set up_short [state $times [charge::column $table up_side] $dn_cycle]
     set dn_short [state $times [charge::column $table dn_side] $up_cycle]
-    set up_short_charge [pulse::charge $times [charge::column $table up_current] [expr {[lindex $up_short 0] - 1e-9}] [expr {[lindex $up_short 1] + 1.5e-9}]]
-    set dn_short_charge [pulse::charge $times [charge::column $table dn_current] [expr {[lindex $dn_short 0] - 1e-9}] [expr {[lindex $dn_short 1] + 1.5e-9}]]
+    set start [cycle_start $dn_cycle]
+    set up_short_charge [pulse::charge $times [charge::column $table up_current] $start [expr {$start + $period}]]
+    set start [cycle_start $up_cycle]
+    set dn_short_charge [pulse::charge $times [charge::column $table dn_current] $start [expr {$start + $period}]]
     set up_short_extra [model::short_extra $up_short_charge [expr {$iup * 1e-6}] {*}$up_short $up_on $up_off]
     set dn_short_extra [model::short_extra $dn_short_charge [expr {$idn * 1e-6}] {*}$dn_short $dn_on $dn_off]
 
+    # The flop clocked first gives clk_q, the one clocked 2 ns later clk_q_trail.
     set delays {}
+    set trails {}
     set resets {}
     foreach cycle [list $up_cycle $dn_cycle $zero_cycle] {
         set up [state $times [charge::column $table up] $cycle]
         set dn [state $times [charge::column $table dn] $cycle]
         set cleared [expr {([lindex $up 1] + [lindex $dn 1]) / 2}]
         lappend resets [expr {$cleared - max([lindex $up 0], [lindex $dn 0])}]
+        set up_delay [expr {[lindex $up 0] - [first_rise $times [charge::column $table ref] $cycle]}]
+        set dn_delay [expr {[lindex $dn 0] - [first_rise $times [charge::column $table fb] $cycle]}]
         if {$cycle == $up_cycle} {
-            lappend delays [expr {[lindex $up 0] - [first_rise $times [charge::column $table ref] $cycle]}]
+            lappend delays $up_delay
+            lappend trails $dn_delay
         } elseif {$cycle == $dn_cycle} {
-            lappend delays [expr {[lindex $dn 0] - [first_rise $times [charge::column $table fb] $cycle]}]
+            lappend delays $dn_delay
+            lappend trails $up_delay
         }
     }
     set clk_q [expr {1e12 * ([lindex $delays 0] + [lindex $delays 1]) / 2}]
+    set clk_q_trail [expr {1e12 * ([lindex $trails 0] + [lindex $trails 1]) / 2}]
+    set start [cycle_start $up_cycle]
+    set clk_q_ramp [expr {1e12 * [model::rise_time $times [charge::column $table up] 0 $high $start [expr {$start + $period}]]}]
     set reset [expr {1e12 * [tcl::mathop::+ {*}$resets] / [llength $resets]}]
     foreach name {up_on up_off dn_on dn_off} {
         set $name [expr {[set $name] * 1e12}]
     }
     set zero [expr {1e15 * [charge::per_cycle $times [charge::column $table charge] [cycle_start $zero_cycle] $period 1]}]
-    set residue [expr {$zero - [model::predicted $iup $idn $reset $up_on $up_off $dn_on $dn_off $near_zero]}]
+    set residue [expr {$zero - [model::predicted $iup $idn $reset $up_on $up_off $dn_on $dn_off $clk_q $clk_q_trail $clk_q_ramp $near_zero]}]
     foreach name {clk_q reset up_on up_off dn_on dn_off} {
         dict set params ${name}_ps [set $name]
     }
     dict set params residue_fc $residue
+    dict set params clk_q_trail_ps $clk_q_trail
+    dict set params clk_q_ramp_ps $clk_q_ramp
+
+    # DUMP NODE AND DRAINS
+    # Windows open 0.2 ns before a state edge and close 0.7 ns after it, so
+    # each holds one switching edge and its settling.
+    set table [read_dat model_dump.dat]
+    set times [charge::column $table time]
+    set dump_fits {}
+    foreach side {up dn} current [list $iup $idn] on [list $up_on $dn_on] off [list $up_off $dn_off] {
+        set edges [pulse::single $times [charge::column $table $side] [expr {$high / 2}] high [set dump_$side] [expr {[set dump_$side] + 5e-9}]]
+        set closed [expr {[lindex $edges 0] + $on * 1e-12}]
+        set opened [expr {[lindex $edges 1] + $off * 1e-12}]
+        lappend dump_fits [model::dump_node $times [charge::column $table dump] $closed [expr {$current * 1e-6}] 0.15e-9 1.15e-9 0.5e-9]
+        foreach edge {on off} at $edges {
+            set a [expr {$at - 0.2e-9}]
+            set b [expr {$at + 0.7e-9}]
+            set window {}
+            foreach name {forced level} {
+                lappend window [expr {[charge::at $times [charge::column $table $name] $b] - [charge::at $times [charge::column $table $name] $a]}]
+            }
+            dict set params c_${edge}_${side}_ff [model::shared {*}$window $dump_offset]
+        }
+        set a [expr {[lindex $edges 0] - 0.5e-9}]
+        set b [expr {[lindex $edges 1] + 1.4e-9}]
+        set window {}
+        foreach name {ramped idle level} {
+            lappend window [expr {[charge::at $times [charge::column $table $name] $b] - [charge::at $times [charge::column $table $name] $a]}]
+        }
+        set extra [model::ramp_extra $currents($side) $ramp_times $ramp_volts $closed $opened]
+        if {$side eq "dn"} {
+            set extra [expr {-$extra}]
+        }
+        dict set params c_drain_${side}_ff [model::follow {*}$window $extra [expr {[lindex $ramp_volts 2] - [lindex $ramp_volts 1]}]]
+    }
+    dict set params c_dump_pf [expr {([lindex $dump_fits 0 0] + [lindex $dump_fits 1 0]) / 2}]
+    dict set params tau_dump_ps [expr {([lindex $dump_fits 0 1] + [lindex $dump_fits 1 1]) / 2}]
 
     # FILTER AND LOADS
     set table [read_dat model_ac.dat]

@@ -11,6 +11,8 @@ module hibpump (
 );
 
   parameter real REFRESH_PS = 50.0;       // table re-read while the pump conducts
+  parameter real DUMP_STEP_PS = 200.0;    // dump node step while it settles with both sides off
+  parameter real DUMP_SETTLED_V = 1.0e-5; // dump counts as settled this close to vctrl
   parameter bit [3:0] START = 4'b0011;    // power-up {up, dn, ref armed, fb armed}
   parameter string PARAMS_ARG = "params"; // plusarg that names the parameter file
 
@@ -27,6 +29,11 @@ module hibpump (
   real up_on_ps, up_off_ps, dn_on_ps, dn_off_ps;
   real residue_fc;
   real r_ohm, c1_pf, c2_pf, cvco_pf;
+  real clk_q_trail_ps, clk_q_ramp_ps;      // flop set while the other is already set
+  real c_dump_pf, tau_dump_ps;             // dump node and its buffer
+  real c_on_up_ff, c_on_dn_ff;             // drain charge shared with vctrl as a side closes
+  real c_off_up_ff, c_off_dn_ff;           // overlap of the two paths as a side opens
+  real c_drain_up_ff, c_drain_dn_ff;       // drain capacitance that follows vctrl while on
 
   // MEASUREMENT
   real charge_fc = 0.0;   // delivered into vctrl since time 0
@@ -47,9 +54,22 @@ module hibpump (
   real up_set_ps = -1.0e9;
   real dn_set_ps = -1.0e9;
   real current_ua = 0.0;  // into vctrl, constant since last_ps
+  real dump_ua = 0.0;     // into dump from the sides steered away from it, since last_ps
   real last_ps = 0.0;
 
+  // DUMP STATE
+  real dump_v = 0.0;      // buffer output that the open sides' drains sit at
+  real up_closed_v = 0.0; // vctrl when each side last closed onto it
+  real dn_closed_v = 0.0;
+  logic moving = 1'b0;    // a side conducts or dump has not settled
+
   initial vctrl = 0.0;
+
+  // PFD CLOCK EDGES
+  real ref_clock_ps = 0.0;  // last accepted edge of each input
+  real fb_clock_ps = 0.0;
+  logic ref_clocked = 1'b0; // edge accepted since the last reset
+  logic fb_clocked = 1'b0;
 
   // PARAMETER FILE
   function automatic bit is_digit(input byte c);
@@ -86,7 +106,7 @@ module hibpump (
     return text.atoreal();
   endfunction
 
-  localparam int SCALARS = 11;
+  localparam int SCALARS = 21;
   localparam int NAMES = 2 * POINTS + SCALARS;
 
   // Names in file order: iup table, idn table, then the scalars.
@@ -104,7 +124,17 @@ module hibpump (
       7: return "r_ohm";
       8: return "c1_pf";
       9: return "c2_pf";
-      default: return "cvco_pf";
+      10: return "cvco_pf";
+      11: return "clk_q_trail_ps";
+      12: return "clk_q_ramp_ps";
+      13: return "c_dump_pf";
+      14: return "tau_dump_ps";
+      15: return "c_on_up_ff";
+      16: return "c_on_dn_ff";
+      17: return "c_off_up_ff";
+      18: return "c_off_dn_ff";
+      19: return "c_drain_up_ff";
+      default: return "c_drain_dn_ff";
     endcase
   endfunction
 
@@ -122,7 +152,17 @@ module hibpump (
       7: r_ohm = value;
       8: c1_pf = value;
       9: c2_pf = value;
-      default: cvco_pf = value;
+      10: cvco_pf = value;
+      11: clk_q_trail_ps = value;
+      12: clk_q_ramp_ps = value;
+      13: c_dump_pf = value;
+      14: tau_dump_ps = value;
+      15: c_on_up_ff = value;
+      16: c_on_dn_ff = value;
+      17: c_off_up_ff = value;
+      18: c_off_dn_ff = value;
+      19: c_drain_up_ff = value;
+      default: c_drain_dn_ff = value;
     endcase
   endtask
 
@@ -178,8 +218,15 @@ module hibpump (
     for (k = 0; k < POINTS; k++)
       if (iup_ua[k] < 0.0 || idn_ua[k] < 0.0)
         $fatal(1, "hibpump: negative current in the table at %0d mV", 300 + 50 * k);
-    if (clk_q_ps < 0.0 || up_on_ps < 0.0 || up_off_ps < 0.0 || dn_on_ps < 0.0 || dn_off_ps < 0.0)
+    if (clk_q_ps < 0.0 || clk_q_trail_ps < 0.0 || up_on_ps < 0.0 || up_off_ps < 0.0 || dn_on_ps < 0.0 || dn_off_ps < 0.0)
       $fatal(1, "hibpump: negative delay");
+    if (clk_q_ramp_ps <= 0.0 || c_dump_pf <= 0.0 || tau_dump_ps <= 0.0)
+      $fatal(1, "hibpump: clock ramp of %g ps, dump of %g pF and %g ps", clk_q_ramp_ps, c_dump_pf, tau_dump_ps);
+    if (c_on_up_ff < 0.0 || c_on_dn_ff < 0.0 || c_off_up_ff < 0.0 || c_off_dn_ff < 0.0
+        || c_drain_up_ff < 0.0 || c_drain_dn_ff < 0.0)
+      $fatal(1, "hibpump: negative drain capacitance");
+    if (DUMP_STEP_PS <= 0.0 || DUMP_SETTLED_V <= 0.0)
+      $fatal(1, "hibpump: dump step of %g ps, settled within %g V", DUMP_STEP_PS, DUMP_SETTLED_V);
     if (reset_ps <= 0.0)
       $fatal(1, "hibpump: reset pulse of %g ps", reset_ps);
     if (r_ohm <= 0.0 || c1_pf <= 0.0 || c2_pf <= 0.0 || cvco_pf < 0.0)
@@ -212,13 +259,22 @@ module hibpump (
                    : (1.0 - x) * idn_ua[k] + x * idn_ua[k+1];
   endfunction
 
-  function automatic real pump_ua;
+  // Current of one side when it conducts, in uA, at vctrl or at the held level.
+  function automatic real side_ua(input logic side_up);
     real v;
-    real scale;
     if (vdd - vss < VDD_LOW) return 0.0;
     v = (hold_v >= 0.0 ? hold_v : vctrl) - vss;
-    scale = ibias / IBIAS_NOMINAL;
-    return scale * ((up_switch ? table_ua(1'b1, v) : 0.0) - (dn_switch ? table_ua(1'b0, v) : 0.0));
+    return ibias / IBIAS_NOMINAL * table_ua(side_up, v);
+  endfunction
+
+  function automatic real pump_ua;
+    return (up_switch ? side_ua(1'b1) : 0.0) - (dn_switch ? side_ua(1'b0) : 0.0);
+  endfunction
+
+  // A side closed onto vctrl no longer feeds dump, so dump loses UP's current
+  // or gains DN's. At rest both feed dump and their currents cancel.
+  function automatic real imbalance_ua;
+    return (dn_switch ? side_ua(1'b0) : 0.0) - (up_switch ? side_ua(1'b1) : 0.0);
   endfunction
 
   // LOOP FILTER
@@ -226,12 +282,18 @@ module hibpump (
   // With I constant the mean m = (C1 v1 + C2t vctrl)/Ct rises as I t/Ct and
   // the difference d = vctrl - v1 settles to I R C1/Ct with tau = R C1 C2t/Ct,
   // Ct = C1 + C2t. Units: uA, ps, pF, Ohm (Ohm pF = ps, uA ps/pF = uV).
+  //
+  // DUMP NODE
+  // The buffer pulls dump towards vctrl with tau_dump, and the imbalance
+  // current charges c_dump: c_dump dump' = c_dump (vctrl - dump)/tau_dump + I.
+  // Over a step it is solved with vctrl at its mean over the step.
   task automatic advance;
-    real dt, c2t, ct, tau, mean, diff, diff_end;
+    real dt, c2t, ct, tau, mean, diff, diff_end, start_v, target;
     dt = $realtime - last_ps;
     last_ps = $realtime;
     if (dt > 0.0) begin
       charge_fc += current_ua * dt * 1.0e-3;
+      start_v = vctrl;
       if (hold_v < 0.0) begin
         c2t = c2_pf + cvco_pf;
         ct = c1_pf + c2t;
@@ -242,15 +304,19 @@ module hibpump (
         vctrl = mean + c1_pf / ct * diff;
         c1_v = mean - c2t / ct * diff;
       end
+      target = (start_v + vctrl) / 2.0 + dump_ua * tau_dump_ps / c_dump_pf * 1.0e-6;
+      dump_v = target + (dump_v - target) * $exp(-dt / tau_dump_ps);
     end
   endtask
 
-  // Brings the filter and the charge up to now and takes the current anew.
+  // Brings the filter, dump and the charge up to now and takes the currents anew.
   task automatic update;
     if (ready) begin
       advance();
       if (hold_v >= 0.0) vctrl = hold_v;
       current_ua = pump_ua();
+      dump_ua = imbalance_ua();
+      moving = up_switch || dn_switch || dump_v - vctrl > DUMP_SETTLED_V || vctrl - dump_v > DUMP_SETTLED_V;
     end
   endtask
 
@@ -260,11 +326,11 @@ module hibpump (
     if (vdd - vss >= VDD_LOW) begin
       charge_fc += charge;
       if (hold_v < 0.0) vctrl += charge * 1.0e-3 / (c2_pf + cvco_pf);
-      current_ua = pump_ua();
+      update();
     end
   endtask
 
-  // PFD and filter at rest from now, with C1 and vctrl at v.
+  // PFD, filter and dump at rest from now, with C1, vctrl and dump at v.
   task automatic restart(input real v);
     update();
     up = 1'b0;
@@ -272,21 +338,46 @@ module hibpump (
     up_switch = 1'b0;
     dn_switch = 1'b0;
     resetting = 1'b0;
+    ref_clocked = 1'b0;
+    fb_clocked = 1'b0;
     ref_armed = !\ref ;
     fb_armed = !fb;
     if (hold_v < 0.0) begin
       c1_v = v;
       vctrl = v;
     end
+    dump_v = hold_v >= 0.0 ? hold_v : v;
     update();
   endtask
 
   always @(up_switch, dn_switch, vdd, vss, ibias, hold_v) update();
 
   always begin
-    wait (ready && (up_switch || dn_switch) && hold_v < 0.0);
-    #(REFRESH_PS) update();
+    wait (ready && moving);
+    #(up_switch || dn_switch ? REFRESH_PS : DUMP_STEP_PS) update();
   end
+
+  // DRAIN CHARGE
+  // An open side's drain sits at dump. As the side closes, its drain and the
+  // overlap of the two paths share c_on (vctrl - dump) with vctrl; while it
+  // conducts the drain follows vctrl with c_drain; as it opens, the overlap
+  // takes c_off (vctrl - dump). With dump at vctrl and vctrl held, all three
+  // are zero, so they only add to what the held delays and residue give.
+  always @(posedge up_switch) begin
+    inject(-c_on_up_ff * (vctrl - dump_v));
+    up_closed_v = vctrl;
+  end
+
+  always @(negedge up_switch)
+    inject(-c_drain_up_ff * (vctrl - up_closed_v) - c_off_up_ff * (vctrl - dump_v));
+
+  always @(posedge dn_switch) begin
+    inject(-c_on_dn_ff * (vctrl - dump_v));
+    dn_closed_v = vctrl;
+  end
+
+  always @(negedge dn_switch)
+    inject(-c_drain_dn_ff * (vctrl - dn_closed_v) - c_off_dn_ff * (vctrl - dump_v));
 
   // PFD
   // Each flop has D high. An input re-arms its flop only while it is low and
@@ -294,11 +385,32 @@ module hibpump (
   // during reset, and is still high when reset ends, is lost. A tt transient
   // of spice/pfd.sp with a ref edge 150 ps after fb, while UP was set, lost
   // it in the same way.
+  //
+  // The flop clocked second is slower, by clk_q_trail - clk_q once the first
+  // has had the rise time clk_q_ramp to set: its state then drives the reset
+  // gate against an input that is already high. The extra delay grows
+  // linearly from zero skew, so the charge stays continuous through zero.
+  function automatic real clock_to_state(input logic other_clocked, input real other_ps);
+    real share;
+    if (!other_clocked) return clk_q_ps;
+    share = ($realtime - other_ps) / clk_q_ramp_ps;
+    if (share > 1.0) share = 1.0;
+    return clk_q_ps + (clk_q_trail_ps - clk_q_ps) * share;
+  endfunction
+
   always @(posedge \ref )
-    if (ready && ref_armed && !resetting && !up) up <= #(clk_q_ps) 1'b1;
+    if (ready && ref_armed && !resetting && !up && !ref_clocked) begin
+      up <= #(clock_to_state(fb_clocked, fb_clock_ps)) 1'b1;
+      ref_clocked = 1'b1;
+      ref_clock_ps = $realtime;
+    end
 
   always @(posedge fb)
-    if (ready && fb_armed && !resetting && !dn) dn <= #(clk_q_ps) 1'b1;
+    if (ready && fb_armed && !resetting && !dn && !fb_clocked) begin
+      dn <= #(clock_to_state(ref_clocked, ref_clock_ps)) 1'b1;
+      fb_clocked = 1'b1;
+      fb_clock_ps = $realtime;
+    end
 
   always @(negedge \ref ) if (!resetting) ref_armed = 1'b1;
   always @(negedge fb) if (!resetting) fb_armed = 1'b1;
@@ -311,6 +423,8 @@ module hibpump (
     #(reset_ps);
     up = 1'b0;
     dn = 1'b0;
+    ref_clocked = 1'b0;
+    fb_clocked = 1'b0;
     inject(residue_fc);
     resetting = 1'b0;
     ref_armed = !\ref ;

@@ -107,6 +107,104 @@ module hibpump_tb;
     end
   end
 
+  // DRAIN AND DUMP
+  // A third instance with model_params_drain.txt: flat 40 uA tables, clk_q
+  // 250 ps and 270 ps for the trailing flop over a ramp of 100 ps, dump of
+  // 6 pF and 8 ns, c_on 60 and 40 fF, c_off 6 and 4 fF, c_drain 75 and 45 fF,
+  // UP on and off 50 and 60 ps, DN 50 and 70 ps, reset 200 ps, residue 0.5 fC.
+  // vctrl is held, and the checks set the PFD states by hand where the
+  // clocks would not give a closed form.
+  logic drain_ref = 1'b0;
+  logic drain_fb = 1'b0;
+  real vctrl_drain;
+
+  hibpump #(.PARAMS_ARG("drain_params"))
+    drain (.vdd(1.2), .vss(0.0), .\ref (drain_ref), .fb(drain_fb), .ibias(10.0e-6), .vctrl(vctrl_drain));
+
+  localparam real SAG_V = 40.0e-6 * 8.0e-9 / 6.0e-12;  // I tau / c, where dump settles with one side closed
+
+  real now_fc;
+  bit drain_done = 1'b0;
+
+  task automatic drain_charge_now;
+    drain.update();
+    now_fc = drain.charge_fc;
+  endtask
+
+  task automatic drain_checks;
+    real t0, up_ps, dn_ps, closed, dump_expected, charge, v2, dump_step;
+    drain.hold_v = VCTRL_V;
+    drain.restart(VCTRL_V);
+    #(PERIOD_PS);
+
+    // Clock to state of the leading and the trailing flop, 1 ns apart and 50 ps apart
+    for (int k = 0; k < 2; k++) begin
+      t0 = $realtime;
+      fork
+        begin drain_ref = 1'b1; #(PERIOD_PS / 2.0) drain_ref = 1'b0; end
+        begin #(k == 0 ? 1000.0 : 50.0) drain_fb = 1'b1; #(PERIOD_PS / 2.0) drain_fb = 1'b0; end
+        begin @(posedge drain.up) up_ps = $realtime - t0; end
+        begin @(posedge drain.dn) dn_ps = $realtime - t0 - (k == 0 ? 1000.0 : 50.0); end
+      join
+      check_near($sformatf("trail_leading_%0dps", k == 0 ? 1000 : 50), up_ps, 250.0, 1.0e-6);
+      check_near($sformatf("trail_trailing_%0dps", k == 0 ? 1000 : 50), dn_ps, k == 0 ? 270.0 : 260.0, 1.0e-6);
+      #(PERIOD_PS / 2.0);
+    end
+
+    // Dump sags from the UP close as I tau/c (1 - exp(-t/tau)). DN closes
+    // 2 ns later and shares c_on_dn (vctrl - dump) with vctrl. The reset then
+    // ends 150 ps after that, UP opens 60 ps later and DN 70 ps later, each
+    // with c_off (vctrl - dump), while dump relaxes towards vctrl with both
+    // sides closed and rises with DN alone closed.
+    drain.restart(VCTRL_V);
+    #(PERIOD_PS);
+    drain.up = 1'b1;
+    closed = $realtime + 50.0;
+    wait_until(closed + 1900.0);
+    drain_charge_now();
+    charge = now_fc;
+    wait_until(closed + 1950.0);
+    drain.dn = 1'b1;
+    wait_until(closed + 1999.0);
+    drain.update();
+    check_near("dump_sag_2ns", drain.dump_v, VCTRL_V - SAG_V * (1.0 - $exp(-1999.0 / 8000.0)), 1.0e-9);
+    wait_until(closed + 2100.0);
+    dump_step = -SAG_V * (1.0 - $exp(-2000.0 / 8000.0));  // dump less vctrl as DN closes
+    drain_charge_now();
+    check_near("share_on_dn", now_fc - charge, 8.0 - 4.0 + 40.0 * dump_step, 1.0e-6);
+    drain_charge_now();
+    charge = now_fc;
+    wait_until(closed + 2400.0);
+    dump_step = dump_step * $exp(-210.0 / 8000.0);          // as UP opens
+    dump_expected = SAG_V + (dump_step - SAG_V) * $exp(-10.0 / 8000.0);  // as DN opens
+    drain_charge_now();
+    check_near("share_off", now_fc - charge, 4.4 - 4.8 + 0.5 + 6.0 * dump_step + 4.0 * dump_expected, 1.0e-6);
+
+    // The UP drain follows vctrl while UP conducts: held vctrl steps by
+    // 50 mV within the pulse, and UP opening takes c_drain_up times the step
+    // besides c_off_up (vctrl - dump).
+    drain.restart(VCTRL_V);
+    #(PERIOD_PS);
+    v2 = VCTRL_V + 0.05;
+    drain.up = 1'b1;
+    closed = $realtime + 50.0;
+    wait_until(closed - 100.0);
+    drain_charge_now();
+    charge = now_fc;
+    wait_until(closed + 500.0);
+    drain.hold_v = v2;
+    wait_until(closed + 1000.0);
+    drain.up = 1'b0;
+    wait_until(closed + 1200.0);
+    dump_step = VCTRL_V - SAG_V * (1.0 - $exp(-500.0 / 8000.0));
+    dump_step = v2 - SAG_V + (dump_step - v2 + SAG_V) * $exp(-560.0 / 8000.0);
+    drain_charge_now();
+    check_near("drain_follow", now_fc - charge, 42.4 - 75.0 * 0.05 - 6.0 * (v2 - dump_step), 1.0e-6);
+    drain.hold_v = VCTRL_V;
+    drain.restart(VCTRL_V);
+    drain_done = 1'b1;
+  endtask
+
   // FREQUENCY AND POWER-UP
   // Every power-up state runs with fb slower and with fb faster than ref.
   // After the first periods no pulse may lead on the wrong side.
@@ -150,7 +248,9 @@ module hibpump_tb;
 
   always #(100.0) begin
     if (bad_real(vctrl_held) || bad_real(vctrl_step) || bad_real(held.charge_fc) || bad_real(step.charge_fc)
-        || unknown({held.up, held.dn, held.up_switch, held.dn_switch}) || unknown({step.up, step.dn, step.up_switch, step.dn_switch}))
+        || bad_real(drain.charge_fc) || bad_real(drain.dump_v)
+        || unknown({held.up, held.dn, held.up_switch, held.dn_switch}) || unknown({step.up, step.dn, step.up_switch, step.dn_switch})
+        || unknown({drain.up, drain.dn, drain.up_switch, drain.dn_switch}))
       unknowns++;
     for (int k = 0; k < 32; k++)
       if (bad_real(vctrl_run[k])) unknowns++;
@@ -192,7 +292,8 @@ module hibpump_tb;
     real charge, t_ps, fb_lead, window_fc [0:1];
     int k, wrong, right;
 
-    wait (held.ready && step.ready);
+    wait (held.ready && step.ready && drain.ready);
+    fork drain_checks(); join_none
     held.hold_v = VCTRL_V;
     held.update();
     #(PERIOD_PS);
@@ -287,6 +388,7 @@ module hibpump_tb;
             wrong == 0 && right > 0, $sformatf("%0d leading pulses of the right side, %0d of the wrong", right, wrong));
     end
 
+    wait (drain_done);
     check("no_unknown_output", unknowns == 0, $sformatf("%0d unknown samples", unknowns));
 
     if (failures > 0)

@@ -87,13 +87,108 @@ test model_short_extra {
 }
 
 test model_predicted {
-    near [model::predicted 40 40 200 100 50 100 60 0] -0.4 1e-9
-    near [model::predicted 40 40 200 100 60 100 50 0] 0.4 1e-9
-    near [model::predicted 44 40 200 100 50 100 50 0] 0.6 1e-9
+    near [model::predicted 40 40 200 100 50 100 60 250 250 100 0] -0.4 1e-9
+    near [model::predicted 40 40 200 100 60 100 50 250 250 100 0] 0.4 1e-9
+    near [model::predicted 44 40 200 100 50 100 50 250 250 100 0] 0.6 1e-9
     # 5 ps of lead adds 0.2 fC on its own side
-    near [model::predicted 40 40 200 100 50 100 50 5] 0.2 1e-9
-    near [model::predicted 40 40 200 100 50 100 50 -5] -0.2 1e-9
-    fails {model::predicted 40 40 200 100 50 100 50 250} "*not within*"
+    near [model::predicted 40 40 200 100 50 100 50 250 250 100 5] 0.2 1e-9
+    near [model::predicted 40 40 200 100 50 100 50 250 250 100 -5] -0.2 1e-9
+    # a trailing flop 20 ps slower adds 1 ps of lead at 5 ps, on the leading side
+    near [model::predicted 40 40 200 100 50 100 50 250 270 100 5] 0.24 1e-9
+    near [model::predicted 40 40 200 100 50 100 50 250 270 100 -5] -0.24 1e-9
+    fails {model::predicted 40 40 200 100 50 100 50 250 250 100 250} "*not within*"
+}
+
+test model_trail_extra {
+    near [model::trail_extra 250 270 100 50] 10 1e-9
+    near [model::trail_extra 250 270 100 -50] 10 1e-9
+    near [model::trail_extra 250 270 100 400] 20 1e-9
+    near [model::trail_extra 270 250 100 400] -20 1e-9
+    fails {model::trail_extra 250 270 0 50} "*not positive*"
+}
+
+test model_rise_time {
+    # 0 to 1.2 V over 1 to 1.2 ns: 10 to 90% takes 160 ps
+    set times {0 1e-9 1.2e-9 3e-9}
+    set values {0 0 1.2 1.2}
+    near [model::rise_time $times $values 0 1.2 0 3e-9] 160e-12 1e-15
+    near [model::rise_time {0 1e-9 1.4e-9 3e-9} $values 0 1.2 0 3e-9] 320e-12 1e-15
+    fails {model::rise_time $times $values 0 2.4 0 3e-9} "*0 crossings of 90%*"
+    fails {model::rise_time $times {1.2 1.2 0 0} 0 1.2 0 3e-9} "*0 crossings of 10%*"
+    fails {model::rise_time $times $values 1.2 0 0 3e-9} "*do not rise*"
+}
+
+# DUMP NODE
+test model_shared {
+    # 3 fC less into vctrl with dump 50 mV low is 60 fF
+    near [model::shared 79e-15 82e-15 0.05] 60 1e-9
+    # DN: its drain takes charge from vctrl in the same way
+    near [model::shared -85e-15 -82e-15 0.05] 60 1e-9
+    near [model::shared 82e-15 79e-15 0.05] -60 1e-9
+    fails {model::shared 79e-15 82e-15 0} "*not offset*"
+    fails {model::shared nan 82e-15 0.05} "*not a number*"
+}
+
+test model_ramp_extra {
+    # a table rising 1 uA in 50 mV and a ramp of 50 mV over 1 ns, then flat
+    set table {40 40 40 40 40 40 41 42 43 44 45}
+    set times {0 1e-9 2e-9 4e-9}
+    set volts {0.55 0.55 0.60 0.60}
+    near [model::ramp_extra $table $times $volts 0.5e-9 2e-9] 0.5e-15 1e-19
+    near [model::ramp_extra $table $times $volts 0.5e-9 3e-9] 1.5e-15 1e-19
+    near [model::ramp_extra $table $times {0.60 0.60 0.55 0.55} 0.5e-9 2e-9] -0.5e-15 1e-19
+    fails {model::ramp_extra $table $times $volts 2e-9 0.5e-9} "*opens before it closes*"
+    fails {model::ramp_extra $table $times $volts 0.5e-9 5e-9} "*outside the run*"
+}
+
+test model_follow {
+    # 80 fC in the pulse, 11 fC into the ramp alone, 0.4 fC of extra current
+    near [model::follow 68.2e-15 -11e-15 82.6e-15 0.4e-15 0.05] 76 1e-6
+    # DN: the pulse takes 82.5 fC and the extra current is negative too
+    near [model::follow -96.0e-15 -11e-15 -82.5e-15 -0.4e-15 0.05] 42 1e-6
+    fails {model::follow 1 2 3 4 0} "*does not move*"
+    fails {model::follow 1 2 {} 4 0.05} "*not a number*"
+}
+
+# A first-order dump node: c dump' = (vctrl - dump) c/tau + current from 1 ns,
+# sampled every 10 ps over 0 to 5 ns.
+proc sag {c tau current} {
+    set times {}
+    set volts {}
+    for {set step 0} {$step <= 500} {incr step} {
+        set time [expr {$step * 10e-12}]
+        set t [expr {max(0.0, $time - 1e-9)}]
+        lappend times $time
+        lappend volts [expr {0.55 + $current * $tau / $c * (1 - exp(-$t / $tau))}]
+    }
+    list $times $volts
+}
+
+test model_dump_node_either_sign {
+    lassign [sag 6e-12 8e-9 -40e-6] times volts
+    lassign [model::dump_node $times $volts 1e-9 40e-6 0.15e-9 1.15e-9 0.5e-9] c tau
+    near $c 6 0.001
+    near $tau 8000 5
+    lassign [sag 6e-12 8e-9 40e-6] times volts
+    lassign [model::dump_node $times $volts 1e-9 40e-6 0.15e-9 1.15e-9 0.5e-9] c tau
+    near $c 6 0.001
+    near $tau 8000 5
+    # twice the current in the same sag is twice the capacitance
+    lassign [model::dump_node $times $volts 1e-9 80e-6 0.15e-9 1.15e-9 0.5e-9] c tau
+    near $c 12 0.002
+    lassign [sag 3e-12 2e-9 40e-6] times volts
+    lassign [model::dump_node $times $volts 1e-9 40e-6 0.15e-9 1.15e-9 0.5e-9] c tau
+    near $c 3 0.001
+    near $tau 2000 2
+}
+
+test model_dump_node_garbled {
+    set times {0 1e-9 5e-9}
+    fails {model::dump_node $times {0.55 0.55 0.50} 1e-9 40e-6 0.15e-9 1.15e-9 0.5e-9} "*do not decay*"
+    fails {model::dump_node $times {0.55 0.55 0.55} 1e-9 40e-6 0.15e-9 1.15e-9 0.5e-9} "*do not decay*"
+    fails {model::dump_node $times {0.55 0.55 0.50} 1e-9 0 0.15e-9 1.15e-9 0.5e-9} "*not positive*"
+    fails {model::dump_node $times {0.55 0.55 0.50} 1e-9 40e-6 1.15e-9 0.15e-9 0.5e-9} "*do not follow*"
+    fails {model::dump_node $times {0.55 0.55 0.50} 4e-9 40e-6 0.15e-9 1.15e-9 0.5e-9} "*outside the run*"
 }
 
 # PARAMETERS

@@ -108,16 +108,125 @@ proc model::short_extra {charge dc_current state_begin state_end on off} {
     expr {1e12 * ($charge / $dc_current - ($state_end - $state_begin + $off - $on))}
 }
 
+# Extra clock-to-state time in ps of the flop clocked second, by the model's
+# own rule: it grows linearly with the skew up to ramp, then stays at the
+# trailing flop's delay less the leading flop's.
+proc model::trail_extra {clk_q clk_q_trail ramp skew} {
+    if {$ramp <= 0} {
+        error "the clock ramp of $ramp ps is not positive"
+    }
+    expr {($clk_q_trail - $clk_q) * min(1.0, abs($skew) / double($ramp))}
+}
+
 # Held charge at a skew shorter than the reset pulse that the table, the
 # reset pulse and the delays account for, in fC, from currents in uA and
-# times in ps. The leading side's state lasts the skew longer.
-proc model::predicted {iup idn reset up_on up_off dn_on dn_off skew} {
+# times in ps. The leading side's state lasts the skew longer, and longer
+# again by the trailing flop's extra delay.
+proc model::predicted {iup idn reset up_on up_off dn_on dn_off clk_q clk_q_trail ramp skew} {
     if {abs($skew) >= $reset} {
         error "skew $skew ps is not within the $reset ps reset pulse"
     }
-    set up_width [expr {$reset + max($skew, 0) + $up_off - $up_on}]
-    set dn_width [expr {$reset + max(-$skew, 0) + $dn_off - $dn_on}]
+    set lead [expr {abs($skew) + [trail_extra $clk_q $clk_q_trail $ramp $skew]}]
+    set up_width [expr {$reset + ($skew > 0 ? $lead : 0) + $up_off - $up_on}]
+    set dn_width [expr {$reset + ($skew < 0 ? $lead : 0) + $dn_off - $dn_on}]
     expr {1e-3 * ($iup * $up_width - $idn * $dn_width)}
+}
+
+# Time in s that values take to rise from 10 to 90% of low to high, within
+# start to stop, where each level must be crossed once.
+proc model::rise_time {times values low high start stop} {
+    if {![number $low] || ![number $high] || $high <= $low} {
+        error "levels '$low' to '$high' do not rise"
+    }
+    set edges {}
+    foreach share {0.1 0.9} {
+        set found [pulse::crossings $times $values [expr {$low + $share * ($high - $low)}] rise $start $stop]
+        if {[llength $found] != 1} {
+            error "[llength $found] crossings of [expr {round($share * 100)}]% between $start and $stop"
+        }
+        lappend edges [lindex $found 0]
+    }
+    expr {[lindex $edges 1] - [lindex $edges 0]}
+}
+
+# DUMP NODE
+
+# Capacitance in fF that a side's drain shares with vctrl over a window, from
+# the charge into vctrl with dump forced offset volts below vctrl and the
+# charge with dump at vctrl, in C over the same window.
+proc model::shared {forced level offset} {
+    foreach value [list $forced $level $offset] {
+        if {![number $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$offset == 0} {
+        error "dump is not offset from vctrl"
+    }
+    expr {1e15 * ($level - $forced) / $offset}
+}
+
+# Charge in C that a side delivers beyond its current at start volts while
+# vctrl follows the ramp (times in s, volts) from on to off, by the model's
+# table rule (currents in uA), summed over 1 ps steps.
+proc model::ramp_extra {currents times volts on off} {
+    if {$off <= $on} {
+        error "the side opens before it closes"
+    }
+    set base [table_at $currents [pulse_at $times $volts $on]]
+    set sum 0.0
+    set steps [expr {int(ceil(($off - $on) / 1e-12))}]
+    set dt [expr {($off - $on) / $steps}]
+    for {set step 0} {$step < $steps} {incr step} {
+        set time [expr {$on + ($step + 0.5) * $dt}]
+        set sum [expr {$sum + [table_at $currents [pulse_at $times $volts $time]] - $base}]
+    }
+    expr {1e-6 * $sum * $dt}
+}
+
+# Drain capacitance in fF that follows vctrl while a side conducts, from a
+# ramp of step volts within its on time: the charge of the pulse with vctrl
+# ramped, less that of the ramp with the side idle, that of the pulse with
+# vctrl held and the extra current along the ramp, all in C and signed as
+# the side's current (negative for DN).
+proc model::follow {ramped idle held extra step} {
+    foreach value [list $ramped $idle $held $extra $step] {
+        if {![number $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$step == 0} {
+        error "vctrl does not move"
+    }
+    expr {-1e15 * ($ramped - $idle - $held - $extra) / $step}
+}
+
+# Capacitance in pF and time constant in ps of dump, from its sag while one
+# side's current (in A) is steered away from it. With a first-order buffer
+# the slope decays as exp(-t/tau) from the instant the side closes, so the
+# mean slopes over two windows of span s, starting first and second s after
+# it, give tau, and the first of them gives c.
+proc model::dump_node {times volts closed current first second span} {
+    if {![number $current] || $current <= 0} {
+        error "the side's current '$current' is not positive"
+    }
+    if {$span <= 0 || $first < 0 || $second <= $first} {
+        error "windows at $first and $second s of $span s do not follow one another"
+    }
+    set slopes {}
+    foreach begin [list $first $second] {
+        set a [pulse_at $times $volts [expr {$closed + $begin}]]
+        set b [pulse_at $times $volts [expr {$closed + $begin + $span}]]
+        lappend slopes [expr {abs($b - $a) / $span}]
+    }
+    lassign $slopes early late
+    if {$late <= 0 || $early <= $late * (1 + 1e-6)} {
+        error [format "dump slopes of %.4g and %.4g V/s do not decay" $early $late]
+    }
+    set tau [expr {($second - $first) / log($early / $late)}]
+    # The mean slope over the first window is I/c tau/s e^(-first/tau) (1 - e^(-s/tau)).
+    set c [expr {$current / $early * $tau / $span * exp(-$first / $tau) * (1 - exp(-$span / $tau))}]
+    list [expr {$c * 1e12}] [expr {$tau * 1e12}]
 }
 
 # PARAMETERS
