@@ -363,21 +363,22 @@ module hibpump (
   // conducts the drain follows vctrl with c_drain; as it opens, the overlap
   // takes c_off (vctrl - dump). With dump at vctrl and vctrl held, all three
   // are zero, so they only add to what the held delays and residue give.
-  always @(posedge up_switch) begin
-    inject(-c_on_up_ff * (vctrl - dump_v));
-    up_closed_v = vctrl;
-  end
+  always @(posedge up_switch) close_side(c_on_up_ff, up_closed_v);
+  always @(negedge up_switch) open_side(c_drain_up_ff, c_off_up_ff, up_closed_v);
+  always @(posedge dn_switch) close_side(c_on_dn_ff, dn_closed_v);
+  always @(negedge dn_switch) open_side(c_drain_dn_ff, c_off_dn_ff, dn_closed_v);
 
-  always @(negedge up_switch)
-    inject(-c_drain_up_ff * (vctrl - up_closed_v) - c_off_up_ff * (vctrl - dump_v));
+  // vctrl and dump are brought up to now before the charge is taken.
+  task automatic close_side(input real c_on, output real closed_v);
+    update();
+    inject(-c_on * (vctrl - dump_v));
+    closed_v = vctrl;
+  endtask
 
-  always @(posedge dn_switch) begin
-    inject(-c_on_dn_ff * (vctrl - dump_v));
-    dn_closed_v = vctrl;
-  end
-
-  always @(negedge dn_switch)
-    inject(-c_drain_dn_ff * (vctrl - dn_closed_v) - c_off_dn_ff * (vctrl - dump_v));
+  task automatic open_side(input real c_drain, input real c_off, input real closed_v);
+    update();
+    inject(-c_drain * (vctrl - closed_v) - c_off * (vctrl - dump_v));
+  endtask
 
   // PFD
   // Each flop has D high. An input re-arms its flop only while it is low and

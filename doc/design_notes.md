@@ -85,6 +85,12 @@ The buffer is now the push-pull version with 61 uA in each half at rest, a 1.4 p
 
 **Charge sweep read one cycle too early near zero.** The first 50 ps sweep measured one cycle at each skew. In runs that held one skew for many cycles (schematic, tt), the charge at -80 ps settled at -4.733 fC, but the first cycle after the step from -90 ps read -4.67 fC. That 0.06 fC error is large against the 0.4 fC of a 10 ps step, and it moved min_gain_pct from 87.1 to 101.1. Skews within 100 ps of zero, and every multiple of 500 ps, are now held two cycles and measured in the second, and settling_fc reports the largest change between the two.
 
+**Plot script and the model's table.** doc/plots.tcl first rejected the model bench's table, whose header line reads "set skew_ps transistor_fc model_fc", as a garbled line, so `make plots` stopped. It now reads that header, and a test with such a table (plots_model_header) keeps it.
+
+**Edge windows that cut off returning charge.** The model bench first took each side's on and off delays from the charge in a window from 1 ns before the state pulse to 1.5 ns after it. The charge that the dump sag lends to the buffer's input comes back later than that, so every pulse looked 1.1 to 1.4 fC short against a held cycle, and the lagging pulse 28 ps long at tt. The windows now run from the start of the cycle to its end.
+
+**Windows outside the run.** The sixth deck of the model bench first looked for each state pulse over 10 ns after its start, past the 56 ns that the deck runs, and the 10 to 90% rise of the state was sought within half a period of the cycle's start, before the edge. Both stopped the bench with an error rather than a figure. The windows are now 5 ns and a whole cycle.
+
 ## Model
 
 **Icarus versions.** The model and its testbenches must run on Icarus 12 (the Debian package that CI installs) as well as 13. Icarus 12 has no break, continue or return in tasks and cannot read a line into a string with $fgets, so the parameter reader and the event loop avoid them.
@@ -168,19 +174,34 @@ spo runs at ss_cold_bcs, which has the slowest switch edges against a reset puls
 
 ### Model agreement
 
-Each attempt is one run of the model bench (`signoff sim signoff/hibpump.toml model --corner C --samples 0 -j 1`, extracted core), worst gap between the model's and the transistors' charge as a share of the held charge at 1 ns. Attempt 1 is the landed bench, and its figures are those of the signoff run of commit 1b10637. Attempts 2 and 3 are on the branch attempt and were not landed.
+Each attempt is one run of the model bench at each corner (`signoff sim signoff/hibpump.toml model --corner C --samples 0 -j 1`, extracted core), worst gap between the model's and the transistors' charge as a share of the held charge at 1 ns. Attempt 1 is the bench of commit 1b10637, and its figures are those of its signoff run. Attempts 2 and 3 were made on a branch that was never merged and is no longer in the repository; their figures are the ones noted when they ran. Attempt 4 is commit 46d2276, and its figures are its five `signoff sim` runs.
 
-| Corner | Attempt 1 | Attempt 2 | Attempt 3 |
-|---|---|---|---|
-| tt | 8.87 | 10.72 | 3.46 |
-| ss_cold | 4.69 | 1.58 | not run |
-| ss_hot | 5.97 | 4.35 | not run |
-| ff_cold | 13.64 | 14.77 | 6.83 |
-| ff_hot | 12.38 | 13.56 | not run |
+| Corner | Attempt 1 | Attempt 2 | Attempt 3 | Attempt 4 |
+|---|---|---|---|---|
+| tt | 8.87 | 10.72 | 3.46 | 2.43 |
+| ss_cold | 4.69 | 1.58 | not run | 1.71 |
+| ss_hot | 5.97 | 4.35 | not run | 4.20 |
+| ff_cold | 13.64 | 14.77 | 6.83 | 1.46 |
+| ff_hot | 12.38 | 13.56 | not run | 1.50 |
 
 - Attempt 1: current tables, delays, reset pulse, residue and filter parts. Single pulses in a free filter carried 2 to 5% less charge in the transistors than in the model. A hand run at tt showed dump 49 mV below vctrl at the reset after a free 2 ns UP pulse, and the lagging side's drain shares that charge with vctrl when it joins it. Held charge beyond 100 ps also sat 0.4 to 2.3 fC above a linear model.
 - Attempt 2 added the trailing flop's clock-to-state (277.3 against 258.9 ps at tt), blended over the state node's rise (149 ps) so that the charge stays continuous through zero. It mended the held sweep (1.58% at ss_cold, 4.35% at ss_hot), but the free pulses still set the figure.
-- Attempt 3 added a dump node to the model: a first-order node pulled towards vctrl by the buffer (11.6 ns at tt) and loaded by the side steered to it (5.8 pF), with the charge that each side's drain brings from dump on its on and off edges (65.5 and 44.4 fF on, 12.2 and 5.7 fF off at tt), all measured by the bench with dump forced by a bench source. tt met 5% (3.46%) and ff_cold did not (6.83%). In a 2 ns ramp of vctrl dump did not move at all, so the buffer slews there rather than lags, and about 2 fC enters vctrl over the next 20 ns while dump recovers. Neither is in the model yet.
+- Attempt 3 added a dump node to the model: a first-order node pulled towards vctrl by the buffer (11.6 ns at tt) and loaded by the side steered to it (5.8 pF), with the charge that each side's drain brings from dump on its on and off edges (65.5 and 44.4 fF on, 12.2 and 5.7 fF off at tt), all measured by the bench with dump forced by a bench source. tt met 5% (3.46%) and ff_cold did not (6.83%).
+- Attempt 4 rebuilt attempts 2 and 3 on main and added what they lacked. Two hand runs at tt (five pump cores beside one another, vctrl held by sources) showed the cause of the free-pulse gap. A free 0.5 ns UP pulse raised vctrl by 9.6 mV, while dump fell 3.5 mV from the imbalance and the buffer did not answer within the pulse. The leading side's drain follows vctrl while it conducts, which takes 77 fF times the rise (UP at tt, measured with vctrl ramped by 50 mV inside a pulse), and the lagging side's drain brings dump's level when it closes at the reset, which shares 44 fF (DN) times the difference (measured with dump forced 50 mV low). The transistors therefore delivered 1.3, 2.1 and 4.0 fC less than with vctrl held at 0.5, 1 and 2 ns. With vctrl held, dump still sags 12.4 mV during a 2 ns pulse (6.9 mV/ns at first, 41.7 uA into 5.6 pF), and the lagging side shares that sag. The model now has a dump node (c_dump and tau_dump, from two slopes of that sag), the drain charge of each side as it closes, conducts and opens (c_on, c_drain, c_off), and the trailing flop (clk_q_trail, blended over clk_q_ramp, the 10 to 90% rise of the state). The bench measures all of them at each corner in a sixth deck. The on and off delays now take the charge of a whole cycle rather than of a window that closed 1.5 ns after the pulse. The sag lends charge to the dump buffer's input pair at vctrl (a PMOS of 16/2 um) during the pulse, and it comes back over the next 20 to 30 ns: +1.1 fC after a 2 ns pulse with vctrl held (hand run). A held cycle and a settled free pulse carry it, but the window did not. Every corner now meets 5%. The largest gap is at ss_hot (4.20%, a free 2 ns DN pulse). There the model's charge is 1.0 to 1.6 fC short on both sides of zero, because the lagging side's pulse, which lasts only the reset, delivers 17 to 25 ps of current less than the long-pulse delays give (dn_short_extra_ps and up_short_extra_ps, printed by the bench). The model does not have that term.
+
+### Charge per cycle at 1 ps steps
+
+`make model_linearity` with the parameters that the model bench measured at each corner in attempt 4 (model, vctrl held at 0.55 V, 4001 skews from -2 to +2 ns, 69 s on one core):
+
+| Corner | Reversals | Least gain of a 10 ps step within 100 ps | Anywhere | Q(1 ns) |
+|---|---|---|---|---|
+| tt | 0 | 110.3% | 98.0% | 41.884 fC |
+| ss_cold | 0 | 121.4% | 97.2% | 40.883 fC |
+| ss_hot | 0 | 116.4% | 97.3% | 41.571 fC |
+| ff_cold | 0 | 97.8% | 97.8% | 42.836 fC |
+| ff_hot | 0 | 99.3% | 99.3% | 41.966 fC |
+
+The gain near zero exceeds 100% where the trailing flop is slower than the leading one, because that extra delay grows from zero over clk_q_ramp (65 to 144 ps). The transistor sweeps of the signoff run read 69.0 to 97.7% within 100 ps (row dead_zone), so the model is the smoother of the two there.
 
 ### Closed loop on the model
 
@@ -193,6 +214,8 @@ Each attempt is one run of the model bench (`signoff sim signoff/hibpump.toml mo
 | natural frequency fn | 1.069 MHz (fit to the step response) | 1.028 MHz |
 | damping | 0.504 (rms fit error 0.0076) | 0.646 |
 | vctrl after the step | 0.650 V | |
+
+The same run with the parameters that the model bench measured at tt in attempt 4 (dump node, drain charge and trailing flop included) gave an acquisition of 1770.9 ns, the same 1160 ns after the step, fn 1.046 MHz and damping 0.492 (rms fit error 0.0075).
 
 The analysis column uses the s-domain model of Toihria et al., "Analysis of a Third-Order Charge-Pump Phase-Locked Loops used for Wireless Sensor Transceiver", section 3 (equations 7, 8 and 10), with Icp 41.7 uA, R 10 kOhm, C1 20 pF, Kvco 200 MHz/V and N = 10. Its natural frequency agrees within 4%. Its damping leaves out the third pole of C2 and the VCO load (2.09 pF against 20 pF), which we expect to lower the damping and lengthen the settling as the fit shows. We have not checked that further.
 
