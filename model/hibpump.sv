@@ -54,7 +54,7 @@ module hibpump (
   real up_set_ps = -1.0e9;
   real dn_set_ps = -1.0e9;
   real current_ua = 0.0;  // into vctrl, constant since last_ps
-  real dump_ua = 0.0;     // into dump from the sides steered away from it, since last_ps
+  real dump_ua = 0.0;     // into dump against rest, as a closed side no longer feeds it
   real last_ps = 0.0;
 
   // DUMP STATE

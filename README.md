@@ -17,7 +17,7 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
 
 ## Results
 
-Every figure below is from `signoff run signoff/hibpump.toml` on commit 1b10637 (clean clone, .ci/run), with the pump core extracted from its layout and every other block schematic with estimated wire loads, worst over the corners that the row names. signoff's own tables label these figures "schematic" because not every cell is drawn. The run ends SIGNOFF OPEN: the model agreement row is unmet at four corners, and the model's planted fault waits for it.
+Every figure below is from `signoff run signoff/hibpump.toml` on commit f1285c3 (clean clone, .ci/run), with the pump core extracted from its layout and every other block schematic with estimated wire loads, worst over the corners that the row names. signoff's own tables label these figures "schematic" because not every cell is drawn. The run ends SIGNOFF PASS, with every row met and each of the three planted faults refused by its row or check.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
@@ -35,13 +35,13 @@ Every figure below is from `signoff run signoff/hibpump.toml` on commit 1b10637 
 | Dump buffer loop phase margin | at least 45 degrees | 65.0 degrees | ff_cold | extracted core |
 | Pump-up from 0 V to 0.35 V | at most 400 ns | 352.3 ns | ss_hot | extracted core |
 | Pump-up in 10 samples at tt and ss_cold | at most 400 ns | 374.1 ns | ss_cold | extracted core |
-| Model agreement with the transistors | within 5% | 13.64%, missed (4.69% at ss_cold) | ff_cold | model against extracted core |
+| Model agreement with the transistors | within 5% | 4.20% | ss_hot | model against extracted core |
 
 The power figure counts the vdd supply alone. The 10 uA reference at ibias comes from the bench and draws another 12 uW at 1.2 V, which the figure leaves out.
 
 The project's own rows, from the same run: recovery of 1 ns pulses after a 15 ns pulse within -3.7 to +3.5% (limit 5%), single pulses in a free filter within -2.8 to +0.7% of the held charge (5%), the start-up device at most 3.3e-5 nA during those runs (10 nA) and at most 8.6 pA over vctrl 0.3 to 0.8 V (1000 pA), dump within 42.6 mV of vctrl during one-sided 10 ns pulses (50 mV), 1.992 to 2.050 pF of shunt capacitance at vctrl at tt (1.9 to 2.1 pF), and the pump measurement's known answer of 40 uA read as 39.86 to 39.90 uA. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the core alone gives a mismatch within 0.003% with an exact replica loop. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core) gives a mean and 3 sigma of -2.39 to +2.39%, and `make crossings` met every row at the eight crossing corners (design notes).
 
-The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves. Open items are listed in signoff/pending.
+The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending, the list of open items, is empty.
 
 ## Operation
 

@@ -80,7 +80,7 @@ The power figure counts the vdd supply alone, at zero phase error with the filte
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of commit 1b10637 on a clean clone (.ci/run). In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
+Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of commit f1285c3 on a clean clone (.ci/run), which ends SIGNOFF PASS. In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Every figure in this table comes from one run of `signoff run signoff/hibpump.to
 | function | the same at every corner (uA) | 34 to 46 | 41.06 / 40.60 | 40.69 / 40.98 | 41.81 / 41.88 | 40.01 / 39.41 | 40.65 / 40.66 | extracted |
 | stability_replica | phase margin of the replica loop, worst of vctrl 0.35, 0.55 and 0.75 V (degrees) | at least 45 | 58.01 | 57.38 | 59.94 | 54.13 | 55.64 | extracted |
 | stability_buffer | phase margin of the dump buffer loop, the same vctrl points (degrees) | at least 45 | 75.89 | 84.38 | 80.38 | 64.98 | 68.94 | extracted |
-| model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | 8.87 | 4.69 | 5.97 | 13.64 | 12.38 | model against extracted, unmet |
+| model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | 2.427 | 1.713 | 4.202 | 1.463 | 1.504 | model against extracted |
 | startup | pump-up from a discharged filter to vctrl 0.35 V (ns) | at most 400 | 275.5 | 338.2 | 352.3 | 222.3 | 240.7 | extracted |
 | startup_off | current of the start-up device over vctrl 0.3 to 0.8 V (pA) | at most 1000 | 1e-05 | 2.1e-12 | 0.0046 | 9.4e-08 | 8.62 | extracted |
 | step_recovery | charge of 1 ns pulses after a 15 ns pulse, against 1 ns times the DC current (%) | -5 to 5 | -2.41 | -2.00 | -2.01 | -3.73 | 3.54 | extracted |
@@ -114,7 +114,7 @@ Two rows are judged on mismatch samples, with fixed seeds, in the same run:
 | mismatch_mc | UP/DN mismatch at vctrl 0.55 V, mean and 3 sigma of 40 samples at tt, 1.08 V | -6 to 6% | -2.40 to +2.31% (mean -0.04%, 3 sigma 2.36%) | extracted |
 | startup_mc | pump-up to 0.35 V in each of 10 samples at tt and at ss_cold | at most 400 ns | 250.0 to 295.1 ns at tt, 281.7 to 374.1 ns at ss_cold | extracted |
 
-Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of commit 132dcba, before the start-up trim, which leaves the start-up device off in this DC bench. At vctrl 0.55 V the samples spread from -2.29 to +2.39%, with a mean of -0.002% and a 3 sigma of 2.39% (sample standard deviation 0.80%). Mean and 3 sigma run from -2.39 to +2.39%, against the 6% limit of the 40-sample row. The nominal circuit at that supply gives 0.030% over 0.35 to 0.75 V.
+Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of commit f1285c3, the circuit of the run under Results. At vctrl 0.55 V the samples spread from -2.29 to +2.39%, with a mean of -0.002% and a 3 sigma of 2.39% (sample standard deviation 0.80%). Mean and 3 sigma run from -2.39 to +2.39%, against the 6% limit of the 40-sample row. The nominal circuit at that supply gives 0.030% over 0.35 to 0.75 V.
 
 ## Curves
 
@@ -122,11 +122,11 @@ Every curve below was drawn by `make plots` from the run named under Results and
 
 ![Net charge per cycle against phase error](charge_sweep.png)
 
-*Net charge into vctrl per reference cycle against phase error, vctrl held at 0.55 V, at the five corners (qsweep bench, extracted core). Steps are 50 ps, and 10 ps within 100 ps of zero. The model's charge at the same skews, from the model bench of the same run with the parameters that it measured at each corner, is drawn dashed, and its single pulses in a free filter as points. The model_agreement row is not met at tt, ss_hot, ff_cold and ff_hot (signoff/pending).*
+*Net charge into vctrl per reference cycle against phase error, vctrl held at 0.55 V, at the five corners (qsweep bench, extracted core). Steps are 50 ps, and 10 ps within 100 ps of zero. The model's charge at the same skews, from the model bench of the same run with the parameters that it measured at each corner, is drawn dashed, and its single pulses in a free filter as points.*
 
 ![Net charge per cycle near zero phase error](charge_zoom.png)
 
-*The same sweep within 100 ps of zero phase error (qsweep bench, extracted core). The charge rises at every 10 ps step at every corner, and the least gain of a step is 69% of the gain at 1 ns (ff_hot).*
+*The same sweep within 100 ps of zero phase error (qsweep bench, extracted core). The charge rises at every 10 ps step at every corner, and the least gain of a step is 69% of the gain at 1 ns (ff_hot). The model's charge from the model bench of the same run is drawn dashed.*
 
 ![UP and DN currents against vctrl](pump_currents.png)
 
@@ -151,6 +151,37 @@ Every curve below was drawn by `make plots` from the run named under Results and
 ![Pump-up from a discharged filter](startup.png)
 
 *vctrl during pump-up from a discharged filter with ref present and fb absent, so up is held high, at the five corners (core_startup bench, extracted core). The dotted line marks 0.35 V, the bottom of the control range.*
+
+## Model
+
+model/hibpump.sv is a real-number SystemVerilog model of the whole block for loop simulations in Icarus (`iverilog -g2012`). Its ports are those of the block: vdd, vss and ibias as reals, ref and fb as logic, and vctrl as a real. It reads its parameters from the file that `+params=FILE` names, one "name value" line each, and stops on a missing, repeated, unknown or non-numeric entry. The model bench (`signoff sim signoff/hibpump.toml model --corner C`) measures every parameter on the transistors at its corner and writes such a file, model_params.txt, into its run folder.
+
+- PFD: two flops with D high. A rising edge sets its flop clk_q later. The flop clocked second takes up to clk_q_trail, growing linearly with the skew over clk_q_ramp, because its state drives the reset gate against an input that is already high. Both clear reset_ps after both are set, and each re-arms as the transistor PFD does, so an edge during reset is lost and any power-up state recovers.
+- Pump: UP and DN currents are tables at vctrl 0.30 to 0.80 V in 50 mV steps, linear between points and scaled by ibias over 10 uA. There is no current below a supply of 0.9 V. Each side's switch closes up_on or dn_on after its state rises and opens up_off or dn_off after it falls. residue_fc enters vctrl at each reset and stands for the injection and feed-through of a pulse pair.
+- Drains and dump: an open side's drain sits at dump, a node with capacitance c_dump that the buffer pulls towards vctrl with time constant tau_dump and that the closed side's missing current charges. As a side closes, its drain and the overlap of the two paths share c_on (vctrl - dump) with vctrl. While it conducts, its drain follows vctrl with c_drain, and as it opens, the overlap takes c_off (vctrl - dump). With vctrl held and dump at vctrl these terms vanish, and in a free filter at tt they take 1.3 to 4.0 fC from a pulse of 0.5 to 2 ns (hand runs, design notes).
+- Loop filter: R, C1, and C2 with the VCO load Cvco, as two state equations solved exactly between events.
+
+The model bench at each corner of the run named under Results gave these parameters (model_params.txt of the model bench, extracted core). The current tables are given at 0.55 V only.
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| iup_ua_550 / idn_ua_550 (uA) | 41.74 / 41.73 | 39.83 / 39.83 | 40.76 / 40.75 | 42.56 / 42.55 | 42.35 / 42.33 |
+| clk_q_ps / clk_q_trail_ps | 258.9 / 277.3 | 422.9 / 455.3 | 421.7 / 450.1 | 166.2 / 178.0 | 180.5 / 191.9 |
+| clk_q_ramp_ps | 96.6 | 129.9 | 143.9 | 64.7 | 73.7 |
+| reset_ps | 207.1 | 297.6 | 276.6 | 163.2 | 162.4 |
+| up_on_ps / up_off_ps | 148.4 / 140.4 | 245.0 / 235.1 | 206.3 / 201.8 | 141.1 / 132.8 | 96.9 / 89.0 |
+| dn_on_ps / dn_off_ps | 154.4 / 145.4 | 254.5 / 249.8 | 212.7 / 208.7 | 132.1 / 126.1 | 93.9 / 92.5 |
+| residue_fc | -0.239 | 0.030 | -0.068 | 0.332 | -0.050 |
+| c_dump_pf / tau_dump_ps | 5.60 / 6495 | 5.98 / 5496 | 6.25 / 8207 | 5.14 / 4251 | 5.26 / 7645 |
+| c_on_up_ff / c_on_dn_ff | 76.0 / 43.9 | 14.1 / 8.1 | 38.8 / 28.5 | 67.8 / 50.8 | 65.0 / 52.3 |
+| c_drain_up_ff / c_drain_dn_ff | 77.4 / 46.8 | 14.4 / 9.7 | 44.5 / 42.1 | 80.7 / 52.5 | 75.1 / 54.8 |
+| c_off_up_ff / c_off_dn_ff | 6.30 / 4.32 | 1.02 / 0.74 | 3.08 / 2.72 | 5.65 / 5.00 | 5.18 / 4.94 |
+| r_ohm | 10000 | 10890 | 11160 | 8926 | 9142 |
+| c1_pf / c2_pf / cvco_pf | 20.05 / 2.023 / 0.067 | 22.06 / 2.236 / 0.067 | 22.05 / 2.240 / 0.066 | 18.06 / 1.821 / 0.068 | 18.05 / 1.842 / 0.067 |
+
+The drain terms are smallest at ss_cold, where the switches conduct least at vctrl 0.55 V and 1.08 V, so the drains move least within the bench's windows.
+
+The row model_agreement compares the model with the transistors over the held charge per cycle from -2 to +2 ns and over single pulses of 0.5, 1 and 2 ns of either sign in a free filter. The gap is largest at ss_hot (4.20%, a free 2 ns DN pulse), where the model's charge is 1.0 to 1.6 fC short on both sides of zero. There the lagging side's pulse, which lasts only the reset, delivers 17 to 25 ps of current less than the long-pulse delays give, and the model has no term for it. Outside sign-off, `make model_linearity` (charge per cycle at 1 ps steps) and `make model_loop` (a closed loop with a behavioural VCO of 200 MHz/V and a divider of 10) run the model; the design notes give their results.
 
 ## Layout
 

@@ -170,7 +170,7 @@ spo runs at ss_cold_bcs, which has the slowest switch edges against a reset puls
 
 ### Monte Carlo of 300 samples
 
-`make mc300` (300 mismatch samples of dc_mismatch at tt, 1.08 V, 27 C, pump core extracted, on the commit with the push-pull dump buffer and before the start-up trim, which leaves the start-up device off in this DC bench): sigma 0.80% at vctrl 0.55 V, mean and 3 sigma -2.39 to +2.39%, worst sample -2.29 to +2.39% at 0.55 V and -2.29 to +2.65% over 0.35 to 0.75 V. The UP current spread is 0.39 uA (sigma) and the DN current 0.26 uA. The 40-sample row of the signoff run read -2.40 to +2.31% on the same extracted core, and the first cut's 300 samples on the schematic read -2.43 to +2.49%.
+`make mc300` (300 mismatch samples of dc_mismatch at tt, 1.08 V, 27 C, pump core extracted, on the commit with the push-pull dump buffer and before the start-up trim, which leaves the start-up device off in this DC bench): sigma 0.80% at vctrl 0.55 V, mean and 3 sigma -2.39 to +2.39%, worst sample -2.29 to +2.39% at 0.55 V and -2.29 to +2.65% over 0.35 to 0.75 V. The UP current spread is 0.39 uA (sigma) and the DN current 0.26 uA. The 40-sample row of the signoff run read -2.40 to +2.31% on the same extracted core, and the first cut's 300 samples on the schematic read -2.43 to +2.49%. A second run on commit f1285c3, after the start-up trim, gave the same figures at 0.55 V: samples from -2.29 to +2.39%, mean -0.002%, sigma 0.80%, mean and 3 sigma -2.39 to +2.39%.
 
 ### Model agreement
 
