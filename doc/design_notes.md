@@ -97,6 +97,8 @@ The buffer is now the push-pull version with 61 uA in each half at rest, a 1.4 p
 
 **Unknown check through generate scopes.** $isunknown reported known bits as unknown through generate scopes in Icarus 13, so the model's testbench tests each output for x by comparison instead.
 
+**Drain charge from stale values.** The first drain terms of the model took vctrl and dump as they stood at the last update, up to one 50 ps refresh step before the switch moved, so a share at a closing edge could miss up to 0.35 mV of sag (0.015 fC at tt). The close and open tasks now bring vctrl and dump up to the edge before they take the charge. The model bench's figures read the same to three decimals at all five corners before and after.
+
 **An edge during reset is lost.** One hand run of hibpump (tt, extracted core, vctrl held at 0.55 V) showed that a ref edge 150 ps after fb, arriving while UP had stayed set for a period, gave no UP after the reset, and the next period carried a DN pulse of -9.5 fC. The model's PFD loses such an edge too. The same run gave 258.6 ps from clock to state for the leading flop and 277.1 ps for the trailing one, which the first parameter set of the model did not separate.
 
 ## Records
@@ -187,7 +189,7 @@ Each attempt is one run of the model bench at each corner (`signoff sim signoff/
 - Attempt 1: current tables, delays, reset pulse, residue and filter parts. Single pulses in a free filter carried 2 to 5% less charge in the transistors than in the model. A hand run at tt showed dump 49 mV below vctrl at the reset after a free 2 ns UP pulse, and the lagging side's drain shares that charge with vctrl when it joins it. Held charge beyond 100 ps also sat 0.4 to 2.3 fC above a linear model.
 - Attempt 2 added the trailing flop's clock-to-state (277.3 against 258.9 ps at tt), blended over the state node's rise (149 ps) so that the charge stays continuous through zero. It mended the held sweep (1.58% at ss_cold, 4.35% at ss_hot), but the free pulses still set the figure.
 - Attempt 3 added a dump node to the model: a first-order node pulled towards vctrl by the buffer (11.6 ns at tt) and loaded by the side steered to it (5.8 pF), with the charge that each side's drain brings from dump on its on and off edges (65.5 and 44.4 fF on, 12.2 and 5.7 fF off at tt), all measured by the bench with dump forced by a bench source. tt met 5% (3.46%) and ff_cold did not (6.83%).
-- Attempt 4 rebuilt attempts 2 and 3 on main and added what they lacked. Two hand runs at tt (five pump cores beside one another, vctrl held by sources) showed the cause of the free-pulse gap. A free 0.5 ns UP pulse raised vctrl by 9.6 mV, while dump fell 3.5 mV from the imbalance and the buffer did not answer within the pulse. The leading side's drain follows vctrl while it conducts, which takes 77 fF times the rise (UP at tt, measured with vctrl ramped by 50 mV inside a pulse), and the lagging side's drain brings dump's level when it closes at the reset, which shares 44 fF (DN) times the difference (measured with dump forced 50 mV low). The transistors therefore delivered 1.3, 2.1 and 4.0 fC less than with vctrl held at 0.5, 1 and 2 ns. With vctrl held, dump still sags 12.4 mV during a 2 ns pulse (6.9 mV/ns at first, 41.7 uA into 5.6 pF), and the lagging side shares that sag. The model now has a dump node (c_dump and tau_dump, from two slopes of that sag), the drain charge of each side as it closes, conducts and opens (c_on, c_drain, c_off), and the trailing flop (clk_q_trail, blended over clk_q_ramp, the 10 to 90% rise of the state). The bench measures all of them at each corner in a sixth deck. The on and off delays now take the charge of a whole cycle rather than of a window that closed 1.5 ns after the pulse. The sag lends charge to the dump buffer's input pair at vctrl (a PMOS of 16/2 um) during the pulse, and it comes back over the next 20 to 30 ns: +1.1 fC after a 2 ns pulse with vctrl held (hand run). A held cycle and a settled free pulse carry it, but the window did not. Every corner now meets 5%. The largest gap is at ss_hot (4.20%, a free 2 ns DN pulse). There the model's charge is 1.0 to 1.6 fC short on both sides of zero, because the lagging side's pulse, which lasts only the reset, delivers 17 to 25 ps of current less than the long-pulse delays give (dn_short_extra_ps and up_short_extra_ps, printed by the bench). The model does not have that term.
+- Attempt 4 rebuilt attempts 2 and 3 on main and added what they lacked. Two hand runs at tt (extracted core; five pump cores beside one another, vctrl held by sources) showed the cause of the free-pulse gap. A free 0.5 ns UP pulse raised vctrl by 9.6 mV, while dump fell 3.5 mV from the imbalance and the buffer did not answer within the pulse. The leading side's drain follows vctrl while it conducts, which takes 77 fF times the rise (UP at tt, measured with vctrl ramped by 50 mV inside a pulse), and the lagging side's drain brings dump's level when it closes at the reset, which shares 44 fF (DN) times the difference (measured with dump forced 50 mV low). The transistors therefore delivered 1.3, 2.1 and 4.0 fC less than with vctrl held at 0.5, 1 and 2 ns. With vctrl held, dump still sags 12.4 mV during a 2 ns pulse (6.9 mV/ns at first, 41.7 uA into 5.6 pF), and the lagging side shares that sag. The model now has a dump node (c_dump and tau_dump, from two slopes of that sag), the drain charge of each side as it closes, conducts and opens (c_on, c_drain, c_off), and the trailing flop (clk_q_trail, blended over clk_q_ramp, the 10 to 90% rise of the state). The bench measures all of them at each corner in a sixth deck. The on and off delays now take the charge of a whole cycle rather than of a window that closed 1.5 ns after the pulse. The sag lends charge to the dump buffer's input pair at vctrl (a PMOS of 16/2 um) during the pulse, and it comes back over the next 20 to 30 ns: +1.1 fC after a 2 ns pulse with vctrl held (hand run). A held cycle and a settled free pulse carry it, but the window did not. Every corner now meets 5%. The largest gap is at ss_hot (4.20%, a free 2 ns DN pulse). There the model's charge is 1.0 to 1.6 fC short on both sides of zero, because the lagging side's pulse, which lasts only the reset, delivers 17 to 25 ps of current less than the long-pulse delays give (dn_short_extra_ps and up_short_extra_ps, printed by the bench). The model does not have that term.
 
 ### Charge per cycle at 1 ps steps
 
