@@ -158,7 +158,7 @@ model/hibpump.sv is a real-number SystemVerilog model of the whole block for loo
 
 - PFD: two flops with D high. A rising edge sets its flop clk_q later. The flop clocked second takes up to clk_q_trail, growing linearly with the skew over clk_q_ramp, because its state drives the reset gate against an input that is already high. Both clear reset_ps after both are set, and each re-arms as the transistor PFD does, so an edge during reset is lost and any power-up state recovers.
 - Pump: UP and DN currents are tables at vctrl 0.30 to 0.80 V in 50 mV steps, linear between points and scaled by ibias over 10 uA. There is no current below a supply of 0.9 V. Each side's switch closes up_on or dn_on after its state rises and opens up_off or dn_off after it falls. residue_fc enters vctrl at each reset and stands for the injection and feed-through of a pulse pair.
-- Drains and dump: an open side's drain sits at dump, a node with capacitance c_dump that the buffer pulls towards vctrl with time constant tau_dump and that the closed side's missing current charges. As a side closes, its drain and the overlap of the two paths share c_on (vctrl - dump) with vctrl. While it conducts, its drain follows vctrl with c_drain, and as it opens, the overlap takes c_off (vctrl - dump). With vctrl held and dump at vctrl these terms vanish, and in a free filter at tt they take 1.3 to 4.0 fC from a pulse of 0.5 to 2 ns (hand runs, design notes).
+- Drains and dump: an open side's drain sits at dump, a node with capacitance c_dump that the buffer pulls towards vctrl with time constant tau_dump and that the closed side's missing current charges. As a side closes, its drain and the overlap of the two paths share c_on (vctrl - dump) with vctrl. While it conducts, its drain follows vctrl with c_drain, and as it opens, the overlap takes c_off (vctrl - dump). With vctrl held and dump at vctrl these terms vanish, and in a free filter at tt they take 1.3 to 4.0 fC from a pulse of 0.5 to 2 ns (hand runs on the extracted core, design notes).
 - Loop filter: R, C1, and C2 with the VCO load Cvco, as two state equations solved exactly between events.
 
 The model bench at each corner of the run named under Results gave these parameters (model_params.txt of the model bench, extracted core). The current tables are given at 0.55 V only.
