@@ -331,46 +331,31 @@ proc run_model {params mode skews out {volts 0.55}} {
 
 if {[catch {
     # TRANSISTOR RUNS
-    # The held sweep is the longest run, so it goes in the background and
-    # the other three runs follow one another beside it.
+    # One deck at a time, since signoff counts the bench as one worker.
     set held_skews [sweep::skews -2000 2000 100 10 100]
     lassign [sweep::plan $held_skews 4 1000 100] held_cycles held_plan
     set stop [expr {$bench::edge + ([llength $held_cycles] - 0.5) * $period + 1e-9}]
-    set held_pipe [model::launch model_held [held_body [bench::clocks_pwl [lmap skew $held_cycles {expr {$skew * 1e-12}}]] $stop]]
-    set dump_pipe [model::launch model_dump [dump_body]]
+    bench::run model_held [held_body [bench::clocks_pwl [lmap skew $held_cycles {expr {$skew * 1e-12}}]] $stop]
+    bench::run model_dump [dump_body]
+    bench::run model_tables [tables_body]
+    set stop [expr {$bench::edge + ([llength $edge_skews] - 0.5) * $period + 1e-9}]
+    bench::run model_edges [edges_body [bench::clocks_pwl [lmap skew $edge_skews {expr {$skew * 1e-12}}]] $stop]
 
-    set failed [catch {
-        bench::run model_tables [tables_body]
-        set stop [expr {$bench::edge + ([llength $edge_skews] - 0.5) * $period + 1e-9}]
-        bench::run model_edges [edges_body [bench::clocks_pwl [lmap skew $edge_skews {expr {$skew * 1e-12}}]] $stop]
-
-        set ref_rises {}
-        set fb_rises {}
-        for {set cycle 0} {$cycle < $bench::aligned} {incr cycle} {
-            lappend ref_rises [expr {$bench::first + $cycle * $period}]
-            lappend fb_rises [expr {$bench::first + $cycle * $period + $bench::lag}]
-        }
-        set pulse 0
-        foreach skew $free_skews {
-            set rise [expr {$free_first + $pulse * $gap * $period}]
-            lappend ref_rises $rise
-            lappend fb_rises [expr {$rise + $skew * 1e-12}]
-            incr pulse
-        }
-        set free_stop [expr {$free_first + $pulse * $gap * $period - 4e-9}]
-        bench::run model_free [free_body [model::clocks $ref_rises $fb_rises $period $high] [expr {$free_stop + 1e-9}]]
-    } message]
-    set held_failed [catch {model::collect model_held $held_pipe} held_message]
-    set dump_failed [catch {model::collect model_dump $dump_pipe} dump_message]
-    if {$failed} {
-        error $message
+    set ref_rises {}
+    set fb_rises {}
+    for {set cycle 0} {$cycle < $bench::aligned} {incr cycle} {
+        lappend ref_rises [expr {$bench::first + $cycle * $period}]
+        lappend fb_rises [expr {$bench::first + $cycle * $period + $bench::lag}]
     }
-    if {$held_failed} {
-        error $held_message
+    set pulse 0
+    foreach skew $free_skews {
+        set rise [expr {$free_first + $pulse * $gap * $period}]
+        lappend ref_rises $rise
+        lappend fb_rises [expr {$rise + $skew * 1e-12}]
+        incr pulse
     }
-    if {$dump_failed} {
-        error $dump_message
-    }
+    set free_stop [expr {$free_first + $pulse * $gap * $period - 4e-9}]
+    bench::run model_free [free_body [model::clocks $ref_rises $fb_rises $period $high] [expr {$free_stop + 1e-9}]]
 
     # CURRENT TABLES
     set levels [pump::read_values [file join $folder model_op.txt]]

@@ -5,18 +5,20 @@ module charge_tb;
 
   localparam real PERIOD_PS = 1.0e6 / 48.0;
   localparam real FREE_WAIT_PS = 2.0e6;   // single pulse and filter settled
+  localparam real WAKE_LIMIT_PS = 5.0e6;
 
   real vdd = 1.2;
   real vss = 0.0;
   real ibias = 10.0e-6;
   logic ref_clock = 1'b0;
   logic fb = 1'b0;
+  logic en = 1'b1;
   real vctrl;
 
-  hibpump dut (.vdd(vdd), .vss(vss), .\ref (ref_clock), .fb(fb), .ibias(ibias), .vctrl(vctrl));
+  hibpump dut (.vdd(vdd), .vss(vss), .\ref (ref_clock), .fb(fb), .en(en), .ibias(ibias), .vctrl(vctrl));
 
   string mode, skews_path, out_path, text;
-  real start_v;
+  real start_v, target_v, ref_delay_ps;
   int periods;
   real skews [$];
   int out_fd;
@@ -108,16 +110,46 @@ module charge_tb;
     charge = dut.charge_fc - start_fc;
   endtask
 
+  // Time from en rising to vctrl crossing the target, with ref rising
+  // ref_delay after en and then every period, and fb absent.
+  task automatic wake_time(input real target, input real ref_delay, output real wake);
+    real origin, next_rise;
+    dut.restart(start_v);
+    #(PERIOD_PS);
+    en = 1'b0;
+    #(PERIOD_PS);
+    en = 1'b1;
+    origin = $realtime;
+    next_rise = origin + ref_delay;
+    fork : clocks
+      forever begin
+        wait_until(next_rise);
+        ref_clock = 1'b1;
+        #(PERIOD_PS / 2.0);
+        ref_clock = 1'b0;
+        next_rise = next_rise + PERIOD_PS;
+      end
+    join_none
+    wake = -1.0;
+    while (wake < 0.0 && $realtime < origin + WAKE_LIMIT_PS) begin
+      #(10.0);
+      dut.update();
+      if (vctrl >= target) wake = $realtime - origin;
+    end
+    disable clocks;
+    ref_clock = 1'b0;
+    if (wake < 0.0)
+      $fatal(1, "charge_tb: vctrl %g V never reached %g V", vctrl, target);
+  endtask
+
   initial begin
     real charge;
     int k;
 
     if (!$value$plusargs("mode=%s", mode))
-      $fatal(1, "charge_tb: no +mode=held|free");
-    if (mode != "held" && mode != "free")
+      $fatal(1, "charge_tb: no +mode=held|free|wake");
+    if (mode != "held" && mode != "free" && mode != "wake")
       $fatal(1, "charge_tb: unknown mode '%s'", mode);
-    if (!$value$plusargs("skews=%s", skews_path))
-      $fatal(1, "charge_tb: no +skews=FILE");
     if (!$value$plusargs("out=%s", out_path))
       $fatal(1, "charge_tb: no +out=FILE");
     start_v = 0.55;
@@ -131,6 +163,27 @@ module charge_tb;
         $fatal(1, "charge_tb: +periods=%s is not a whole number of periods", text);
       periods = text.atoi();
     end
+    if (mode == "wake") begin
+      wait (dut.ready);
+      dut.hold_v = -1.0;
+      target_v = 0.35;
+      if ($value$plusargs("target=%s", text))
+        target_v = dut.parse_real(text, "+target");
+      ref_delay_ps = PERIOD_PS / 2.0;
+      if ($value$plusargs("ref_delay=%s", text))
+        ref_delay_ps = dut.parse_real(text, "+ref_delay");
+      if (ref_delay_ps < 0.0 || ref_delay_ps >= PERIOD_PS)
+        $fatal(1, "charge_tb: ref delay %g ps outside one period", ref_delay_ps);
+      wake_time(target_v, ref_delay_ps, charge);
+      out_fd = $fopen(out_path, "w");
+      if (out_fd == 0)
+        $fatal(1, "charge_tb: cannot write %s", out_path);
+      $fwrite(out_fd, "wake_ps %.6g\n", charge);
+      $fclose(out_fd);
+      $finish;
+    end
+    if (!$value$plusargs("skews=%s", skews_path))
+      $fatal(1, "charge_tb: no +skews=FILE");
     read_skews(skews_path);
 
     wait (dut.ready);

@@ -6,6 +6,7 @@ module hibpump (
   input  real  vss,
   input  logic \ref ,  // escaped, since ref is a SystemVerilog keyword
   input  logic fb,
+  input  logic en,     // high: run; low: power-down
   input  real  ibias,
   output real  vctrl
 );
@@ -34,6 +35,8 @@ module hibpump (
   real c_on_up_ff, c_on_dn_ff;             // drain charge shared with vctrl as a side closes
   real c_off_up_ff, c_off_dn_ff;           // overlap of the two paths as a side opens
   real c_drain_up_ff, c_drain_dn_ff;       // drain capacitance that follows vctrl while on
+  real pd_tau_vctrl_ps, pd_tau_c1_ps;      // discharge of each filter node with en low
+  real wake_ps;                            // pump silent this long after en rises
 
   // MEASUREMENT
   real charge_fc = 0.0;   // delivered into vctrl since time 0
@@ -61,7 +64,11 @@ module hibpump (
   real dump_v = 0.0;      // buffer output that the open sides' drains sit at
   real up_closed_v = 0.0; // vctrl when each side last closed onto it
   real dn_closed_v = 0.0;
-  logic moving = 1'b0;    // a side conducts or dump has not settled
+  logic moving = 1'b0;    // a side conducts, dump has not settled or the filter discharges
+
+  // POWER-DOWN STATE
+  logic awake = 1'b0;     // en high for at least wake_ps
+  int wake_count = 0;     // en rises so far, so a stale wake is dropped
 
   initial vctrl = 0.0;
 
@@ -106,7 +113,7 @@ module hibpump (
     return text.atoreal();
   endfunction
 
-  localparam int SCALARS = 21;
+  localparam int SCALARS = 24;
   localparam int NAMES = 2 * POINTS + SCALARS;
 
   // Names in file order: iup table, idn table, then the scalars.
@@ -134,7 +141,10 @@ module hibpump (
       17: return "c_off_up_ff";
       18: return "c_off_dn_ff";
       19: return "c_drain_up_ff";
-      default: return "c_drain_dn_ff";
+      20: return "c_drain_dn_ff";
+      21: return "pd_tau_vctrl_ps";
+      22: return "pd_tau_c1_ps";
+      default: return "wake_ps";
     endcase
   endfunction
 
@@ -162,7 +172,10 @@ module hibpump (
       17: c_off_up_ff = value;
       18: c_off_dn_ff = value;
       19: c_drain_up_ff = value;
-      default: c_drain_dn_ff = value;
+      20: c_drain_dn_ff = value;
+      21: pd_tau_vctrl_ps = value;
+      22: pd_tau_c1_ps = value;
+      default: wake_ps = value;
     endcase
   endtask
 
@@ -231,6 +244,8 @@ module hibpump (
       $fatal(1, "hibpump: reset pulse of %g ps", reset_ps);
     if (r_ohm <= 0.0 || c1_pf <= 0.0 || c2_pf <= 0.0 || cvco_pf < 0.0)
       $fatal(1, "hibpump: filter of %g Ohm, %g pF, %g pF, %g pF", r_ohm, c1_pf, c2_pf, cvco_pf);
+    if (pd_tau_vctrl_ps <= 0.0 || pd_tau_c1_ps <= 0.0 || wake_ps < 0.0)
+      $fatal(1, "hibpump: discharge of %g and %g ps, wake of %g ps", pd_tau_vctrl_ps, pd_tau_c1_ps, wake_ps);
     if (REFRESH_PS <= 0.0)
       $fatal(1, "hibpump: refresh step of %g ps", REFRESH_PS);
   endtask
@@ -241,6 +256,7 @@ module hibpump (
       $fatal(1, "hibpump: no +%s=FILE", PARAMS_ARG);
     read_params(path);
     check_params();
+    awake = en === 1'b1;
     ready = 1'b1;
     update();
   end
@@ -262,7 +278,7 @@ module hibpump (
   // Current of one side when it conducts, in uA, at vctrl or at the held level.
   function automatic real side_ua(input logic side_up);
     real v;
-    if (vdd - vss < VDD_LOW) return 0.0;
+    if (vdd - vss < VDD_LOW || !awake) return 0.0;
     v = (hold_v >= 0.0 ? hold_v : vctrl) - vss;
     return ibias / IBIAS_NOMINAL * table_ua(side_up, v);
   endfunction
@@ -294,7 +310,10 @@ module hibpump (
     if (dt > 0.0) begin
       charge_fc += current_ua * dt * 1.0e-3;
       start_v = vctrl;
-      if (hold_v < 0.0) begin
+      if (hold_v < 0.0 && en !== 1'b1) begin
+        vctrl = vss + (vctrl - vss) * $exp(-dt / pd_tau_vctrl_ps);
+        c1_v = vss + (c1_v - vss) * $exp(-dt / pd_tau_c1_ps);
+      end else if (hold_v < 0.0) begin
         c2t = c2_pf + cvco_pf;
         ct = c1_pf + c2t;
         tau = r_ohm * c1_pf * c2t / ct;
@@ -316,7 +335,8 @@ module hibpump (
       if (hold_v >= 0.0) vctrl = hold_v;
       current_ua = pump_ua();
       dump_ua = imbalance_ua();
-      moving = up_switch || dn_switch || dump_v - vctrl > DUMP_SETTLED_V || vctrl - dump_v > DUMP_SETTLED_V;
+      moving = up_switch || dn_switch || dump_v - vctrl > DUMP_SETTLED_V || vctrl - dump_v > DUMP_SETTLED_V
+               || (en !== 1'b1 && hold_v < 0.0 && (vctrl - vss > DUMP_SETTLED_V || c1_v - vss > DUMP_SETTLED_V));
     end
   endtask
 
@@ -342,6 +362,7 @@ module hibpump (
     fb_clocked = 1'b0;
     ref_armed = !\ref ;
     fb_armed = !fb;
+    awake = en === 1'b1;
     if (hold_v < 0.0) begin
       c1_v = v;
       vctrl = v;
@@ -350,7 +371,7 @@ module hibpump (
     update();
   endtask
 
-  always @(up_switch, dn_switch, vdd, vss, ibias, hold_v) update();
+  always @(up_switch, dn_switch, vdd, vss, ibias, hold_v, awake) update();
 
   always begin
     wait (ready && moving);
@@ -400,21 +421,21 @@ module hibpump (
   endfunction
 
   always @(posedge \ref )
-    if (ready && ref_armed && !resetting && !up && !ref_clocked) begin
+    if (ready && en === 1'b1 && ref_armed && !resetting && !up && !ref_clocked) begin
       up <= #(clock_to_state(fb_clocked, fb_clock_ps)) 1'b1;
       ref_clocked = 1'b1;
       ref_clock_ps = $realtime;
     end
 
   always @(posedge fb)
-    if (ready && fb_armed && !resetting && !dn && !fb_clocked) begin
+    if (ready && en === 1'b1 && fb_armed && !resetting && !dn && !fb_clocked) begin
       dn <= #(clock_to_state(ref_clocked, ref_clock_ps)) 1'b1;
       fb_clocked = 1'b1;
       fb_clock_ps = $realtime;
     end
 
-  always @(negedge \ref ) if (!resetting) ref_armed = 1'b1;
-  always @(negedge fb) if (!resetting) fb_armed = 1'b1;
+  always @(negedge \ref ) if (!resetting && en === 1'b1) ref_armed = 1'b1;
+  always @(negedge fb) if (!resetting && en === 1'b1) fb_armed = 1'b1;
 
   always begin
     wait (ready && up && dn);
@@ -431,6 +452,40 @@ module hibpump (
     ref_armed = !\ref ;
     fb_armed = !fb;
   end
+
+  // POWER-DOWN
+  // With en low the PFD is held in reset and its inputs are ignored, the
+  // pump carries no current and vctrl and C1 discharge to vss, each with its
+  // own measured time constant. After en rises the PFD re-arms as after a
+  // reset, and the pump stays silent for wake_ps while the bias restarts.
+  // The level at time 0 is taken by the initial block, not as an edge.
+  always @(en) begin
+    wake_count++;
+    if (ready && $realtime > 0.0) begin
+      update();
+      up = 1'b0;
+      dn = 1'b0;
+      ref_clocked = 1'b0;
+      fb_clocked = 1'b0;
+      ref_armed = en === 1'b1 && !\ref ;
+      fb_armed = en === 1'b1 && !fb;
+      awake = 1'b0;
+      if (en === 1'b1) begin
+        dump_v = vctrl;
+        wake_after(wake_count);
+      end
+      update();
+    end
+  end
+
+  task automatic wake_after(input int count);
+    fork
+      begin
+        #(wake_ps);
+        if (wake_count == count && en === 1'b1) awake = 1'b1;
+      end
+    join_none
+  endtask
 
   // SWITCH DELAYS
   // A pulse shorter than its on delay less its off delay is swallowed whole:

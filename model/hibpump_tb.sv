@@ -31,7 +31,7 @@ module hibpump_tb;
   logic fb_held = 1'b0;
   real vctrl_held;
 
-  hibpump held (.vdd(vdd), .vss(0.0), .\ref (ref_held), .fb(fb_held), .ibias(ibias), .vctrl(vctrl_held));
+  hibpump held (.vdd(vdd), .vss(0.0), .\ref (ref_held), .fb(fb_held), .en(1'b1), .ibias(ibias), .vctrl(vctrl_held));
 
   task automatic wait_until(input real time_ps);
     if (time_ps > $realtime) #(time_ps - $realtime);
@@ -82,7 +82,7 @@ module hibpump_tb;
   real vctrl_step;
 
   hibpump #(.START(4'b1000), .PARAMS_ARG("step_params"))
-    step (.vdd(1.2), .vss(0.0), .\ref (low), .fb(low), .ibias(10.0e-6), .vctrl(vctrl_step));
+    step (.vdd(1.2), .vss(0.0), .\ref (low), .fb(low), .en(1'b1), .ibias(10.0e-6), .vctrl(vctrl_step));
 
   // V(s) = I (1 + s R C1) / (s^2 Ct (1 + s tau)) for a current step
   function automatic real step_answer(input real t_ps);
@@ -119,7 +119,7 @@ module hibpump_tb;
   real vctrl_drain;
 
   hibpump #(.PARAMS_ARG("drain_params"))
-    drain (.vdd(1.2), .vss(0.0), .\ref (drain_ref), .fb(drain_fb), .ibias(10.0e-6), .vctrl(vctrl_drain));
+    drain (.vdd(1.2), .vss(0.0), .\ref (drain_ref), .fb(drain_fb), .en(1'b1), .ibias(10.0e-6), .vctrl(vctrl_drain));
 
   localparam real SAG_V = 40.0e-6 * 8.0e-9 / 6.0e-12;  // I tau / c, where dump settles with one side closed
 
@@ -205,6 +205,105 @@ module hibpump_tb;
     drain_done = 1'b1;
   endtask
 
+  // POWER-DOWN AND WAKE
+  // A fourth instance with the flat tables of model_params_flat.txt: 40 uA,
+  // discharge time constants of 100 and 200 ns, and a wake of 50 ns.
+  logic sleep_en = 1'b1;
+  logic sleep_ref = 1'b0;
+  logic sleep_fb = 1'b0;
+  real vctrl_sleep;
+  bit sleep_counting = 1'b0;
+  bit sleep_done = 1'b0;
+  int sleep_rises = 0;
+
+  hibpump #(.PARAMS_ARG("step_params"))
+    sleep (.vdd(1.2), .vss(0.0), .\ref (sleep_ref), .fb(sleep_fb), .en(sleep_en), .ibias(10.0e-6), .vctrl(vctrl_sleep));
+
+  always @(posedge sleep.up or posedge sleep.dn) if (sleep_counting) sleep_rises++;
+
+  task automatic sleep_charge_now(output real charge);
+    sleep.update();
+    charge = sleep.charge_fc;
+  endtask
+
+  task automatic sleep_clocks(input int periods, input bit with_fb);
+    fork
+      for (int k = 0; k < periods; k++) begin
+        sleep_ref = 1'b1;
+        #(PERIOD_PS / 2.0) sleep_ref = 1'b0;
+        #(PERIOD_PS / 2.0);
+      end
+      if (with_fb) begin
+        #(1000.0);
+        for (int k = 0; k < periods; k++) begin
+          sleep_fb = 1'b1;
+          #(PERIOD_PS / 2.0) sleep_fb = 1'b0;
+          #(PERIOD_PS / 2.0);
+        end
+      end
+    join
+  endtask
+
+  initial begin
+    real t0, charge, after, v_start, c1_start;
+    wait (sleep.ready);
+    sleep.restart(VCTRL_V);
+    #(PERIOD_PS);
+
+    // Discharge from lock
+    sleep.update();
+    v_start = vctrl_sleep;
+    c1_start = sleep.c1_v;
+    sleep_en = 1'b0;
+    #(300000.0);
+    sleep.update();
+    check_near("pd_vctrl_300ns", vctrl_sleep, v_start * $exp(-300000.0 / 100000.0), 1.0e-9);
+    check_near("pd_c1_300ns", sleep.c1_v, c1_start * $exp(-300000.0 / 200000.0), 1.0e-9);
+
+    // Clocks running with en low
+    sleep_charge_now(charge);
+    sleep_counting = 1'b1;
+    sleep_clocks(10, 1'b1);
+    sleep_counting = 1'b0;
+    sleep_charge_now(after);
+    check("pd_clocks_quiet", sleep_rises == 0 && sleep.up == 1'b0 && sleep.dn == 1'b0,
+          $sformatf("%0d rises of UP or DN", sleep_rises));
+    check_near("pd_no_charge", after - charge, 0.0, 1.0e-9);
+
+    // Wake with ref running and fb absent: UP is set by the first ref edge,
+    // and the pump stays silent for the 50 ns wake.
+    sleep.restart(0.0);
+    sleep_en = 1'b0;
+    #(PERIOD_PS);
+    sleep_en = 1'b1;
+    t0 = $realtime;
+    sleep_charge_now(charge);
+    fork
+      sleep_clocks(16, 1'b0);
+      begin
+        wait_until(t0 + 49000.0);
+        sleep_charge_now(after);
+        check_near("wake_silent", after - charge, 0.0, 1.0e-9);
+        check("wake_up_set", sleep.up == 1'b1 && sleep.dn == 1'b0, $sformatf("UP %b DN %b", sleep.up, sleep.dn));
+        wait_until(t0 + 60000.0);
+        sleep_charge_now(charge);
+        wait_until(t0 + 260000.0);
+        sleep_charge_now(after);
+        check_near("wake_current", after - charge, 40.0e-3 * 200000.0, 1.0e-6);
+
+        // en falls in the middle of the UP pulse
+        sleep_en = 1'b0;
+        #(1.0);
+        check("pd_in_pulse_up_clear", sleep.up == 1'b0, $sformatf("UP %b", sleep.up));
+        sleep_charge_now(charge);
+        #(50000.0);
+        sleep_charge_now(after);
+        check_near("pd_in_pulse_no_charge", after - charge, 0.0, 1.0e-9);
+      end
+    join
+    sleep_done = 1'b1;
+  end
+
   // FREQUENCY AND POWER-UP
   // Every power-up state runs with fb slower and with fb faster than ref.
   // After the first periods no pulse may lead on the wrong side.
@@ -221,7 +320,7 @@ module hibpump_tb;
   generate
     for (state = 0; state < 32; state++) begin : run
       hibpump #(.START(state % 16)) pfd (
-        .vdd(1.2), .vss(0.0), .\ref (ref_run), .fb(state < 16 ? fb_slow : fb_fast),
+        .vdd(1.2), .vss(0.0), .\ref (ref_run), .fb(state < 16 ? fb_slow : fb_fast), .en(1'b1),
         .ibias(10.0e-6), .vctrl(vctrl_run[state]));
 
       initial begin
@@ -388,7 +487,7 @@ module hibpump_tb;
             wrong == 0 && right > 0, $sformatf("%0d leading pulses of the right side, %0d of the wrong", right, wrong));
     end
 
-    wait (drain_done);
+    wait (drain_done && sleep_done);
     check("no_unknown_output", unknowns == 0, $sformatf("%0d unknown samples", unknowns));
 
     if (failures > 0)

@@ -20,7 +20,7 @@ module loop_tb;
   real vctrl;
   real f_ref = F_REF_FIRST;
 
-  hibpump dut (.vdd(1.2), .vss(0.0), .\ref (ref_clock), .fb(fb), .ibias(10.0e-6), .vctrl(vctrl));
+  hibpump dut (.vdd(1.2), .vss(0.0), .\ref (ref_clock), .fb(fb), .en(1'b1), .ibias(10.0e-6), .vctrl(vctrl));
 
   real fb_times [$];
   real ref_times [$];

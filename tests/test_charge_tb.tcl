@@ -71,3 +71,27 @@ test charge_tb_bad_input {
     fails {simulate $params +mode=held +periods=2.5 +skews=$cases/charge_tb_skews.txt +out=$work/bad.txt} "vvp failed*"
     fails {simulate $params +mode=held +vctrl=0.5V +skews=$cases/charge_tb_skews.txt +out=$work/bad.txt} "vvp failed*"
 }
+
+# Flat 40 uA into R 10 kOhm, C1 20 pF and C2 2 pF from 0 V. The pump is
+# silent for the 50 ns wake, so vctrl crosses 0.35 V at 50 ns plus the
+# crossing of I/Ct (t + (R C1 - tau)(1 - exp(-t/tau))), tau = R C1 C2/Ct.
+test charge_tb_wake {
+    simulate +params=$cases/model_params_flat.txt +mode=wake +vctrl=0 +out=$work/wake.txt
+    set wake [charges $work/wake.txt]
+    set tau [expr {10e3 * 20e-12 * 2e-12 / 22e-12}]
+    set low 0.0
+    set high 1e-6
+    for {set k 0} {$k < 60} {incr k} {
+        set t [expr {($low + $high) / 2}]
+        set v [expr {40e-6 / 22e-12 * ($t + (10e3 * 20e-12 - $tau) * (1 - exp(-$t / $tau)))}]
+        if {$v < 0.35} {set low $t} else {set high $t}
+    }
+    near [dict get $wake wake_ps] [expr {50000 + 1e12 * $low}] 20
+}
+
+test charge_tb_wake_bad_input {
+    set params +params=$cases/model_params_flat.txt
+    fails {simulate $params +mode=wake +target=20 +out=$work/bad.txt} "vvp failed*"
+    fails {simulate $params +mode=wake +ref_delay=30000 +out=$work/bad.txt} "vvp failed*"
+    fails {simulate $params +mode=wake +ref_delay=late +out=$work/bad.txt} "vvp failed*"
+}
