@@ -8,8 +8,10 @@ set period $bench::period
 set high $env(SIGNOFF_VDD)
 
 # HELD SWEEP
-# 100 ps steps, and 10 ps steps within 100 ps of zero. Skews near zero and
-# at whole ns are held two cycles, as in qsweep.
+# 100 ps steps, and 10 ps steps within 100 ps of zero. Only zero and the
+# whole ns are held two cycles, to show settling: the first cycle after a
+# step is within about 0.06 fC of settled, against the 2 fC that the row
+# allows, and holding every near-zero skew twice took 87 cycles against 67.
 proc held_body {clocks stop} {
     append body [bench::hibpump $clocks] [string map [list @STOP@ $stop] {
 Vhold vctrl 0 0.55
@@ -333,7 +335,7 @@ if {[catch {
     # TRANSISTOR RUNS
     # One deck at a time, since signoff counts the bench as one worker.
     set held_skews [sweep::skews -2000 2000 100 10 100]
-    lassign [sweep::plan $held_skews 4 1000 100] held_cycles held_plan
+    lassign [sweep::plan $held_skews 4 1000 0] held_cycles held_plan
     set stop [expr {$bench::edge + ([llength $held_cycles] - 0.5) * $period + 1e-9}]
     bench::run model_held [held_body [bench::clocks_pwl [lmap skew $held_cycles {expr {$skew * 1e-12}}]] $stop]
     bench::run model_dump [dump_body]
