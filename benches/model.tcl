@@ -287,6 +287,51 @@ wrdata model_dump.dat up dn dump forced level ramped idle
 }
 }
 
+# POWER-DOWN AND WAKE
+# From lock at 0.55 V with both clocks idle, en falls and the filter
+# discharges for 2 us. en then rises with ref running and fb absent, and the
+# pump charges the filter again. Steps of up to 1 ns suit the slow discharge.
+set sleep_fall 20e-9
+set sleep_rise [expr {$sleep_fall + 2e-6}]
+set wake_ref 5e-9  ;# first ref rise after en rises
+
+proc sleep_body {} {
+    global sleep_fall sleep_rise wake_ref period
+    set clocks [format "Vref ref_in 0 pulse(0 {vdd} %.9e 100p 100p %.6e %.9e)\nVfb fb_in 0 0" \
+        [expr {$sleep_rise + $wake_ref}] [expr {$period / 2 - 100e-12}] $period]
+    set enable [format "Ven en_in 0 pwl(0 {vdd} %.9e {vdd} %.9e 0 %.9e 0 %.9e {vdd})" \
+        $sleep_fall [expr {$sleep_fall + 100e-12}] $sleep_rise [expr {$sleep_rise + 100e-12}]]
+    set body [bench::hibpump $clocks]
+    if {[string first "Ven en_in 0 {vdd}" $body] < 0} {
+        error "the block's bench has no en source to drive"
+    }
+    set body [string map [list "Ven en_in 0 {vdd}" $enable] $body]
+    append body [string map [list @STOP@ [expr {$sleep_rise + 800e-9}]] {
+.ic v(vctrl)=0.55 v(xdut.c1)=0.55
+
+.control
+set num_threads=1
+save v(vdd) v(en) v(vctrl) v(xdut.c1)
+tran 1n @STOP@
+let half = v(vdd)[0] / 2
+meas tran en_fall when v(en)=$&half fall=1
+meas tran en_rise when v(en)=$&half rise=1
+meas tran vctrl_start find v(vctrl) at=$&en_fall
+meas tran c1_start find v(xdut.c1) at=$&en_fall
+let vctrl_level = vctrl_start / exp(1)
+let c1_level = c1_start / exp(1)
+meas tran vctrl_tau when v(vctrl)=$&vctrl_level fall=1
+meas tran c1_tau when v(xdut.c1)=$&c1_level fall=1
+meas tran vctrl_asleep find v(vctrl) at=$&en_rise
+meas tran vctrl_woke when v(vctrl)=0.35 rise=1 from=$&en_rise
+let pd_tau_vctrl_ps = 1e12 * (vctrl_tau - en_fall)
+let pd_tau_c1_ps = 1e12 * (c1_tau - en_fall)
+let wake_total_ps = 1e12 * (vctrl_woke - en_rise)
+print pd_tau_vctrl_ps pd_tau_c1_ps wake_total_ps vctrl_asleep > model_sleep.txt
+.endc
+}]
+}
+
 proc cycle_start {cycle} {
     expr {$bench::edge + ($cycle - 0.5) * $bench::period}
 }
@@ -331,6 +376,18 @@ proc run_model {params mode skews out {volts 0.55}} {
     model::read_charges $result $skews
 }
 
+# Time in ps from en rising to vctrl at 0.35 V in the model, from volts.
+proc run_wake {params volts} {
+    global folder wake_ref
+    set result [file join $folder model_wake.txt]
+    file delete $result
+    set delay [format %.1f [expr {$wake_ref * 1e12}]]
+    if {[catch {exec vvp [file join $folder model.vvp] +params=$params +mode=wake +vctrl=$volts +ref_delay=$delay +out=$result >& [file join $folder model_wake.log]}]} {
+        error "the model's wake run failed, see model_wake.log"
+    }
+    pump::value [pump::read_values $result] wake_ps
+}
+
 if {[catch {
     # TRANSISTOR RUNS
     # One deck at a time, since signoff counts the bench as one worker.
@@ -358,6 +415,7 @@ if {[catch {
     }
     set free_stop [expr {$free_first + $pulse * $gap * $period - 4e-9}]
     bench::run model_free [free_body [model::clocks $ref_rises $fb_rises $period $high] [expr {$free_stop + 1e-9}]]
+    bench::run model_sleep [sleep_body]
 
     # CURRENT TABLES
     set levels [pump::read_values [file join $folder model_op.txt]]
@@ -506,6 +564,26 @@ if {[catch {
     dict set params c1_pf [expr {$c1 * 1e12}]
     dict set params c2_pf [expr {$c2 * 1e12}]
     dict set params cvco_pf [expr {$cvco * 1e12}]
+    # POWER-DOWN AND WAKE
+    set model_dir [file join $bench::root model]
+    if {[catch {exec iverilog -g2012 -o [file join $folder model.vvp] [file join $model_dir hibpump.sv] [file join $model_dir charge_tb.sv] >& [file join $folder model_build.log]}]} {
+        error "the model does not compile, see model_build.log"
+    }
+
+    # The model's pump stays silent for wake_ps after en rises. It is the
+    # transistors' time to 0.35 V less the model's own with no wait, from
+    # the level that the discharge left.
+    set sleep [pump::read_values [file join $folder model_sleep.txt]]
+    foreach name {pd_tau_vctrl_ps pd_tau_c1_ps} {
+        dict set params $name [pump::value $sleep $name]
+    }
+    dict set params wake_ps 0
+    set params_file [file join $folder model_params_awake.txt]
+    model::write_params $params_file $params
+    set asleep [format %.6f [expr {max(0.0, [pump::value $sleep vctrl_asleep])}]]
+    set model_wake [run_wake $params_file $asleep]
+    set wake_total [pump::value $sleep wake_total_ps]
+    dict set params wake_ps [model::wake_wait $wake_total $model_wake]
     set params_file [file join $folder model_params.txt]
     model::write_params $params_file $params
 
@@ -530,10 +608,6 @@ if {[catch {
     }
 
     # MODEL RUNS
-    set model_dir [file join $bench::root model]
-    if {[catch {exec iverilog -g2012 -o [file join $folder model.vvp] [file join $model_dir hibpump.sv] [file join $model_dir charge_tb.sv] >& [file join $folder model_build.log]}]} {
-        error "the model does not compile, see model_build.log"
-    }
     set held_model [run_model $params_file held $held_skews model_held_charge]
     set free_model {}
     foreach skew $free_skews volts $starts {

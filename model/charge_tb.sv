@@ -178,7 +178,7 @@ module charge_tb;
       out_fd = $fopen(out_path, "w");
       if (out_fd == 0)
         $fatal(1, "charge_tb: cannot write %s", out_path);
-      $fwrite(out_fd, "wake_ps %.6g\n", charge);
+      $fwrite(out_fd, "wake_ps = %.6g\n", charge);
       $fclose(out_fd);
       $finish;
     end

@@ -77,7 +77,12 @@ test charge_tb_bad_input {
 # crossing of I/Ct (t + (R C1 - tau)(1 - exp(-t/tau))), tau = R C1 C2/Ct.
 test charge_tb_wake {
     simulate +params=$cases/model_params_flat.txt +mode=wake +vctrl=0 +out=$work/wake.txt
-    set wake [charges $work/wake.txt]
+    set channel [open $work/wake.txt]
+    set text [read $channel]
+    close $channel
+    if {![regexp {^wake_ps = (\S+)\s*$} $text -> wake]} {
+        error "wake output '$text'"
+    }
     set tau [expr {10e3 * 20e-12 * 2e-12 / 22e-12}]
     set low 0.0
     set high 1e-6
@@ -86,7 +91,7 @@ test charge_tb_wake {
         set v [expr {40e-6 / 22e-12 * ($t + (10e3 * 20e-12 - $tau) * (1 - exp(-$t / $tau)))}]
         if {$v < 0.35} {set low $t} else {set high $t}
     }
-    near [dict get $wake wake_ps] [expr {50000 + 1e12 * $low}] 20
+    near $wake [expr {50000 + 1e12 * $low}] 20
 }
 
 test charge_tb_wake_bad_input {

@@ -258,3 +258,17 @@ test model_charge_at {
     near [model::charge_at {-1000 0 1000} {-40 0 40.5} 1000] 40.5 0
     fails {model::charge_at {-1000 0} {-40 0} 1000} "no charge at 1000*"
 }
+
+# WAKE
+# 331.5 ns of transistors against 86.1 ns of the model leaves 245.4 ns.
+test model_wake_wait {
+    near [model::wake_wait 331500 86100] 245400 1e-6
+    near [model::wake_wait 86100 331500] 0 0
+}
+
+test model_wake_wait_garbled {
+    fails {model::wake_wait {} 86100} "*not a positive time*"
+    fails {model::wake_wait 331500 nan} "*not a positive time*"
+    fails {model::wake_wait -5 86100} "*not a positive time*"
+    fails {model::wake_wait 331500 0} "*not a positive time*"
+}

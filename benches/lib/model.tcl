@@ -344,3 +344,16 @@ proc model::charge_at {skews charges skew} {
     }
     lindex $charges $index
 }
+
+# Wait in ps that the model's pump keeps after en rises, so that its time
+# to the wake level equals the transistors'. Both times are in ps from en
+# rising, the model's taken with no wait. A model that is already slower
+# gets no wait.
+proc model::wake_wait {transistor model} {
+    foreach value [list $transistor $model] {
+        if {![string is double -strict $value] || $value != $value || $value <= 0} {
+            error "wake time '$value' is not a positive time"
+        }
+    }
+    expr {max(0.0, $transistor - $model)}
+}
