@@ -8,10 +8,10 @@ set period $bench::period
 set high $env(SIGNOFF_VDD)
 
 # HELD SWEEP
-# 100 ps steps, and 10 ps steps within 100 ps of zero. Only zero and the
+# 200 ps steps, and 20 ps steps within 100 ps of zero. Only zero and the
 # whole ns are held two cycles, to show settling: the first cycle after a
 # step is within about 0.06 fC of settled, against the 2 fC that the row
-# allows, and holding every near-zero skew twice took 87 cycles against 67.
+# allows. The qsweep bench takes the finer steps that its rows need.
 proc held_body {clocks stop} {
     append body [bench::hibpump $clocks] [string map [list @STOP@ $stop] {
 Vhold vctrl 0 0.55
@@ -29,11 +29,12 @@ wrdata model_held.dat charge
 }
 
 # FREE PULSES
-# Each single pulse follows the last by ten periods, in which the filter
-# settles to within e^-11 and the bias loops recover. The clocks stay low
-# between pulses, so the PFD sees exactly one edge of each.
+# Each single pulse follows the last by six periods. The stored charge is
+# taken from both filter nodes, so the filter need not settle between
+# pulses, and the bias loops recover well within that time. The clocks stay
+# low between pulses, so the PFD sees exactly one edge of each.
 set free_skews {500 -500 1000 -1000 2000 -2000}
-set gap 10
+set gap 6
 set free_first [expr {$bench::edge + 2 * $period}]
 
 proc free_body {clocks stop} {
@@ -391,7 +392,7 @@ proc run_wake {params volts} {
 if {[catch {
     # TRANSISTOR RUNS
     # One deck at a time, since signoff counts the bench as one worker.
-    set held_skews [sweep::skews -2000 2000 100 10 100]
+    set held_skews [sweep::skews -2000 2000 200 20 100]
     lassign [sweep::plan $held_skews 4 1000 0] held_cycles held_plan
     set stop [expr {$bench::edge + ([llength $held_cycles] - 0.5) * $period + 1e-9}]
     bench::run model_held [held_body [bench::clocks_pwl [lmap skew $held_cycles {expr {$skew * 1e-12}}]] $stop]
