@@ -6,6 +6,9 @@ pump core UP and DN effective pulse widths from equal drive pulses
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * BIAS
 Ibias bench ibias 10u
 Rbias bench ibias 10meg
@@ -22,7 +25,7 @@ Xw_up up 0 cparasitic c=4f
 Xw_dn dn 0 cparasitic c=4f
 
 * DEVICE UNDER TEST
-Xdut up dn ibias vctrl vctrl vdd 0 charge_pump
+Xdut up dn en ibias vctrl vctrl vdd 0 charge_pump
 Vhold vctrl 0 0.55
 XMvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vco vctrl 0 cparasitic c=20f

@@ -6,6 +6,9 @@ Operating point of charge_pump with vctrl at 0.55 V
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * INPUT DRIVES
 Vup_in up_in 0 {vdd}
 Vdn_in dn_in 0 {vdd}
@@ -24,7 +27,7 @@ Vctrl vctrl 0 0.55
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl vctrl vdd 0 charge_pump
+Xdut up dn en ibias vctrl vctrl vdd 0 charge_pump
 
 .control
 option numdgt=9

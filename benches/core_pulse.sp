@@ -6,6 +6,9 @@ Charge of single charge_pump pulses with vctrl held at 0.55 V
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * INPUT DRIVES
 * Slots of 40 ns from 5 ns: UP alone at 0.15, 0.55, 1.15, 1.75 and 2.35 ns,
 * DN alone at the same widths, both at 0.25 ns twice, then UP and DN alone
@@ -46,7 +49,7 @@ Vctrl vctrl 0 0.55
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl vctrl vdd 0 charge_pump
+Xdut up dn en ibias vctrl vctrl vdd 0 charge_pump
 
 .control
 option numdgt=9

@@ -6,6 +6,9 @@ Pump-up of charge_pump from a discharged loop filter
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * INPUT DRIVES
 * With the reference present and no feedback clock the PFD holds UP high.
 Vup_in up_in 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -25,7 +28,7 @@ Xfilter vctrl c1 0 loop_filter
 Xvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vctrl vctrl 0 cparasitic c=20f
 
-Xdut up dn ibias vctrl c1 vdd 0 charge_pump
+Xdut up dn en ibias vctrl c1 vdd 0 charge_pump
 
 * discharged filter
 .ic v(vctrl)=0

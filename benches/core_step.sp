@@ -7,6 +7,9 @@ charge_pump pulses after a long pulse and with vctrl free in its loop filter
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * STEP DRIVES
 * Two 1 ns pulses, one of 15 ns in the third period, then ten of 1 ns, one a
 * period from 20 ns. UP drives one copy and DN the other.
@@ -65,7 +68,7 @@ Xbuf_low low 0 bench 0 sg13g2_buf_2
 Ibias_up bench ibias_up 10u
 Rbias_up bench ibias_up 10meg
 Cbias_up bench ibias_up 100f
-Xstep_up step low ibias_up pin_up c1_up vdd 0 charge_pump
+Xstep_up step low en ibias_up pin_up c1_up vdd 0 charge_pump
 Vsense_up pin_up ctrl_up 0
 Xfilter_up ctrl_up c1_up 0 loop_filter
 XMvco_up 0 ctrl_up 0 0 sg13_lv_nmos w=4u l=1u
@@ -74,7 +77,7 @@ Xw_vco_up ctrl_up 0 cparasitic c=20f
 Ibias_dn bench ibias_dn 10u
 Rbias_dn bench ibias_dn 10meg
 Cbias_dn bench ibias_dn 100f
-Xstep_dn low step ibias_dn pin_dn c1_dn vdd 0 charge_pump
+Xstep_dn low step en ibias_dn pin_dn c1_dn vdd 0 charge_pump
 Vsense_dn pin_dn ctrl_dn 0
 Xfilter_dn ctrl_dn c1_dn 0 loop_filter
 XMvco_dn 0 ctrl_dn 0 0 sg13_lv_nmos w=4u l=1u
@@ -83,7 +86,7 @@ Xw_vco_dn ctrl_dn 0 cparasitic c=20f
 Ibias_twin_up bench ibias_twin_up 10u
 Rbias_twin_up bench ibias_twin_up 10meg
 Cbias_twin_up bench ibias_twin_up 100f
-Xtwin_up long low ibias_twin_up pin_twin_up c1_twin_up vdd 0 charge_pump
+Xtwin_up long low en ibias_twin_up pin_twin_up c1_twin_up vdd 0 charge_pump
 Vsense_twin_up pin_twin_up ctrl_twin_up 0
 Xfilter_twin_up ctrl_twin_up c1_twin_up 0 loop_filter
 XMvco_twin_up 0 ctrl_twin_up 0 0 sg13_lv_nmos w=4u l=1u
@@ -92,7 +95,7 @@ Xw_vco_twin_up ctrl_twin_up 0 cparasitic c=20f
 Ibias_twin_dn bench ibias_twin_dn 10u
 Rbias_twin_dn bench ibias_twin_dn 10meg
 Cbias_twin_dn bench ibias_twin_dn 100f
-Xtwin_dn low long ibias_twin_dn pin_twin_dn c1_twin_dn vdd 0 charge_pump
+Xtwin_dn low long en ibias_twin_dn pin_twin_dn c1_twin_dn vdd 0 charge_pump
 Vsense_twin_dn pin_twin_dn ctrl_twin_dn 0
 Xfilter_twin_dn ctrl_twin_dn c1_twin_dn 0 loop_filter
 XMvco_twin_dn 0 ctrl_twin_dn 0 0 sg13_lv_nmos w=4u l=1u
@@ -102,7 +105,7 @@ Xw_vco_twin_dn ctrl_twin_dn 0 cparasitic c=20f
 Ibias_free bench ibias_free 10u
 Rbias_free bench ibias_free 10meg
 Cbias_free bench ibias_free 100f
-Xfree single_up single_dn ibias_free pin_free c1_free vdd 0 charge_pump
+Xfree single_up single_dn en ibias_free pin_free c1_free vdd 0 charge_pump
 Vsense_free pin_free ctrl_free 0
 Xfilter_free ctrl_free c1_free 0 loop_filter
 XMvco_free 0 ctrl_free 0 0 sg13_lv_nmos w=4u l=1u
@@ -115,7 +118,7 @@ Cbias_held bench ibias_held 100f
 * source of its own, so the holding source alone reads the pump's own
 * capacitance at vctrl. That capacitance sits on the pump side of each sense
 * source and hides part of the charge while vctrl moves.
-Xheld single_up single_dn ibias_held ctrl_held c1_held vdd 0 charge_pump
+Xheld single_up single_dn en ibias_held ctrl_held c1_held vdd 0 charge_pump
 Vhold ctrl_held 0 dc 0.55 ac 1
 Ehold_c1 c1_held 0 ctrl_held 0 1
 

@@ -7,6 +7,9 @@ Dump node against vctrl during one-sided charge_pump pulses
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * INPUT DRIVES
 * Four UP pulses of half a period from 20 ns, then four DN pulses from 120 ns.
 Vup_in up_in 0 pulse(0 {vdd} 20n 100p 100p {period/2 - 100p} {period} 4)
@@ -22,21 +25,21 @@ Xw_dn dn 0 cparasitic c=4f
 Ibias_35 bench ibias_35 10u
 Rbias_35 bench ibias_35 10meg
 Cbias_35 bench ibias_35 100f
-Xdut_35 up dn ibias_35 ctrl_35 ctrl_35 vdd 0 charge_pump
+Xdut_35 up dn en ibias_35 ctrl_35 ctrl_35 vdd 0 charge_pump
 Vhold_35 ctrl_35 0 0.35
 XMvco_35 0 ctrl_35 0 0 sg13_lv_nmos w=4u l=1u
 
 Ibias_55 bench ibias_55 10u
 Rbias_55 bench ibias_55 10meg
 Cbias_55 bench ibias_55 100f
-Xdut_55 up dn ibias_55 ctrl_55 ctrl_55 vdd 0 charge_pump
+Xdut_55 up dn en ibias_55 ctrl_55 ctrl_55 vdd 0 charge_pump
 Vhold_55 ctrl_55 0 0.55
 XMvco_55 0 ctrl_55 0 0 sg13_lv_nmos w=4u l=1u
 
 Ibias_75 bench ibias_75 10u
 Rbias_75 bench ibias_75 10meg
 Cbias_75 bench ibias_75 100f
-Xdut_75 up dn ibias_75 ctrl_75 ctrl_75 vdd 0 charge_pump
+Xdut_75 up dn en ibias_75 ctrl_75 ctrl_75 vdd 0 charge_pump
 Vhold_75 ctrl_75 0 0.75
 XMvco_75 0 ctrl_75 0 0 sg13_lv_nmos w=4u l=1u
 

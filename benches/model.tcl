@@ -62,6 +62,9 @@ proc tables_body {} {
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * DRIVES
 Vhigh high_in 0 {vdd}
 Xhigh high high_in bench 0 sg13g2_buf_2
@@ -73,12 +76,12 @@ Vsweep sweep 0 0.55
 Ibias_up bench ibias_up 10u
 Rbias_up bench ibias_up 10meg
 Cbias_up bench ibias_up 100f
-Xup high low ibias_up ctrl_up ctrl_up vdd 0 charge_pump
+Xup high low en ibias_up ctrl_up ctrl_up vdd 0 charge_pump
 Vsense_up ctrl_up sweep 0
 Ibias_dn bench ibias_dn 10u
 Rbias_dn bench ibias_dn 10meg
 Cbias_dn bench ibias_dn 100f
-Xdn low high ibias_dn ctrl_dn ctrl_dn vdd 0 charge_pump
+Xdn low high en ibias_dn ctrl_dn ctrl_dn vdd 0 charge_pump
 Vsense_dn ctrl_dn sweep 0
 
 * WHOLE BLOCK AT VCTRL
@@ -88,7 +91,7 @@ Rbias bench ibias 10meg
 Cbias bench ibias 100f
 Xbuf_ref ref 0 bench 0 sg13g2_buf_2
 Xbuf_fb fb 0 bench 0 sg13g2_buf_2
-Xdut vdd 0 ref fb ibias vctrl hibpump
+Xdut vdd 0 ref fb en ibias vctrl hibpump
 Vtest vctrl 0 dc 0.55 ac 1
 
 * FILTER RESISTOR
@@ -155,19 +158,19 @@ Xbuf_ref_side ref_side ref_in bench 0 sg13g2_buf_2
 Xbuf_fb_side fb_side fb_in bench 0 sg13g2_buf_2
 Xw_ref_side ref_side 0 cparasitic c=5f
 Xw_fb_side fb_side 0 cparasitic c=5f
-Xpfd_side ref_side fb_side up_side dn_side vdd 0 pfd
+Xpfd_side ref_side fb_side en up_side dn_side vdd 0 pfd
 Xw_up_side up_side 0 cparasitic c=4f
 Xw_dn_side dn_side 0 cparasitic c=4f
 Xlow low 0 bench 0 sg13g2_buf_2
 Ibias_up bench ibias_up 10u
 Rbias_up bench ibias_up 10meg
 Cbias_up bench ibias_up 100f
-Xup up_side low ibias_up ctrl_up ctrl_up vdd 0 charge_pump
+Xup up_side low en ibias_up ctrl_up ctrl_up vdd 0 charge_pump
 Vside_up ctrl_up 0 0.55
 Ibias_dn bench ibias_dn 10u
 Rbias_dn bench ibias_dn 10meg
 Cbias_dn bench ibias_dn 100f
-Xdn low dn_side ibias_dn ctrl_dn ctrl_dn vdd 0 charge_pump
+Xdn low dn_side en ibias_dn ctrl_dn ctrl_dn vdd 0 charge_pump
 Vside_dn ctrl_dn 0 0.55
 
 .control
@@ -224,6 +227,7 @@ proc dump_body {} {
 * SUPPLIES AND DRIVES
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
+Xbuf_en en bench bench 0 sg13g2_buf_2
 @DRIVE@
 Xbuf_up up up_in bench 0 sg13g2_buf_2
 Xbuf_dn dn dn_in bench 0 sg13g2_buf_2
@@ -236,34 +240,34 @@ Vramp ramp 0 pwl(@RAMP@)
 * A: DUMP FROM ITS BUFFER
 Ia bench ibias_a 10u
 Xcore_a up dn ibias_a vbn_a vbp_a r_a dump_a ctrl_a vdd 0 pump_core
-Xbias_a ibias_a vbn_a vbp_a r_a dump_a ctrl_a half vdd 0 pump_bias
+Xbias_a en ibias_a vbn_a vbp_a r_a dump_a ctrl_a half vdd 0 pump_bias
 Vctrl_a ctrl_a 0 0.55
 
 * B: DUMP BELOW VCTRL
 Ib bench ibias_b 10u
 Xcore_b up dn ibias_b vbn_b vbp_b r_b dump_b ctrl_b vdd 0 pump_core
-Xbias_b ibias_b vbn_b vbp_b r_b own_b ctrl_b half vdd 0 pump_bias
+Xbias_b en ibias_b vbn_b vbp_b r_b own_b ctrl_b half vdd 0 pump_bias
 Vctrl_b ctrl_b 0 0.55
 Vdump_b dump_b 0 @LOW@
 
 * C: DUMP AT VCTRL
 Ic bench ibias_c 10u
 Xcore_c up dn ibias_c vbn_c vbp_c r_c dump_c ctrl_c vdd 0 pump_core
-Xbias_c ibias_c vbn_c vbp_c r_c own_c ctrl_c half vdd 0 pump_bias
+Xbias_c en ibias_c vbn_c vbp_c r_c own_c ctrl_c half vdd 0 pump_bias
 Vctrl_c ctrl_c 0 0.55
 Vdump_c dump_c 0 0.55
 
 * D: VCTRL RAMPED
 Id bench ibias_d 10u
 Xcore_d up dn ibias_d vbn_d vbp_d r_d dump_d ctrl_d vdd 0 pump_core
-Xbias_d ibias_d vbn_d vbp_d r_d own_d ctrl_d half vdd 0 pump_bias
+Xbias_d en ibias_d vbn_d vbp_d r_d own_d ctrl_d half vdd 0 pump_bias
 Vctrl_d ctrl_d ramp 0
 Vdump_d dump_d 0 0.55
 
 * E: VCTRL RAMPED, NO PULSES
 Ie bench ibias_e 10u
 Xcore_e low low ibias_e vbn_e vbp_e r_e dump_e ctrl_e vdd 0 pump_core
-Xbias_e ibias_e vbn_e vbp_e r_e own_e ctrl_e half vdd 0 pump_bias
+Xbias_e en ibias_e vbn_e vbp_e r_e own_e ctrl_e half vdd 0 pump_bias
 Vctrl_e ctrl_e ramp 0
 Vdump_e dump_e 0 0.55
 

@@ -7,6 +7,9 @@ pfd reset pulse and output widths
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * CLOCKS
 * With a fixed skew the flops can power up paired with the wrong edges and
 * stay so. The leading clock therefore starts one period early, and its
@@ -21,9 +24,9 @@ Xbuf_ref_late ref_late late_in bench 0 sg13g2_buf_2
 Xbuf_fb_lead fb_lead clock_in bench 0 sg13g2_buf_2
 
 * DEVICES UNDER TEST
-Xaligned ref_aligned fb_aligned up_aligned dn_aligned vdd 0 pfd
-Xref_lead ref_lead fb_late up_ref_lead dn_ref_lead vdd 0 pfd
-Xfb_lead ref_late fb_lead up_fb_lead dn_fb_lead vdd 0 pfd
+Xaligned ref_aligned fb_aligned en up_aligned dn_aligned vdd 0 pfd
+Xref_lead ref_lead fb_late en up_ref_lead dn_ref_lead vdd 0 pfd
+Xfb_lead ref_late fb_lead en up_fb_lead dn_fb_lead vdd 0 pfd
 
 * LOADS
 * Inputs carry the wire of the top level. Each output carries its wire and a

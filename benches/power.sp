@@ -9,6 +9,9 @@ hibpump supply power at lock
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vbench bench 0 pwl(0 0 {ramp} {vdd})
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * BIAS
 Ibias bench ibias 10u
 Rbias bench ibias 10meg
@@ -20,7 +23,7 @@ Xbuf_ref ref clock_in bench 0 sg13g2_buf_2
 Xbuf_fb fb clock_in bench 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-Xdut vdd 0 ref fb ibias vctrl hibpump
+Xdut vdd 0 ref fb en ibias vctrl hibpump
 XMvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vco vctrl 0 cparasitic c=20f
 

@@ -7,6 +7,9 @@ hibpump pump current in its loop filter at 1 ns phase error
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * BIAS
 Ibias bench ibias 10u
 Rbias bench ibias 10meg
@@ -23,7 +26,7 @@ Xbuf_ref ref ref_in bench 0 sg13g2_buf_2
 Xbuf_fb fb fb_in bench 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-Xdut vdd 0 ref fb ibias vctrl hibpump
+Xdut vdd 0 ref fb en ibias vctrl hibpump
 XMvco 0 vctrl 0 0 sg13_lv_nmos w=4u l=1u
 Xw_vco vctrl 0 cparasitic c=20f
 

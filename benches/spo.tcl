@@ -18,6 +18,9 @@ proc mismatch {} {
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * DRIVES
 Vhigh high_in 0 {vdd}
 Xhigh high high_in bench 0 sg13g2_buf_2
@@ -28,7 +31,7 @@ Xlow low 0 bench 0 sg13g2_buf_2
 Ibias_@CASE@ bench ibias_@CASE@ 10u
 Rbias_@CASE@ bench ibias_@CASE@ 10meg
 Cbias_@CASE@ bench ibias_@CASE@ 100f
-Xcore_@CASE@ @UP@ @DN@ ibias_@CASE@ held_@CASE@ held_@CASE@ vdd 0 charge_pump
+Xcore_@CASE@ @UP@ @DN@ en ibias_@CASE@ held_@CASE@ held_@CASE@ vdd 0 charge_pump
 Vhold_@CASE@ held_@CASE@ 0 0.55
 }]
     }

@@ -6,6 +6,9 @@ Shunt capacitance that hibpump presents at vctrl
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
+* ENABLE
+Xbuf_en en bench bench 0 sg13g2_buf_2
+
 * BIAS
 Ibias bench ibias 10u
 Rbias bench ibias 10meg
@@ -18,7 +21,7 @@ Xbuf_fb fb 0 bench 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
 * No VCO load: vctrl is driven by the test source alone.
-Xdut vdd 0 ref fb ibias vctrl hibpump
+Xdut vdd 0 ref fb en ibias vctrl hibpump
 Vtest vctrl 0 dc 0.55 ac 1
 
 * SERIES BRANCH

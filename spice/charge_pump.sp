@@ -1,6 +1,6 @@
-.subckt charge_pump up dn ibias vctrl c1 vdd vss
+.subckt charge_pump up dn en ibias vctrl c1 vdd vss
 Xcore up dn ibias vbn vbp r dump vctrl vdd vss pump_core
-Xbias ibias vbn vbp r dump vctrl c1 vdd vss pump_bias
+Xbias en ibias vbn vbp r dump vctrl c1 vdd vss pump_bias
 
 * WIRE LOADS BETWEEN CORE AND BIAS
 Xw_vctrl vctrl vss cparasitic c=5f

@@ -1,5 +1,5 @@
 .include ota.sp
-.subckt pump_bias ibias vbn vbp r dump vctrl c1 vdd vss
+.subckt pump_bias en ibias vbn vbp r dump vctrl c1 vdd vss
 
 * VBN FILTER
 XRbias ibias vbn vss rppd w=0.5u l=10u b=0   ; 5 kOhm, filters vbn with XCbn
@@ -23,7 +23,7 @@ XRfollow r follow vss rppd w=0.5u l=50u b=0   ; 25 kOhm, low so the pole at R si
 XCfollow follow c1 cap_cmim w=58u l=58u   ; 5 pF, its zero at 1.3 MHz sits below unity gain at every corner
 
 * REPLICA OTA BIAS
-XNrep_bp rep_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
+XNrep_bp rep_bp_leg vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
 XPrep_bp rep_vbp rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XPrep_bn rep_vbn rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u   ; 2 uA into the tail diode
 XNrep_bn rep_vbn rep_vbn vss vss sg13_lv_nmos w=2u l=5u
@@ -57,8 +57,8 @@ XRdump_comp dump_comp dump_out vss rppd w=0.5u l=10u b=0   ; 5 kOhm, its zero li
 XCdump dump vss cap_cmim w=61u l=61u   ; 5.5 pF holds dump at the switching edges and through the first ns of a long pulse
 
 * DUMP BUFFER BIAS
-XNdump_ref dump_src vbn vss vss sg13_lv_nmos w=11u l=5u   ; I_B, 14 uA, sets the rest current
-XNdump_bp dump_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
+XNdump_ref dump_ref_leg vbn vss vss sg13_lv_nmos w=11u l=5u   ; I_B, 14 uA, sets the rest current
+XNdump_bp dump_bp_leg vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
 XPdump_bp dump_vbp dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XPdump_bn dump_vbn dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
 XNdump_bn dump_vbn dump_vbn vss vss sg13_lv_nmos w=2u l=5u
@@ -79,6 +79,40 @@ XPsense start vbp vdd vdd sg13_lv_pmos w=4u l=2u   ; quarter unit, 2.5 uA in nor
 XNsense start rep_vbn vss vss sg13_lv_nmos w=1u l=6.5u   ; 0.74 uA, trips below about 30% of the UP current
 XPstart vbp start vss vdd sg13_lv_pmos w=10u l=0.5u   ; pulls vbp down only while XPsense is starved, wide enough to beat the ota
 
+* POWER-DOWN
+* Every device of this section acts only while en is low. vbn is never cut,
+* so the bench current keeps it at its level and the bias restarts at once.
+XPsleep sleep en vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; sleep is en inverted
+XNsleep sleep en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* Mirror legs on vbn, cut in their drains
+XNcut_rep_bp rep_vbp en rep_bp_leg vss sg13_lv_nmos w=2u l=0.13u
+XNcut_dump_bp dump_vbp en dump_bp_leg vss sg13_lv_nmos w=2u l=0.13u
+XNcut_dump_ref dump_src en dump_ref_leg vss sg13_lv_nmos w=4u l=0.13u   ; 14 uA, under 40 mV at ss_cold
+
+* PMOS gates pulled to vdd
+XPoff_vbp vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u   ; every UP source and the replica
+XPoff_rep_vbp rep_vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPoff_dump_vbp dump_vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPoff_dump_src dump_src en vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; dump output stage source
+XPoff_start start en vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; holds XPstart off against XPoff_vbp
+
+* NMOS gates pulled to vss
+XNoff_dump_out dump_out sleep vss vss sg13_lv_nmos w=0.3u l=0.13u   ; dump output stage sink and its copy
+XNoff_rep_vbn rep_vbn sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+XNoff_rep_vcn rep_vcn sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+XNoff_dump_vbn dump_vbn sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+XNoff_dump_vcn dump_vcn sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* Filter discharge
+* Each path is two short devices in series, because their leakage enters
+* vctrl in every cycle of normal operation and a single long device leaks
+* about 9 nA at ff_hot (1 nA is 0.5 ps of static offset).
+XNdischarge_vctrl_top vctrl sleep discharge_vctrl vss sg13_lv_nmos w=0.3u l=0.13u
+XNdischarge_vctrl_bottom discharge_vctrl sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+XNdischarge_c1_top c1 sleep discharge_c1 vss sg13_lv_nmos w=0.3u l=0.13u
+XNdischarge_c1_bottom discharge_c1 sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+
 * WIRE LOADS
 Xw_rep_out rep_out vss cparasitic c=2f
 Xw_dump_out dump_out vss cparasitic c=2f
@@ -98,4 +132,10 @@ Xw_rep_ptail rep_ptail vss cparasitic c=2f
 Xw_dump_ntail dump_ntail vss cparasitic c=2f
 Xw_dump_ptail dump_ptail vss cparasitic c=2f
 Xw_start start vss cparasitic c=2f
+Xw_sleep sleep vss cparasitic c=5f
+Xw_rep_bp_leg rep_bp_leg vss cparasitic c=1f
+Xw_dump_bp_leg dump_bp_leg vss cparasitic c=1f
+Xw_dump_ref_leg dump_ref_leg vss cparasitic c=1f
+Xw_discharge_vctrl discharge_vctrl vss cparasitic c=0.5f
+Xw_discharge_c1 discharge_c1 vss cparasitic c=0.5f
 .ends
