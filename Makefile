@@ -1,12 +1,12 @@
 SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ROWS     := dc_mismatch spo ripple qsweep power pump stability core_startup lf_measure core_step dump_hold vctrl_cap model
+ROWS     := dc_mismatch spo ripple qsweep power pump stability core_startup lf_measure core_step dump_hold vctrl_cap power_down discharge wake model
 REVIEW   := core_pulse core_drive core_startup pfd_reset lf_measure
 CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 LONG_JOBS ?= 2
 CROSSINGS := ff_low_hot,ss_high_cold,ss_cold_bcs,ff_hot_wcs,sf_typical,fs_typical,sf_low_cold,fs_low_cold
-SHORTEST  := dc_mismatch pfd_reset lf_measure stability core_startup core_step dump_hold
+SHORTEST  := dc_mismatch pfd_reset lf_measure stability core_startup core_step dump_hold power_down wake
 # Slowest switches against a bcs reset pulse, and the slowest dump buffer
 WEAKEST   := ss_cold_bcs,fs_low_cold
 

@@ -7,7 +7,8 @@ Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
 * ENABLE
-Xbuf_en en bench bench 0 sg13g2_buf_2
+Ven en_in 0 {vdd}
+Xbuf_en en en_in bench 0 sg13g2_buf_2
 
 * INPUT DRIVES
 * Slots of 40 ns from 5 ns: UP alone at 0.15, 0.55, 1.15, 1.75 and 2.35 ns,

@@ -7,7 +7,8 @@ Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
 * ENABLE
-Xbuf_en en bench bench 0 sg13g2_buf_2
+Ven en_in 0 {vdd}
+Xbuf_en en en_in bench 0 sg13g2_buf_2
 
 * INPUT DRIVES
 * With the reference present and no feedback clock the PFD holds UP high.

@@ -8,7 +8,8 @@ Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
 * ENABLE
-Xbuf_en en bench bench 0 sg13g2_buf_2
+Ven en_in 0 {vdd}
+Xbuf_en en en_in bench 0 sg13g2_buf_2
 
 * STEP DRIVES
 * Two 1 ns pulses, one of 15 ns in the third period, then ten of 1 ns, one a

@@ -63,7 +63,8 @@ Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
 * ENABLE
-Xbuf_en en bench bench 0 sg13g2_buf_2
+Ven en_in 0 {vdd}
+Xbuf_en en en_in bench 0 sg13g2_buf_2
 
 * DRIVES
 Vhigh high_in 0 {vdd}
@@ -227,7 +228,8 @@ proc dump_body {} {
 * SUPPLIES AND DRIVES
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
-Xbuf_en en bench bench 0 sg13g2_buf_2
+Ven en_in 0 {vdd}
+Xbuf_en en en_in bench 0 sg13g2_buf_2
 @DRIVE@
 Xbuf_up up up_in bench 0 sg13g2_buf_2
 Xbuf_dn dn dn_in bench 0 sg13g2_buf_2

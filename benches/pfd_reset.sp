@@ -8,7 +8,8 @@ Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
 * ENABLE
-Xbuf_en en bench bench 0 sg13g2_buf_2
+Ven en_in 0 {vdd}
+Xbuf_en en en_in bench 0 sg13g2_buf_2
 
 * CLOCKS
 * With a fixed skew the flops can power up paired with the wrong edges and

@@ -10,7 +10,8 @@ Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vbench bench 0 pwl(0 0 {ramp} {vdd})
 
 * ENABLE
-Xbuf_en en bench bench 0 sg13g2_buf_2
+Ven en_in 0 {vdd}
+Xbuf_en en en_in bench 0 sg13g2_buf_2
 
 * BIAS
 Ibias bench ibias 10u

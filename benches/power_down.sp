@@ -8,7 +8,8 @@ Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
 * ENABLE
-Xbuf_en en 0 bench 0 sg13g2_buf_2
+Ven en_in 0 0
+Xbuf_en en en_in bench 0 sg13g2_buf_2
 
 * BIAS
 Ibias bench ibias 10u

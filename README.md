@@ -53,6 +53,8 @@ The sources are long-channel unit devices, four for 40 uA against one of 10 uA. 
 
 The dump buffer is an ota driving a common-source NMOS sink and a PMOS source in push-pull. A copy of the sink current is taken out of the source's mirror, so the source turns down as the sink turns up, and the buffer sinks or sources the full 40 uA of one side while the other is steered to vctrl, with 61 uA in each half at rest. Each ota has a bias line of its own.
 
+With en low the PFD holds its reset and gates ref and fb at its inputs, and pump_bias turns off every bias leg but the input diode, holds the start-up device off and discharges vctrl and C1 to vss. The bench current keeps vbn at its level through power-down, so the bias restarts at once when en rises and the pump charges the filter from 0 V.
+
 The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four plates), with 1.82 pF of cap_cmim in shunt. The pump adds about 0.18 pF at vctrl, so the block presents 2 pF.
 
 ## Ports
@@ -63,6 +65,7 @@ The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four pla
 | vss | ground | 0 V | |
 | ref | input | CMOS | 48 MHz reference, rising edges compared |
 | fb | input | CMOS | 48 MHz feedback from the divider |
+| en | input | CMOS | high: the block runs; low: power-down |
 | ibias | input | about 0.4 V | 10 uA sunk by the block |
 | vctrl | output | 0.35 to 0.75 V | loop filter node, to the VCO control input |
 

@@ -42,6 +42,10 @@ The dump buffer is a second ota driving a common-source NMOS sink from the dump 
 
 The filter is an rppd of 10 kOhm (1 x 38.65 um) in series with C1 of 20 pF (four 5 pF cap_cmim plates), with 1.82 pF of cap_cmim in shunt. The pump adds about 0.18 pF at vctrl, so the block presents about 2 pF of shunt capacitance to the loop (row shunt_cap below).
 
+### Power-down
+
+With en low the block draws only leakage from vdd. The PFD gates ref and fb with en at its inputs, so running clocks move no node behind the input gates, and holds its reset, so up and dn stay low. pump_bias pulls vbp to vdd, opens a series switch in the drain of every bias leg that mirrors vbn, clamps the gates of the dump output stage, the ota bias lines and the start-up node, and discharges vctrl and C1 to vss. The input diode keeps carrying the bench current, so vbn stays at its level and the bias restarts at once when en rises. The PFD releases its reset a few gate delays after the clock gates open, so a clock that is high when en rises is not counted as an edge. From the discharged filter the pump then starts as it does at power-up (rows wake and wake_mc).
+
 ## Ports
 
 | Port | Direction | Level | Notes |
@@ -50,6 +54,7 @@ The filter is an rppd of 10 kOhm (1 x 38.65 um) in series with C1 of 20 pF (four
 | vss | ground | 0 V | |
 | ref | input | CMOS | 48 MHz reference, rising edges compared |
 | fb | input | CMOS | 48 MHz feedback from the divider, rising edges compared |
+| en | input | CMOS | high: the block runs; low: power-down |
 | ibias | input | about 0.4 V | 10 uA sunk by the block from an external reference |
 | vctrl | output | 0.35 to 0.75 V | loop filter node, to the VCO control input |
 
