@@ -3,6 +3,11 @@ hibpump supply current in power-down with both clocks running
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param period={1/48e6}
 
+* In power-down at -40 C many nodes carry only femtoamps, and the operating
+* point failed at ss and 1.32 V. 10 TOhm from every node to ground settles it
+* and adds at most 0.13 pA a node.
+.option rshunt=1e13
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}

@@ -4,6 +4,11 @@ hibpump wake from power-down into a discharged filter
 .param period={1/48e6}
 .param wake=50n
 
+* In power-down at -40 C many nodes carry only femtoamps, and the operating
+* point failed in 3 of 10 mismatch samples at ss_cold. 1 TOhm from every node
+* to ground settles it and adds at most about 1 pA a node.
+.option rshunt=1e12
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}

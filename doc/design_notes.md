@@ -67,6 +67,76 @@ The buffer is now the push-pull version with 61 uA in each half at rest, a 1.4 p
 
 **Bias loop of core_dc found a false solution.** With an unbounded behavioural loop setting vbp, the bench settled at vbp of 3.5 kV, where gate current fed R. The bench now clamps vbp to the rails.
 
+## Power-down
+
+With en low the PFD holds its reset and stops both clocks at its input gates, and pump_bias turns off every bias leg except the input diode, so vbn keeps its level from the bench current. Every power-down device has a name that starts with its role (gate, en_delay, rst_hold in the PFD; sleep, cut, off and discharge in pump_bias) and sits in its own section of the netlist.
+
+| Device | W/L (um) | Acts on | Why |
+|---|---|---|---|
+| XMref_gate_ne, XMref_gate_nc, XMref_gate_pe, XMref_gate_pc, XMref_gated_n, XMref_gated_p (and the fb copies) | 1/0.13, 1/0.13, 0.6/0.13, 0.6/0.13, 0.6/0.13, 1.2/0.13 | ref_gated and fb_gated, the clocks of the arming latch and edge gate | NAND with en and an inverter, so a running clock moves no node behind the input gate |
+| XMen_delay1 to XMen_delay4 (n and p) | 0.3/0.13, 0.6/0.13 | en_hold | releases the reset four inverters after the clock gates open, so a clock that is high when en rises is not an edge |
+| XMrst_hold_n | 6/0.13 | in series under XMrst_n | the reset driver becomes a NAND of both_d and en_hold |
+| XMrst_hold_p | 0.5/0.13 | rst to vdd | holds the reset while en is low |
+| XPsleep, XNsleep | 0.6/0.13, 0.3/0.13 | sleep | en inverted, for the NMOS clamps and discharge devices |
+| XNcut_rep_bp | 2/0.13 | drain of XNrep_bp (replica ota bias, 2 uA) | cuts a leg on vbn |
+| XNcut_dump_bp | 2/0.13 | drain of XNdump_bp (dump ota bias, 2 uA) | cuts a leg on vbn |
+| XNcut_dump_ref | 4/0.13 | drain of XNdump_ref (dump output stage, 14 uA) | cuts a leg on vbn, with under 40 mV across it at ss_cold |
+| XPoff_vbp | 1/0.13 | vbp | turns off the UP sources, the replica and the start-up sense |
+| XPoff_rep_vbp, XPoff_dump_vbp | 0.5/0.13 | rep_vbp, dump_vbp | turns off the PMOS tails and bias legs of both otas |
+| XPoff_dump_src | 0.5/0.13 | dump_src | turns off the PMOS half of the dump output stage |
+| XPoff_start | 0.5/0.13 | start | holds XPstart off, which would otherwise pull vbp down against XPoff_vbp (631 uA at ff_hot) |
+| XNoff_dump_out | 0.3/0.13 | dump_out | turns off the dump sink and its copy, whose gate would float to about 0.3 V |
+| XNoff_rep_vbn, XNoff_dump_vbn | 0.3/0.13 | rep_vbn, dump_vbn | turns off the NMOS tails of both otas |
+| XNoff_rep_vcn, XNoff_dump_vcn | 0.3/0.13 | rep_vcn, dump_vcn | turns off the cascodes of both otas |
+| XNdischarge_vctrl_top, XNdischarge_vctrl_bottom | 0.3/0.13 each | vctrl to vss | discharges the filter, so the loop restarts from the state the start-up rows cover |
+| XNdischarge_c1_top, XNdischarge_c1_bottom | 0.3/0.13 each | c1 to vss | as above |
+
+Each discharge path is two short devices in series because its leakage enters vctrl in every cycle of normal operation. A hand run at ff_hot with 0.55 V across each device gave 0.23 nA for the pair, 0.65 nA for one 0.3/0.13 um device and 9.25 nA for one 0.15/1 um device. The clock gates keep the up and dn skew, because ref and fb pass identical gates.
+
+The figures below come from `signoff sim signoff/hibpump.toml BENCH --corner C --samples 0`, with the pump core extracted and the other cells schematic.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pd_current_ua (power_down) | 0.0212 | 0.00103 | 0.0614 | 0.0279 | 0.975 |
+| pd_vctrl_mv (discharge) | 0.00071 | 0.0110 | 0.0320 | 0.0015 | -0.0037 |
+| pd_c1_mv (discharge) | 0.0026 | 0.0282 | 0.0719 | 0.00073 | -0.00088 |
+| wake_ns (wake) | 146.6 | 395.0 | 307.9 | 94.2 | 103.2 |
+
+An operating point of the power_down deck at ff_hot with en low (schematic, hand run) gave 0.916 uA from vdd. The largest leakage paths are the inverters of the pump core's drivers (up to 81 nA a device), the dump copy leg (98 nA through XNdump_copy, a 3.5/0.5 um device with its gate at vss), the dump ota's output device into the dump_out clamp (31 nA), the reset stack of the PFD (31 nA) and the replica ota's output stack (27 nA).
+
+**Power at lock rose by 4.6 uW.** The clock gates now charge the clock inputs of both flops from vdd, where the bench buffers charged them before. The power bench read 298.30 uW against 293.67 uW on the last commit before the change (tt). The row is still met, but the margin to the specification's 300 uW is 1.7 uW until the rest current of pump_bias and the otas is cut.
+
+**Operating point in power-down at ss_cold.** Three of ten mismatch samples of the wake bench at ss_cold (seeds 2, 5 and 7) stopped with "Transient op failed, timestep too small". At -40 C many nodes carry only femtoamps in power-down. With `.option rshunt=1e12` in the deck every sample converged, and seeds 2, 5 and 7 read 367.6, 411.3 and 386.8 ns (hand runs of the signoff decks). The wake bench keeps the option. The power_down bench converged at the five corners without it, and it is left out there because it would add up to about 0.2 nA to a figure of 1 nA at ss_cold.
+
+**A primed start-up device overshot.** The restart takes about 100 ns at ss_cold before XPstart acts. The ota bias lines start within 50 ns, and then the 0.74 uA of XNsense pulls start down from vdd in about 70 ns (hand run, wake deck, ss_cold). We tried holding start at vss in power-down with XPstart cut at its vss end by a 4/0.13 um switch on en, so that XPstart pulls at once when en rises. wake_ns fell to 24.8 ns at ss_cold, but XPstart pulled vbp to 0.41 V before XNsense was biased, the UP current ran at several times 40 uA, and vctrl reached 0.90 V at 120 ns with C1 at 0.16 V (hand run, ss_cold). We kept start clamped to vdd.
+
+### Normal operation with the power-down devices
+
+Each bench was run at the named corner on the last commit before the change and on this version, with the pump core extracted.
+
+| Bench, corner | Before | After |
+|---|---|---|
+| spo, ff_hot | offset_ps 3.39, reset_ps 169.5 | 4.16, 168.7 (4.02 without the discharge devices) |
+| power, tt | power_uw 293.67 | 298.30 |
+| core_startup, tt | startup_ns 275.5 | 277.0 |
+| pump, tt | icp_ua 40.596 to 41.061 | 40.614 to 41.076 |
+| pfd_reset, tt | reset_ps 218.67 | 219.66 |
+| pfd_reset, ss_hot | reset_ps 294.2 | 295.84 |
+| pfd_reset, ff_cold | reset_ps 170.59 | 171.1 |
+| stability, tt | replica_pm_deg 58.01, buffer_pm_deg 75.89 | 58.02, 75.76 |
+| dump_hold, tt | dump_error_mv 28.65 | 28.82 |
+| dc_mismatch, tt | mismatch_pct 0.02723 | 0.02719 |
+
+The discharge devices move the static offset at ff_hot by 0.14 ps, in line with the 0.46 nA of the two pairs. The other 0.63 ps come from the clock gates and the series switches in the bias legs.
+
+### Hand runs
+
+Plain ngspice decks of the signoff netlists at tt, with the pump core extracted, hibpump in its filter and the bench's clock buffers.
+
+- en falls 4.7 ns into a 10 ns UP pulse, with vctrl at 0.63 V. up falls 672 ps after en, because in power-down the reset is pulled up by XMrst_hold_p alone. No DN pulse follows (dn stays under 11 uV), and no UP pulse either. dump falls to 0.38 V in 20 ns as the DN sources take it down. vbn dips by 15.8 mV (from 362.6 mV) about 110 ns after en, while the DN sources enter triode and their channels take charge from it, and is back at 361.8 mV 330 ns after en. vctrl is at 5.9 mV and C1 at 16.9 mV 330 ns after en.
+- en rises with both clocks running, fb 15 ns behind ref, while fb is high and ref is low. The reset is released 261 ps after en, and the first edge counted is the next ref edge (UP 4.1 ns after en). UP is 15.22 ns wide, DN lasts only the 204 ps reset pulse, and the next UP is 15.22 ns again. The high level of fb at wake is not taken as an edge.
+- en rises at the moment the bench current into ibias steps from 0 to 10 uA, ref running and fb absent. vbn reaches 90% of its level 107 ns after en, and vctrl reaches 0.35 V 302 ns after en, against 147 ns with vbn held through power-down (wake bench, tt). The start-up device acts as it does at power-up.
+
 ## Benches
 
 **Static-offset search in a dead zone.** A plain secant search diverged where the net charge is flat or reversed near zero. The search now steps outward until two points bracket the null, and then takes secant steps or bisects.
