@@ -97,18 +97,19 @@ The figures below come from `signoff sim signoff/hibpump.toml BENCH --corner C -
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pd_current_ua (power_down) | 0.0212 | 0.00103 | 0.0614 | 0.0279 | 0.975 |
+| pd_current_ua (power_down) | 0.0211 | 0.00110 | 0.0615 | 0.0280 | 0.975 |
 | pd_vctrl_mv (discharge) | 0.00071 | 0.0110 | 0.0320 | 0.0015 | -0.0037 |
 | pd_c1_mv (discharge) | 0.0026 | 0.0282 | 0.0719 | 0.00073 | -0.00088 |
-| wake_ns (wake) | 146.6 | 395.0 | 307.9 | 94.2 | 103.2 |
+| wake_ns (wake) | 146.6 | 395.4 | 307.9 | 94.2 | 103.2 |
+| wake_ns, 10 samples (wake) | 138.3 to 177.6 | 367.6 to 485.5 | | | |
 
 An operating point of the power_down deck at ff_hot with en low (schematic, hand run) gave 0.916 uA from vdd. The largest leakage paths are the inverters of the pump core's drivers (up to 81 nA a device), the dump copy leg (98 nA through XNdump_copy, a 3.5/0.5 um device with its gate at vss), the dump ota's output device into the dump_out clamp (31 nA), the reset stack of the PFD (31 nA) and the replica ota's output stack (27 nA).
 
 **Power at lock rose by 4.6 uW.** The clock gates now charge the clock inputs of both flops from vdd, where the bench buffers charged them before. The power bench read 298.30 uW against 293.67 uW on the last commit before the change (tt). The row is still met, but the margin to the specification's 300 uW is 1.7 uW until the rest current of pump_bias and the otas is cut.
 
-**Operating point in power-down at ss_cold.** Three of ten mismatch samples of the wake bench at ss_cold (seeds 2, 5 and 7) stopped with "Transient op failed, timestep too small". At -40 C many nodes carry only femtoamps in power-down. With `.option rshunt=1e12` in the deck every sample converged, and seeds 2, 5 and 7 read 367.6, 411.3 and 386.8 ns (hand runs of the signoff decks). The wake bench keeps the option. The power_down bench converged at the five corners without it, and it is left out there because it would add up to about 0.2 nA to a figure of 1 nA at ss_cold.
+**Operating point in power-down at -40 C.** Three of ten mismatch samples of the wake bench at ss_cold (seeds 2, 5 and 7) stopped with "Transient op failed, timestep too small", and so did the power_down bench at the crossing of ss with 1.32 V and -40 C. In power-down many nodes carry only femtoamps at -40 C. With `.option rshunt=1e12` every wake sample converged (seeds 2, 5 and 7 read 367.6, 411.3 and 386.8 ns in hand runs of the signoff decks). The power_down bench takes 1e13, so that the shunts add at most about 0.03 nA to its figure. It then converged at the crossing and read 0.00110 uA at ss_cold against 0.00103 uA without the option.
 
-**A primed start-up device overshot.** The restart takes about 100 ns at ss_cold before XPstart acts. The ota bias lines start within 50 ns, and then the 0.74 uA of XNsense pulls start down from vdd in about 70 ns (hand run, wake deck, ss_cold). We tried holding start at vss in power-down with XPstart cut at its vss end by a 4/0.13 um switch on en, so that XPstart pulls at once when en rises. wake_ns fell to 24.8 ns at ss_cold, but XPstart pulled vbp to 0.41 V before XNsense was biased, the UP current ran at several times 40 uA, and vctrl reached 0.90 V at 120 ns with C1 at 0.16 V (hand run, ss_cold). We kept start clamped to vdd.
+**A primed start-up device overshot.** The restart takes about 100 ns at ss_cold before XPstart acts. The ota bias lines start within 50 ns, and then the 0.74 uA of XNsense pulls start down from vdd in about 70 ns (hand run, wake deck, ss_cold). We tried holding start at vss in power-down with XPstart cut at its vss end by a 4/0.13 um switch on en, so that XPstart pulls at once when en rises. wake_ns fell to 24.8 ns at ss_cold, but XPstart pulled vbp to 0.41 V before XNsense was biased, the UP current ran at several times 40 uA, and vctrl reached 0.90 V at 120 ns with C1 at 0.16 V (hand run, ss_cold). We kept start clamped to vdd. Leaving the replica ota's bias lines unclamped, so that they restart from a subthreshold level, gained only 9 ns (386.3 ns at ss_cold) for 42 nA more at ff_hot (1.017 uA), and was not kept either.
 
 ### Normal operation with the power-down devices
 
@@ -239,6 +240,21 @@ The true-bar imbalance on a drain is 0.016 fF (UP) and 0.019 fF (DN), against th
 | spo offset_ps | | | 6.34 | | | | | 4.69 |
 
 spo runs at ss_cold_bcs, which has the slowest switch edges against a reset pulse shortened by bcs passives and the least pump current, and at fs_low_cold, which has the slowest PMOS halves and the slowest dump buffer.
+
+### Crossings of the power-down benches
+
+`signoff sim long/crossings.toml BENCH --corner CROSSINGS --samples 0`, pump core extracted.
+
+| Crossing | pd_current_ua | wake_ns |
+|---|---|---|
+| ff_low_hot | 0.831 | 143.5 |
+| ss_high_cold | 0.00225 | 153.7 |
+| ss_cold_bcs | 0.00148 | 352.4 |
+| ff_hot_wcs | 0.974 | 102.9 |
+| sf_typical | 0.0205 | 127.3 |
+| fs_typical | 0.0292 | 184.3 |
+| sf_low_cold | 0.00331 | 226.0 |
+| fs_low_cold | 0.00547 | 301.0 |
 
 ### Monte Carlo of 300 samples
 
