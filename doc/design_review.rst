@@ -113,3 +113,18 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - The corner rows were compared across the split (design notes). mismatch_mc runs on the extracted core.
      - Split at tt: every row figure equal, the pump current within 0.005 uA. mismatch_mc (run, extracted core): mean and 3 sigma -2.40 to +2.31%. ``make mc300`` on the extracted core: mean and 3 sigma -2.39 to +2.39% (design notes), against -2.43 to +2.49% for the first cut's schematic.
 
+   * - N3
+     - medium
+     - With the bias merely switched off, the long lv NMOS devices with a drain at vdd leak about 1.3 uA at ff_hot (XNdump_ref alone 166 nA), and an unclamped gate of the dump output stage floats to 0.30 V and draws 19 uA in the copy leg.
+     - Series switches in the drains of the bias legs on vbn, clamps on the gates of the dump output stage, the ota bias lines and the start node, vbp pulled to vdd, and a power-down current row at every corner.
+     - power_down (``signoff sim``, one corner a run, extracted core), en low and both clocks at 48 MHz: 0.0011 to 0.975 uA over the five corners, 0.0211 uA at tt (row pd_current, 2 uA). The planted fault that clamps start to vss is refused by this row (138.4 uA at tt).
+   * - N4
+     - medium
+     - A long discharge switch on vctrl leaks 9.3 nA at ff_hot with vctrl at 0.55 V, and two of them add about 9.6 ps of static offset.
+     - Each discharge path is two 0.3/0.13 um NMOS devices in series.
+     - Hand run at ff_hot: 0.23 nA for the pair. spo at ff_hot (``signoff sim``, extracted core): 4.16 ps, against 4.02 ps without the discharge devices and 3.39 ps before the power-down circuit. discharge: vctrl and C1 within 0.08 mV of vss 2 us after en falls from 0.55 V at every corner.
+   * - N5
+     - medium
+     - After power-down the bench's 10 uA must charge about 4 pF on vbn, 154 to 207 ns, on top of a pump-up of up to 352 ns.
+     - vbn is never cut. Only the legs that mirror it are opened, so the input diode keeps vbn at its level.
+     - wake (``signoff sim``, extracted core): 94.2 to 395.4 ns over the five corners. wake_mc: 138.3 to 177.6 ns at tt and 367.6 to 485.5 ns at ss_cold in 10 samples each. A hand run with the bench current starting together with en took 302 ns at tt, against 147 ns with vbn held.
