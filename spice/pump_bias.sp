@@ -88,7 +88,7 @@ XNsleep sleep en vss vss sg13_lv_nmos w=0.3u l=0.13u
 * Mirror legs on vbn, cut in their drains
 XNcut_rep_bp rep_vbp en rep_bp_leg vss sg13_lv_nmos w=2u l=0.13u
 XNcut_dump_bp dump_vbp en dump_bp_leg vss sg13_lv_nmos w=2u l=0.13u
-XNcut_dump_ref dump_src en dump_ref_leg vss sg13_lv_nmos w=4u l=0.13u   ; 14 uA, under 40 mV at ss_cold
+XNcut_dump_ref dump_src en dump_ref_leg vss sg13_lv_nmos w=4u l=0.13u   ; 14 uA, 24 mV across it at ss_cold
 
 * PMOS gates pulled to vdd
 XPoff_vbp vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u   ; every UP source and the replica

@@ -80,7 +80,7 @@ With en low the PFD holds its reset and stops both clocks at its input gates, an
 | XPsleep, XNsleep | 0.6/0.13, 0.3/0.13 | sleep | en inverted, for the NMOS clamps and discharge devices |
 | XNcut_rep_bp | 2/0.13 | drain of XNrep_bp (replica ota bias, 2 uA) | cuts a leg on vbn |
 | XNcut_dump_bp | 2/0.13 | drain of XNdump_bp (dump ota bias, 2 uA) | cuts a leg on vbn |
-| XNcut_dump_ref | 4/0.13 | drain of XNdump_ref (dump output stage, 14 uA) | cuts a leg on vbn, with under 40 mV across it at ss_cold |
+| XNcut_dump_ref | 4/0.13 | drain of XNdump_ref (dump output stage, 14 uA) | cuts a leg on vbn, with 24 mV across it at ss_cold (53 mV across the two 2 uA switches), which leaves XNdump_ref 239 mV above its Vdsat (operating point of the core_op deck, hand run) |
 | XPoff_vbp | 1/0.13 | vbp | turns off the UP sources, the replica and the start-up sense |
 | XPoff_rep_vbp, XPoff_dump_vbp | 0.5/0.13 | rep_vbp, dump_vbp | turns off the PMOS tails and bias legs of both otas |
 | XPoff_dump_src | 0.5/0.13 | dump_src | turns off the PMOS half of the dump output stage |
