@@ -113,7 +113,7 @@ An operating point of the power_down deck at ff_hot with en low (schematic, hand
 
 ### Normal operation with the power-down devices
 
-Each bench was run at the named corner on the last commit before the change and on this version, with the pump core extracted.
+Each bench was run at the named corner on the last commit before the change and on this version, with the pump core extracted. The rows marked as the datasheet run take the figure before the change from the datasheet's clean-clone run.
 
 | Bench, corner | Before | After |
 |---|---|---|
@@ -127,6 +127,10 @@ Each bench was run at the named corner on the last commit before the change and 
 | stability, tt | replica_pm_deg 58.01, buffer_pm_deg 75.89 | 58.02, 75.76 |
 | dump_hold, tt | dump_error_mv 28.65 | 28.82 |
 | dc_mismatch, tt | mismatch_pct 0.02723 | 0.02719 |
+| model, tt | agreement_pct 2.427 (datasheet run) | 2.517 |
+| model, ss_hot | agreement_pct 4.202 (datasheet run) | 3.891 |
+| core_step, tt | step_error_pct -2.41, free_gain_pct -1.99 (datasheet run) | -2.386, -1.987 |
+| vctrl_cap, tt | shunt_pf 1.992 to 2.050 (datasheet run) | 1.992 to 2.051 |
 
 The discharge devices move the static offset at ff_hot by 0.14 ps, in line with the 0.46 nA of the two pairs. The other 0.63 ps come from the clock gates and the series switches in the bias legs.
 
