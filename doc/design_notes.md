@@ -131,8 +131,12 @@ Each bench was run at the named corner on the last commit before the change and 
 | model, ss_hot | agreement_pct 4.202 (datasheet run) | 3.891 |
 | core_step, tt | step_error_pct -2.41, free_gain_pct -1.99 (datasheet run) | -2.386, -1.987 |
 | vctrl_cap, tt | shunt_pf 1.992 to 2.050 (datasheet run) | 1.992 to 2.051 |
+| core_startup, five corners | startup_ns 275.5, 338.2, 352.3, 222.3, 240.7 (datasheet run) | 277.0, 341.5, 354.2, 224.0, 242.8 |
+| stability, five corners | replica_pm_deg 58.01, 57.38, 59.94, 54.13, 55.64 (datasheet run) | 58.02, 57.45, 59.91, 54.21, 55.61 |
+| stability, five corners | buffer_pm_deg 75.89, 84.38, 80.38, 64.98, 68.94 (datasheet run) | 75.76, 84.29, 80.29, 64.84, 68.78 |
+| dump_hold, ss_hot and ff_hot | dump_error_mv 39.87, 42.55 (datasheet run) | 39.97, 42.80 |
 
-The discharge devices move the static offset at ff_hot by 0.14 ps, in line with the 0.46 nA of the two pairs. The other 0.63 ps come from the clock gates and the series switches in the bias legs.
+The discharge devices move the static offset at ff_hot by 0.14 ps, in line with the 0.46 nA of the two pairs. The other 0.63 ps come from the clock gates and the series switches in the bias legs. The pump-up from a discharged filter is 1.5 to 3.3 ns slower at every corner, from the capacitance that the power-down devices add to vbp, start and the filter nodes.
 
 ### Hand runs
 
