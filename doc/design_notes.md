@@ -119,12 +119,10 @@ Each bench was run at the named corner on the last commit before the change and 
 |---|---|---|
 | spo, ff_hot | offset_ps 3.39, reset_ps 169.5 | 4.16, 168.7 (4.02 without the discharge devices) |
 | power, tt | power_uw 293.67 | 298.30 |
-| core_startup, tt | startup_ns 275.5 | 277.0 |
 | pump, tt | icp_ua 40.596 to 41.061 | 40.614 to 41.076 |
 | pfd_reset, tt | reset_ps 218.67 | 219.66 |
 | pfd_reset, ss_hot | reset_ps 294.2 | 295.84 |
 | pfd_reset, ff_cold | reset_ps 170.59 | 171.1 |
-| stability, tt | replica_pm_deg 58.01, buffer_pm_deg 75.89 | 58.02, 75.76 |
 | dump_hold, tt | dump_error_mv 28.65 | 28.82 |
 | dc_mismatch, tt | mismatch_pct 0.02723 | 0.02719 |
 | model, tt | agreement_pct 2.427 (datasheet run) | 2.517 |
