@@ -134,7 +134,7 @@ Each bench was run at the named corner on the last commit before the change and 
 | stability, five corners | buffer_pm_deg 75.89, 84.38, 80.38, 64.98, 68.94 (datasheet run) | 75.76, 84.29, 80.29, 64.84, 68.78 |
 | dump_hold, ss_hot and ff_hot | dump_error_mv 39.87, 42.55 (datasheet run) | 39.97, 42.80 |
 
-The discharge devices move the static offset at ff_hot by 0.14 ps, in line with the 0.46 nA of the two pairs. The other 0.63 ps come from the clock gates and the series switches in the bias legs. The pump-up from a discharged filter is 1.5 to 3.3 ns slower at every corner, from the capacitance that the power-down devices add to vbp, start and the filter nodes.
+The discharge devices move the static offset at ff_hot by 0.14 ps, in line with the 0.46 nA of the two pairs. The other 0.63 ps come from the rest of the change, whose parts (the clock gates, the series switches in the bias legs, the clamps) were not run apart. The pump-up from a discharged filter is 1.5 to 3.3 ns slower at every corner. The likely cause is the capacitance that the clamps add to vbp and start, which was not run apart either.
 
 ### Hand runs
 
