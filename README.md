@@ -77,7 +77,7 @@ The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four pla
 | spice/pfd.sp | phase-frequency detector |
 | spice/charge_pump.sp | parent of the pump core and its bias, with the wire loads between them |
 | spice/pump_core.sp | the drawn core: drivers, switches, compensating devices, source and replica units, input diode |
-| spice/pump_bias.sp, spice/ota.sp | replica loop, dump buffer, bias, start-up and their transconductance amplifier |
+| spice/pump_bias.sp, spice/ota.sp | replica loop, dump buffer, bias, start-up, power-down and their transconductance amplifier |
 | spice/loop_filter.sp | second-order loop filter |
 | layout/pump_core.py | KLayout script that draws pump_core from the kit's PCells |
 | model/ | real-number SystemVerilog model of the block, its self-checking testbench, the charge driver that the model bench runs, and the closed-loop testbench |

@@ -103,6 +103,8 @@ The figures below come from `signoff sim signoff/hibpump.toml BENCH --corner C -
 | wake_ns (wake) | 146.6 | 395.4 | 307.9 | 94.2 | 103.2 |
 | wake_ns, 10 samples (wake) | 138.3 to 177.6 | 367.6 to 485.5 | | | |
 
+The planted fault start_held_on clamps start to vss in power-down, which leaves the start-up device pulling vbp down against XPoff_vbp. On a patched copy the power_down bench read 138.4 uA at tt, 244.5 uA at ff_hot and 82.4 uA at ss_cold, and the row pd_current refused it.
+
 An operating point of the power_down deck at ff_hot with en low (schematic, hand run) gave 0.916 uA from vdd. The largest leakage paths are the inverters of the pump core's drivers (up to 81 nA a device), the dump copy leg (98 nA through XNdump_copy, a 3.5/0.5 um device with its gate at vss), the dump ota's output device into the dump_out clamp (31 nA), the reset stack of the PFD (31 nA) and the replica ota's output stack (27 nA).
 
 **Power at lock rose by 4.6 uW.** The clock gates now charge the clock inputs of both flops from vdd, where the bench buffers charged them before. The power bench read 298.30 uW against 293.67 uW on the last commit before the change (tt). The row is still met, but the margin to the specification's 300 uW is 1.7 uW until the rest current of pump_bias and the otas is cut.
