@@ -67,6 +67,85 @@ The buffer is now the push-pull version with 61 uA in each half at rest, a 1.4 p
 
 **Bias loop of core_dc found a false solution.** With an unbounded behavioural loop setting vbp, the bench settled at vbp of 3.5 kV, where gate current fed R. The bench now clamps vbp to the rails.
 
+## Power-down
+
+With en low the PFD holds its reset and stops both clocks at its input gates, and pump_bias turns off every bias leg except the input diode, so vbn keeps its level from the bench current. Every power-down device has a name that starts with its role (gate, en_delay, rst_hold in the PFD; sleep, cut, off and discharge in pump_bias) and sits in its own section of the netlist.
+
+| Device | W/L (um) | Acts on | Why |
+|---|---|---|---|
+| XMref_gate_ne, XMref_gate_nc, XMref_gate_pe, XMref_gate_pc, XMref_gated_n, XMref_gated_p (and the fb copies) | 1/0.13, 1/0.13, 0.6/0.13, 0.6/0.13, 0.6/0.13, 1.2/0.13 | ref_gated and fb_gated, the clocks of the arming latch and edge gate | NAND with en and an inverter, so a running clock moves no node behind the input gate |
+| XMen_delay1 to XMen_delay4 (n and p) | 0.3/0.13, 0.6/0.13 | en_hold | releases the reset four inverters after the clock gates open, so a clock that is high when en rises is not an edge |
+| XMrst_hold_n | 6/0.13 | in series under XMrst_n | the reset driver becomes a NAND of both_d and en_hold |
+| XMrst_hold_p | 0.5/0.13 | rst to vdd | holds the reset while en is low |
+| XPsleep, XNsleep | 0.6/0.13, 0.3/0.13 | sleep | en inverted, for the NMOS clamps and discharge devices |
+| XNcut_rep_bp | 2/0.13 | drain of XNrep_bp (replica ota bias, 2 uA) | cuts a leg on vbn |
+| XNcut_dump_bp | 2/0.13 | drain of XNdump_bp (dump ota bias, 2 uA) | cuts a leg on vbn |
+| XNcut_dump_ref | 4/0.13 | drain of XNdump_ref (dump output stage, 14 uA) | cuts a leg on vbn, with 24 mV across it at ss_cold (53 mV across the two 2 uA switches), which leaves XNdump_ref 239 mV above its Vdsat (operating point of the core_op deck, hand run) |
+| XPoff_vbp | 1/0.13 | vbp | turns off the UP sources, the replica and the start-up sense |
+| XPoff_rep_vbp, XPoff_dump_vbp | 0.5/0.13 | rep_vbp, dump_vbp | turns off the PMOS tails and bias legs of both otas |
+| XPoff_dump_src | 0.5/0.13 | dump_src | turns off the PMOS half of the dump output stage |
+| XPoff_start | 0.5/0.13 | start | holds XPstart off, which would otherwise pull vbp down against XPoff_vbp (631 uA at ff_hot) |
+| XNoff_dump_out | 0.3/0.13 | dump_out | turns off the dump sink and its copy, whose gate would float to about 0.3 V |
+| XNoff_rep_vbn, XNoff_dump_vbn | 0.3/0.13 | rep_vbn, dump_vbn | turns off the NMOS tails of both otas |
+| XNoff_rep_vcn, XNoff_dump_vcn | 0.3/0.13 | rep_vcn, dump_vcn | turns off the cascodes of both otas |
+| XNdischarge_vctrl_top, XNdischarge_vctrl_bottom | 0.3/0.13 each | vctrl to vss | discharges the filter, so the loop restarts from the state the start-up rows cover |
+| XNdischarge_c1_top, XNdischarge_c1_bottom | 0.3/0.13 each | c1 to vss | as above |
+
+Each discharge path is two short devices in series because its leakage enters vctrl in every cycle of normal operation. A hand run at ff_hot with 0.55 V across each device gave 0.23 nA for the pair, 0.65 nA for one 0.3/0.13 um device and 9.25 nA for one 0.15/1 um device. The clock gates keep the up and dn skew, because ref and fb pass identical gates.
+
+The figures below come from `signoff sim signoff/hibpump.toml BENCH --corner C --samples 0`, with the pump core extracted and the other cells schematic.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pd_current_ua (power_down) | 0.0211 | 0.00110 | 0.0615 | 0.0280 | 0.975 |
+| pd_vctrl_mv (discharge) | 0.00071 | 0.0110 | 0.0320 | 0.0015 | -0.0037 |
+| pd_c1_mv (discharge) | 0.0026 | 0.0282 | 0.0719 | 0.00073 | -0.00088 |
+| wake_ns (wake) | 146.6 | 395.4 | 307.9 | 94.2 | 103.2 |
+| wake_ns, 10 samples (wake) | 138.3 to 177.6 | 367.6 to 485.5 | | | |
+
+The planted fault start_held_on clamps start to vss in power-down, which leaves the start-up device pulling vbp down against XPoff_vbp. On a patched copy the power_down bench read 138.4 uA at tt, 244.5 uA at ff_hot and 82.4 uA at ss_cold, and the row pd_current refused it.
+
+An operating point of the power_down deck at ff_hot with en low (schematic, hand run) gave 0.916 uA from vdd. The largest leakage paths are the inverters of the pump core's drivers (up to 81 nA a device), the dump copy leg (98 nA through XNdump_copy, a 3.5/0.5 um device with its gate at vss), the dump ota's output device into the dump_out clamp (31 nA), the reset stack of the PFD (31 nA) and the replica ota's output stack (27 nA).
+
+**Power at lock rose by 4.6 uW.** The clock gates now charge the clock inputs of both flops from vdd, where the bench buffers charged them before. The power bench read 298.30 uW against 293.67 uW on the last commit before the change (tt). The row is still met, but the margin to the specification's 300 uW is 1.7 uW until the rest current of pump_bias and the otas is cut.
+
+**Operating point in power-down at -40 C.** Three of ten mismatch samples of the wake bench at ss_cold (seeds 2, 5 and 7) stopped with "Transient op failed, timestep too small", and so did the power_down bench at the crossing of ss with 1.32 V and -40 C. In power-down many nodes carry only femtoamps at -40 C. With `.option rshunt=1e12` every wake sample converged (seeds 2, 5 and 7 read 367.6, 411.3 and 386.8 ns in hand runs of the signoff decks). The power_down bench takes 1e13, so that the shunts add at most about 0.03 nA to its figure. It then converged at the crossing and read 0.00110 uA at ss_cold against 0.00103 uA without the option.
+
+**A primed start-up device overshot.** The restart takes about 100 ns at ss_cold before XPstart acts. The ota bias lines start within 50 ns, and then the 0.74 uA of XNsense pulls start down from vdd in about 70 ns (hand run, wake deck, ss_cold). We tried holding start at vss in power-down with XPstart cut at its vss end by a 4/0.13 um switch on en, so that XPstart pulls at once when en rises. wake_ns fell to 24.8 ns at ss_cold, but XPstart pulled vbp to 0.41 V before XNsense was biased, the UP current ran at several times 40 uA, and vctrl reached 0.90 V at 120 ns with C1 at 0.16 V (hand run, ss_cold). We kept start clamped to vdd. Leaving the replica ota's bias lines unclamped, so that they restart from a subthreshold level, gained only 9 ns (386.3 ns at ss_cold) for 42 nA more at ff_hot (1.017 uA), and was not kept either.
+
+### Normal operation with the power-down devices
+
+Each bench was run at the named corner on the last commit before the change and on this version, with the pump core extracted. The rows marked as the datasheet run take the figure before the change from the datasheet's clean-clone run.
+
+| Bench, corner | Before | After |
+|---|---|---|
+| spo, ff_hot | offset_ps 3.39, reset_ps 169.5 | 4.16, 168.7 (4.02 without the discharge devices) |
+| power, tt | power_uw 293.67 | 298.30 |
+| pump, tt | icp_ua 40.596 to 41.061 | 40.614 to 41.076 |
+| pfd_reset, tt | reset_ps 218.67 | 219.66 |
+| pfd_reset, ss_hot | reset_ps 294.2 | 295.84 |
+| pfd_reset, ff_cold | reset_ps 170.59 | 171.1 |
+| dump_hold, tt | dump_error_mv 28.65 | 28.82 |
+| dc_mismatch, tt | mismatch_pct 0.02723 | 0.02719 |
+| model, tt | agreement_pct 2.427 (datasheet run) | 2.517 |
+| model, ss_hot | agreement_pct 4.202 (datasheet run) | 3.891 |
+| core_step, tt | step_error_pct -2.41, free_gain_pct -1.99 (datasheet run) | -2.386, -1.987 |
+| vctrl_cap, tt | shunt_pf 1.992 to 2.050 (datasheet run) | 1.992 to 2.051 |
+| core_startup, five corners | startup_ns 275.5, 338.2, 352.3, 222.3, 240.7 (datasheet run) | 277.0, 341.5, 354.2, 224.0, 242.8 |
+| stability, five corners | replica_pm_deg 58.01, 57.38, 59.94, 54.13, 55.64 (datasheet run) | 58.02, 57.45, 59.91, 54.21, 55.61 |
+| stability, five corners | buffer_pm_deg 75.89, 84.38, 80.38, 64.98, 68.94 (datasheet run) | 75.76, 84.29, 80.29, 64.84, 68.78 |
+| dump_hold, ss_hot and ff_hot | dump_error_mv 39.87, 42.55 (datasheet run) | 39.97, 42.80 |
+
+The discharge devices move the static offset at ff_hot by 0.14 ps, in line with the 0.46 nA of the two pairs. The other 0.63 ps come from the rest of the change, whose parts (the clock gates, the series switches in the bias legs, the clamps) were not run apart. The pump-up from a discharged filter is 1.5 to 3.3 ns slower at every corner. The likely cause is the capacitance that the clamps add to vbp and start, which was not run apart either.
+
+### Hand runs
+
+Plain ngspice decks of the signoff netlists at tt, with the pump core extracted, hibpump in its filter and the bench's clock buffers.
+
+- en falls 4.7 ns into a 10 ns UP pulse, with vctrl at 0.63 V. up falls 672 ps after en, because in power-down the reset is pulled up by XMrst_hold_p alone. No DN pulse follows (dn stays under 11 uV), and no UP pulse either. dump falls to 0.38 V in 20 ns as the DN sources take it down. vbn dips by 15.8 mV (from 362.6 mV) about 110 ns after en, while the DN sources enter triode and their channels take charge from it, and is back at 361.8 mV 330 ns after en. vctrl is at 5.9 mV and C1 at 16.9 mV 330 ns after en.
+- en rises with both clocks running, fb 15 ns behind ref, while fb is high and ref is low. The reset is released 261 ps after en, and the first edge counted is the next ref edge (UP 4.1 ns after en). UP is 15.22 ns wide, DN lasts only the 204 ps reset pulse, and the next UP is 15.22 ns again. The high level of fb at wake is not taken as an edge.
+- en rises at the moment the bench current into ibias steps from 0 to 10 uA, ref running and fb absent. vbn reaches 90% of its level 107 ns after en, and vctrl reaches 0.35 V 302 ns after en, against 147 ns with vbn held through power-down (wake bench, tt). The start-up device acts as it does at power-up.
+
 ## Benches
 
 **Static-offset search in a dead zone.** A plain secant search diverged where the net charge is flat or reversed near zero. The search now steps outward until two points bracket the null, and then takes secant steps or bisects.
@@ -169,6 +248,21 @@ The true-bar imbalance on a drain is 0.016 fF (UP) and 0.019 fF (DN), against th
 | spo offset_ps | | | 6.34 | | | | | 4.69 |
 
 spo runs at ss_cold_bcs, which has the slowest switch edges against a reset pulse shortened by bcs passives and the least pump current, and at fs_low_cold, which has the slowest PMOS halves and the slowest dump buffer.
+
+### Crossings of the power-down benches
+
+`signoff sim long/crossings.toml BENCH --corner CROSSINGS --samples 0`, pump core extracted.
+
+| Crossing | pd_current_ua | wake_ns |
+|---|---|---|
+| ff_low_hot | 0.831 | 143.5 |
+| ss_high_cold | 0.00225 | 153.7 |
+| ss_cold_bcs | 0.00148 | 352.4 |
+| ff_hot_wcs | 0.974 | 102.9 |
+| sf_typical | 0.0205 | 127.3 |
+| fs_typical | 0.0292 | 184.3 |
+| sf_low_cold | 0.00331 | 226.0 |
+| fs_low_cold | 0.00547 | 301.0 |
 
 ### Monte Carlo of 300 samples
 
