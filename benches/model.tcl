@@ -141,60 +141,67 @@ wrdata model_low.dat total_im
 }
 
 # EDGES
-# The whole block with vctrl held gives the reset pulse, the PFD delay and
-# the net charge near zero skew. A second PFD drives two more pumps, one with
-# only UP and one with only DN connected, so each side's current is seen
-# alone. The second PFD has buffers of its own, so the clock edges match.
-# The last cycles are 5 ps apart rather than aligned, because coincident
-# edges ended a run at ss_cold with a timestep too small.
-set near_zero 5
-set edge_skews [list 2000 2000 -2000 -2000 $near_zero $near_zero]
+# A PFD drives two pumps, one with only UP and one with only DN connected,
+# so each side's current is seen alone, and the PFD outputs give the reset
+# pulse and the clock-to-state delays. Each output carries one pump input,
+# as in the block. The net charge near zero skew comes from the held sweep.
+set edge_skews [list 2000 2000 -2000 -2000 5 5]
 set up_cycle 1
 set dn_cycle 3
 set zero_cycle 5
 
 proc edges_body {clocks stop} {
-    append body [bench::hibpump $clocks] [string map [list @STOP@ $stop] {
-Vhold vctrl 0 0.55
+    global env
+    string map [list @ROOT@ $bench::root @PDK@ $env(PDK_ROOT) @CLOCKS@ $clocks @STOP@ $stop] {
+.include @ROOT@/spice/hibpump.sp
+.include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* SIDES ALONE
-Xbuf_ref_side ref_side ref_in bench 0 sg13g2_buf_2
-Xbuf_fb_side fb_side fb_in bench 0 sg13g2_buf_2
-Xw_ref_side ref_side 0 cparasitic c=5f
-Xw_fb_side fb_side 0 cparasitic c=5f
-Xpfd_side ref_side fb_side en up_side dn_side vdd 0 pfd
-Xw_up_side up_side 0 cparasitic c=4f
-Xw_dn_side dn_side 0 cparasitic c=4f
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vbench bench 0 {vdd}
+
+* ENABLE
+Ven en_in 0 {vdd}
+Xbuf_en en en_in bench 0 sg13g2_buf_2
+
+* CLOCKS
+@CLOCKS@
+Xbuf_ref ref ref_in bench 0 sg13g2_buf_2
+Xbuf_fb fb fb_in bench 0 sg13g2_buf_2
+Xw_ref ref 0 cparasitic c=5f
+Xw_fb fb 0 cparasitic c=5f
+
+* PFD AND ONE-SIDED PUMPS
+Xpfd ref fb en up dn vdd 0 pfd
+Xw_up up 0 cparasitic c=4f
+Xw_dn dn 0 cparasitic c=4f
 Xlow low 0 bench 0 sg13g2_buf_2
 Ibias_up bench ibias_up 10u
 Rbias_up bench ibias_up 10meg
 Cbias_up bench ibias_up 100f
-Xup up_side low en ibias_up ctrl_up ctrl_up vdd 0 charge_pump
+Xup up low en ibias_up ctrl_up ctrl_up vdd 0 charge_pump
 Vside_up ctrl_up 0 0.55
 Ibias_dn bench ibias_dn 10u
 Rbias_dn bench ibias_dn 10meg
 Cbias_dn bench ibias_dn 100f
-Xdn low dn_side en ibias_dn ctrl_dn ctrl_dn vdd 0 charge_pump
+Xdn low dn en ibias_dn ctrl_dn ctrl_dn vdd 0 charge_pump
 Vside_dn ctrl_dn 0 0.55
 
 .control
 set num_threads=1
-save i(vhold) i(vside_up) i(vside_dn) v(ref) v(fb) v(xdut.up) v(xdut.dn) v(up_side) v(dn_side)
+save i(vside_up) i(vside_dn) v(ref) v(fb) v(up) v(dn)
 tran 100p @STOP@
-let charge = integ(i(vhold))
 let up_current = i(vside_up)
 let dn_current = -i(vside_dn)
 let ref = v(ref)
 let fb = v(fb)
-let up = v(xdut.up)
-let dn = v(xdut.dn)
-let up_side = v(up_side)
-let dn_side = v(dn_side)
+let up_state = v(up)
+let dn_state = v(dn)
 set wr_singlescale
 set wr_vecnames
-wrdata model_edges.dat charge up_current dn_current ref fb up dn up_side dn_side
+wrdata model_edges.dat up_current dn_current ref fb up_state dn_state
 .endc
-}]
+}
 }
 
 # DUMP AND DRAINS
@@ -296,10 +303,11 @@ wrdata model_dump.dat up dn dump forced level ramped idle
 
 # POWER-DOWN AND WAKE
 # From lock at 0.55 V with both clocks idle, en falls and the filter
-# discharges for 2 us. en then rises with ref running and fb absent, and the
-# pump charges the filter again. Steps of up to 1 ns suit the slow discharge.
+# discharges for 1 us, about ten time constants of C1. en then rises with
+# ref running and fb absent, and the pump charges the filter again. Steps of
+# up to 1 ns suit the slow discharge.
 set sleep_fall 20e-9
-set sleep_rise [expr {$sleep_fall + 2e-6}]
+set sleep_rise [expr {$sleep_fall + 1e-6}]
 set wake_ref 5e-9  ;# first ref rise after en rises
 
 proc sleep_body {} {
@@ -313,7 +321,7 @@ proc sleep_body {} {
         error "the block's bench has no en source to drive"
     }
     set body [string map [list "Ven en_in 0 {vdd}" $enable] $body]
-    append body [string map [list @STOP@ [expr {$sleep_rise + 800e-9}]] {
+    append body [string map [list @STOP@ [expr {$sleep_rise + 600e-9}]] {
 .ic v(vctrl)=0.55 v(xdut.c1)=0.55
 
 .control
@@ -443,11 +451,16 @@ if {[catch {
     set iup [model::table_at $currents(up) 0.55]
     set idn [model::table_at $currents(dn) 0.55]
 
+    # HELD CHARGES
+    set table [read_dat model_held.dat]
+    lassign [sweep::measure [charge::column $table time] [charge::column $table charge] $bench::edge $period $held_plan] held settling
+    set reference [model::charge_at $held_skews $held 1000]
+
     # EDGES AND RESET
     set table [read_dat model_edges.dat]
     set times [charge::column $table time]
-    set up_state [state $times [charge::column $table up_side] $up_cycle]
-    set dn_state [state $times [charge::column $table dn_side] $dn_cycle]
+    set up_state [state $times [charge::column $table up_state] $up_cycle]
+    set dn_state [state $times [charge::column $table dn_state] $dn_cycle]
     # Each edge takes the charge of half the cycle, not of a window near the
     # pulse: the dump sag lends charge to the buffer's input at vctrl during
     # the pulse, and it comes back over the next 20 ns. A window closing
@@ -458,8 +471,8 @@ if {[catch {
 
     # The lagging side's pulse lasts only the reset. The model gives it the
     # long-pulse delays, so what it delivers beyond them is printed.
-    set up_short [state $times [charge::column $table up_side] $dn_cycle]
-    set dn_short [state $times [charge::column $table dn_side] $up_cycle]
+    set up_short [state $times [charge::column $table up_state] $dn_cycle]
+    set dn_short [state $times [charge::column $table dn_state] $up_cycle]
     set start [cycle_start $dn_cycle]
     set up_short_charge [pulse::charge $times [charge::column $table up_current] $start [expr {$start + $period}]]
     set start [cycle_start $up_cycle]
@@ -472,8 +485,8 @@ if {[catch {
     set trails {}
     set resets {}
     foreach cycle [list $up_cycle $dn_cycle $zero_cycle] {
-        set up [state $times [charge::column $table up] $cycle]
-        set dn [state $times [charge::column $table dn] $cycle]
+        set up [state $times [charge::column $table up_state] $cycle]
+        set dn [state $times [charge::column $table dn_state] $cycle]
         set cleared [expr {([lindex $up 1] + [lindex $dn 1]) / 2}]
         lappend resets [expr {$cleared - max([lindex $up 0], [lindex $dn 0])}]
         set up_delay [expr {[lindex $up 0] - [first_rise $times [charge::column $table ref] $cycle]}]
@@ -489,13 +502,12 @@ if {[catch {
     set clk_q [expr {1e12 * ([lindex $delays 0] + [lindex $delays 1]) / 2}]
     set clk_q_trail [expr {1e12 * ([lindex $trails 0] + [lindex $trails 1]) / 2}]
     set start [cycle_start $up_cycle]
-    set clk_q_ramp [expr {1e12 * [model::rise_time $times [charge::column $table up] 0 $high $start [expr {$start + $period}]]}]
+    set clk_q_ramp [expr {1e12 * [model::rise_time $times [charge::column $table up_state] 0 $high $start [expr {$start + $period}]]}]
     set reset [expr {1e12 * [tcl::mathop::+ {*}$resets] / [llength $resets]}]
     foreach name {up_on up_off dn_on dn_off} {
         set $name [expr {[set $name] * 1e12}]
     }
-    set zero [expr {1e15 * [charge::per_cycle $times [charge::column $table charge] [cycle_start $zero_cycle] $period 1]}]
-    set residue [expr {$zero - [model::predicted $iup $idn $reset $up_on $up_off $dn_on $dn_off $clk_q $clk_q_trail $clk_q_ramp $near_zero]}]
+    set residue [expr {[model::charge_at $held_skews $held 0] - [model::predicted $iup $idn $reset $up_on $up_off $dn_on $dn_off $clk_q $clk_q_trail $clk_q_ramp 0]}]
     foreach name {clk_q reset up_on up_off dn_on dn_off} {
         dict set params ${name}_ps [set $name]
     }
@@ -594,11 +606,7 @@ if {[catch {
     set params_file [file join $folder model_params.txt]
     model::write_params $params_file $params
 
-    # TRANSISTOR CHARGES
-    set table [read_dat model_held.dat]
-    lassign [sweep::measure [charge::column $table time] [charge::column $table charge] $bench::edge $period $held_plan] held settling
-    set reference [model::charge_at $held_skews $held 1000]
-
+    # FREE CHARGES
     set table [read_dat model_free.dat]
     set times [charge::column $table time]
     set ctrl [charge::column $table ctrl]
