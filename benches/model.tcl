@@ -303,7 +303,7 @@ wrdata model_dump.dat up dn dump forced level ramped idle
 
 # POWER-DOWN AND WAKE
 # From lock at 0.55 V with both clocks idle, en falls and the filter
-# discharges for 1 us, about ten time constants of C1. en then rises with
+# discharges for 1 us, ten time constants of C1 at tt. en then rises with
 # ref running and fb absent, and the pump charges the filter again. Steps of
 # up to 1 ns suit the slow discharge.
 set sleep_fall 20e-9
