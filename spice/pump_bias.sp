@@ -23,47 +23,57 @@ XRfollow r follow vss rppd w=0.5u l=50u b=0   ; 25 kOhm, low so the pole at R si
 XCfollow follow c1 cap_cmim w=58u l=58u   ; 5 pF, its zero at 1.3 MHz sits below unity gain at every corner
 
 * REPLICA OTA BIAS
-XNrep_bp rep_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
-XPrep_bp rep_vbp rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
-XPrep_bn rep_vbn rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u   ; 2 uA into the tail diode
-XNrep_bn rep_vbn rep_vbn vss vss sg13_lv_nmos w=2u l=5u
-XPrep_cn rep_vcn rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
-XNrep_cn rep_vcn rep_vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 150 mV above the mirror Vgs
+* Every diode runs at the current density of the one it replaces, so the
+* tails and XNsense keep their currents from legs of 0.5 uA.
+XNrep_bp rep_vbp vbn vss vss sg13_lv_nmos w=0.5u l=5u   ; 0.5 uA
+XPrep_bp rep_vbp rep_vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XPrep_bn rep_vbn rep_vbp vdd vdd sg13_lv_pmos w=1u l=2u   ; 0.5 uA into the tail diode
+XNrep_bn rep_vbn rep_vbn vss vss sg13_lv_nmos w=0.5u l=5u
+XPrep_cn rep_vcn rep_vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XNrep_cn rep_vcn rep_vcn vss vss sg13_lv_nmos w=0.25u l=4u   ; cascode gate, about 150 mV above the mirror Vgs
 
 * DUMP BUFFER
-* Two stages: the ota drives the gate of a common-source NMOS that sinks from
-* dump, and a copy of the sink current turns the PMOS source down as the sink
-* turns up (push-pull), so both halves carry the 40 uA of one pump side and
-* the output transconductance is about 1.8 times that of the sink alone. The
-* source carries 7.9 (I_B - I_sink / 9.7): 61 uA in each half at rest (tt),
-* and 40 uA of either sign moves the sink between 39 and 83 uA. The class-A
-* buffer before it needed an 80 uA source for the same hold. The loop-gain injection
+* The ota drives the gate of the NMOS sink, and a 20th of the sink current,
+* mirrored into dump_src, is taken out of I_B. The PMOS source carries about
+* 107 times what is left in XPdump_diode, so it turns up steeply as the sink
+* turns down (up to k I_B, about 300 uA) and turns off as the sink passes
+* n I_B. Both halves rest at about 50 uA (tt). A long sinking pulse used to
+* leave dump_src at vdd, and the source then took 20 ns to come back while
+* vctrl relaxed after a 15 ns pulse (core_step 8% at tt), so a clamp holds
+* dump_src at the level of a few uA in the source. The loop-gain injection
 * sits at the ota input, because a break at the ota output would leave the
 * Miller capacitor closing a positive loop around the ota.
 XRdump dump dump_sense vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
 Xdump_ota dump_sense vctrl dump_out dump_ntail dump_ptail dump_vcn vdd vss ota
-XNdump_tail1 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 4 uA per pair
-XNdump_tail2 dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u
-XPdump_tail1 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
-XPdump_tail2 dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
-XNdump_sink dump dump_out vss vss sg13_lv_nmos w=28u l=0.5u ng=4   ; 61 uA at rest, 39 to 83 uA in one-sided pulses
-XNdump_copy dump_copy dump_out vss vss sg13_lv_nmos w=3.5u l=0.5u   ; a 9.7th of the sink (narrower fingers)
-XPcopy_diode dump_copy dump_copy vdd vdd sg13_lv_pmos w=3u l=1u   ; same size as XPdump_diode, so the copy mirrors one to one
-XPcopy_mirror dump_src dump_copy vdd vdd sg13_lv_pmos w=3u l=1u   ; takes the copy out of I_B
-XPdump_diode dump_src dump_src vdd vdd sg13_lv_pmos w=3u l=1u   ; carries I_B less the copy
-XPdump_source dump dump_src vdd vdd sg13_lv_pmos w=24u l=1u ng=6   ; 8 times XPdump_diode
-XCdump_comp dump dump_comp cap_cmim w=31u l=31u   ; 1.4 pF Miller capacitor, phase margin above 60 degrees with the larger output gm
-XRdump_comp dump_comp dump_out vss rppd w=0.5u l=10u b=0   ; 5 kOhm, its zero lifts the phase near unity gain
+XNdump_tail dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA per pair
+XPdump_tail dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XNdump_sink dump dump_out vss vss sg13_lv_nmos w=20u l=0.5u ng=10   ; wide, so it stays in weak inversion up to about 100 uA
+XNdump_copy dump_copy dump_out vss vss sg13_lv_nmos w=1u l=0.5u   ; n = 20 by width, about 20 with its higher drain voltage
+XPcopy_diode dump_copy dump_copy vdd vdd sg13_lv_pmos w=1u l=0.5u
+XPcopy_mirror dump_src dump_copy vdd vdd sg13_lv_pmos w=1u l=0.5u
+XPdump_diode dump_src dump_src vdd vdd sg13_lv_pmos w=0.15u l=0.25u   ; 0.5 uA at rest
+XPdump_source dump dump_src vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8   ; k = 107, short for a small gate
+XCdump_comp dump dump_comp cap_cmim w=26u l=26u   ; 1 pF Miller capacitor
+XRdump_comp dump_comp dump_out vss rppd w=0.5u l=10u b=0   ; 5 kOhm
 XCdump dump vss cap_cmim w=61u l=61u   ; 5.5 pF holds dump at the switching edges and through the first ns of a long pulse
 
+* SOURCE CLAMP
+* XPclamp_top sets clamp_a where the source would carry about 2 uA, and
+* XPclamp conducts once dump_src rises past it. At rest it carries about
+* 10 nA.
+XPclamp_top clamp_a clamp_a vdd vdd sg13_lv_pmos w=1u l=0.25u
+XPclamp_low clamp_g clamp_g clamp_a vdd sg13_lv_pmos w=0.5u l=0.25u
+XNclamp_ref clamp_g vbn vss vss sg13_lv_nmos w=0.25u l=5u   ; 0.25 uA
+XPclamp dump_src clamp_g vss vdd sg13_lv_pmos w=2u l=0.25u
+
 * DUMP BUFFER BIAS
-XNdump_ref dump_src vbn vss vss sg13_lv_nmos w=11u l=5u   ; I_B, 14 uA, sets the rest current
-XNdump_bp dump_vbp vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
-XPdump_bp dump_vbp dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
-XPdump_bn dump_vbn dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
-XNdump_bn dump_vbn dump_vbn vss vss sg13_lv_nmos w=2u l=5u
-XPdump_cn dump_vcn dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
-XNdump_cn dump_vcn dump_vcn vss vss sg13_lv_nmos w=1u l=4u
+XNdump_ref dump_src vbn vss vss sg13_lv_nmos w=3u l=5u   ; I_B, 3 uA, sets the rest current with n
+XNdump_bp dump_vbp vbn vss vss sg13_lv_nmos w=0.5u l=5u   ; 0.5 uA, as the replica ota bias
+XPdump_bp dump_vbp dump_vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XPdump_bn dump_vbn dump_vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XNdump_bn dump_vbn dump_vbn vss vss sg13_lv_nmos w=0.5u l=5u
+XPdump_cn dump_vcn dump_vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XNdump_cn dump_vcn dump_vcn vss vss sg13_lv_nmos w=0.25u l=4u
 
 * START-UP
 * With C1 near 0 V the replica loop asks for almost no UP current, and an ota
@@ -98,4 +108,6 @@ Xw_rep_ptail rep_ptail vss cparasitic c=2f
 Xw_dump_ntail dump_ntail vss cparasitic c=2f
 Xw_dump_ptail dump_ptail vss cparasitic c=2f
 Xw_start start vss cparasitic c=2f
+Xw_clamp_a clamp_a vss cparasitic c=2f
+Xw_clamp_g clamp_g vss cparasitic c=2f
 .ends
