@@ -60,7 +60,7 @@ XRdump_comp dump_comp dump_out vss rppd w=0.5u l=10u b=0   ; 5 kOhm
 XCdump dump vss cap_cmim w=61u l=61u   ; 5.5 pF holds dump at the switching edges and through the first ns of a long pulse
 
 * SOURCE CLAMP
-* XPclamp_top sets clamp_a where the source would carry about 2 uA, and
+* XPclamp_top sets clamp_a where the source would carry a few uA, and
 * XPclamp conducts once dump_src rises past it. At rest it carries about
 * 10 nA.
 XPclamp_top clamp_a clamp_a vdd vdd sg13_lv_pmos w=1u l=0.25u
@@ -70,7 +70,7 @@ XPclamp dump_src clamp_g vss vdd sg13_lv_pmos w=2u l=0.25u
 
 * DUMP BUFFER BIAS
 XNdump_ref dump_src vbn vss vss sg13_lv_nmos w=3u l=5u   ; I_B, 3 uA, sets the rest current with n
-XNdump_bp dump_vbp vbn vss vss sg13_lv_nmos w=0.5u l=5u   ; 0.5 uA, as the replica ota bias
+XNdump_bp dump_vbp vbn vss vss sg13_lv_nmos w=0.5u l=5u   ; 0.5 uA
 XPdump_bp dump_vbp dump_vbp vdd vdd sg13_lv_pmos w=1u l=2u
 XPdump_bn dump_vbn dump_vbp vdd vdd sg13_lv_pmos w=1u l=2u
 XNdump_bn dump_vbn dump_vbn vss vss sg13_lv_nmos w=0.5u l=5u

@@ -36,7 +36,7 @@ With a discharged filter the replica loop may ask for almost no UP current. A se
 
 ### Dump buffer
 
-The dump buffer is a second ota driving a common-source NMOS sink from the dump node, with a PMOS source whose current is reduced by a copy of the sink current (push-pull). Both halves can therefore carry the 40 uA of one pump side while the other side is steered to vctrl, at a lower rest current than a class-A buffer would need. The two otas have separate bias lines.
+The dump buffer is a second ota driving a wide common-source NMOS sink from the dump node, and a PMOS source driven by a diode whose current is I_B less a twentieth of the sink current. The source is about 107 times the diode, so it rests at about 50 uA (tt) and can reach about 300 uA while the sink turns down, and turns off while the sink takes more than 20 I_B. Either half can therefore carry the 40 uA of one pump side while the other side is steered to vctrl. A clamp keeps the source gate near the level of a few uA, so that after a long sinking pulse the source comes back within a few ns. The two otas have separate bias lines.
 
 ### Loop filter
 
@@ -77,6 +77,21 @@ The rows are judged at the five corners of the specification, except where the r
 | ff_hot | ff | 1.32 V | 105 C | bcs |
 
 The power figure counts the vdd supply alone, at zero phase error with the filter started at vctrl 0.55 V. It includes the PFD, the drivers, both sources, the replica loop, the dump buffer and the bias. It leaves out the 10 uA reference at ibias, which draws another 12 uW at 1.2 V from the bench supply, and the clock buffers of the testbench.
+
+The supply current of each consumer at rest comes from an operating point of the pump core (extracted) and pump_bias (schematic) at tt, with up and dn low and vctrl held at 0.55 V (hand run). The PFD and the drivers draw only leakage at rest, and their switching current comes on top at lock.
+
+| Consumer | Supply current at rest, tt (uA) |
+|---|---|
+| pump path (four UP units, steered to dump) | 41.7 |
+| replica branch | 10.4 |
+| dump output stage | 56.0 |
+| dump ota | 8.7 |
+| replica ota | 4.5 |
+| two bias lines | 4.1 |
+| start-up sense | 0.8 |
+| total | 126.3 |
+
+The dump output stage holds both halves at their rest current of 50.3 uA, I_B (3.0 uA), the copy leg (2.5 uA) and the clamp reference (0.2 uA). The bias lines are the replica line (three legs of 1 uA) and the dump line (three legs of 0.5 uA).
 
 ## Results
 

@@ -61,6 +61,40 @@ The buffer is now the push-pull version with 61 uA in each half at rest, a 1.4 p
 
 **core_step too slow.** A 10 ps tstep forced a 10 ps maximum step and the run took over 4 minutes. 100 ps brought it to about 100 s.
 
+## Power at lock
+
+The specification allows 300 uW at lock (tt), and the design target is 200 uW. Before this work the power bench read 293.7 uW, and an operating point of the idle block (hand run, tt, vctrl held at 0.55 V, up and dn low) put 81.3 uA in the dump output stage, 18.5 uA in the dump ota and 11.2 uA in the two bias lines. Figures below are from `signoff sim signoff/hibpump.toml BENCH --corner C --samples 0 -j 1` with the pump core extracted, unless an entry says hand run.
+
+**The power bench reads the replica loop settling.** The bench ramps vdd over 100 ns and averages from 204 to 412 ns. A hand run of the same deck with the device currents saved shows the UP sources at 82 uA against 42.5 uA in the DN sources through that window, with c1 rising from 0.54 to 0.64 V, and the previous circuit gives 77 uA. The dump sink takes the difference. A hand run of 2.1 us of an early form of the first attempt below (dump ota at 1.5 uA per pair) read 152.9 uW in its last 10 periods, where UP and DN both carry 42.6 uA and c1 has settled at 0.661 V, against 202.3 uW from the bench. The bench figure is the row's figure, so every power figure below is the bench's, but a stage whose source turns off while the sink takes 34 uA looks cheaper in the bench than at lock.
+
+**Output stage.** The push-pull stage keeps its form: the ota drives the NMOS sink, and a copy of the sink current is taken out of I_B in the diode that drives the PMOS source. With a copy ratio n and a source-to-diode ratio k, the source carries k (I_B - I_sink / n), so the rest current is k I_B / (1 + k / n), the source can reach k I_B, and the copy leg costs I_sink / n. The old stage had k = 8 and n = 9.7, so both halves had to rest at 61 uA to source 110 uA. With k much larger than n the rest current is close to n I_B and the source reach is k I_B, so a small I_B gives a small rest current and a large reach. The sink is wide (20/0.5 um) so that it stays in weak inversion, where it has the most transconductance for its current.
+
+We tried, each judged on dump_hold, core_step and stability:
+
+- Rest current about 12 uA (k = 30, n = 5), 15 pF on dump, a 1.4 pF Miller capacitor and a dump ota of 1 uA per pair: power 192.35 uW, dump_hold 36.35 mV at ff_hot, buffer margin at least 76.7 degrees, but step_recovery -7.50% at tt. The buffer's unity gain fell to 3.4 MHz (tt), and dump lagged vctrl as vctrl relaxed towards c1 after the 15 ns pulse. The shunt capacitance at vctrl also rose, from 177 to 200 fF of the pump's own share (core_step). A second capacitor from dump to the source gate, and one from the sink gate to the source gate, each cost the buffer its margin (16 and -18 degrees at ff_hot, hand AC runs), the second because it closes a positive loop through the copy mirror.
+- Rest current 31.6 uA (k = 107, n = 20), 5.5 pF on dump, a 1 pF Miller capacitor with 5 kOhm, a dump ota of 2 uA per pair: unity gain 14 MHz and 66.6 degrees at ff_hot (hand AC run), dump_hold 40.13 mV at ff_hot, power 205.27 uW, but step_recovery +8.02% at tt. During the 15 ns DN pulse the copy current passed I_B, dump_src rose to vdd and the source turned off, and it took 20 ns to come back because only the 0.3 uA of the diode pulled dump_src down.
+- The same with a clamp that holds dump_src at the level of a few uA in the source: step_recovery 4.05% at tt, 2.76% at ss_hot and 9.14% at ff_hot, power 211.43 uW. With the rest current at 41 uA, -2.11% at tt and 6.41% at ff_hot, power 219.37 uW. With the rest current at 50 uA, 3.78% at ff_hot. A smaller Miller capacitor (0.73 pF) at 41 uA rang, 9.42% at ff_hot. A stiffer clamp at a higher level did not help (6.93% at ff_hot at 41 uA), because the UP pulses after the long pulse were off by as much as the DN pulses. A limiter in series with the copy device, tried before the clamp to keep the source on, took the copy device's drain too low and moved n with it (hand runs).
+
+The stage built is the last one: a rest current of 50 uA in each half (tt), I_B 3 uA, the clamp, a 1 pF Miller capacitor with 5 kOhm, 5.5 pF on dump and a dump ota of 2 uA per pair. Its power is 229.78 uW at tt, so the design target of 200 uW is missed and stands in signoff/pending. The figures of the stage built, one bench at one corner each:
+
+| Row (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| dump_hold (mV) | 37.29 | 35.98 | 30.36 | 39.02 | 37.85 |
+| step_recovery (%) | -2.74 | -2.19 | -1.91 | -3.71 | 3.85 |
+| free_gain (%) | -2.44 | 1.00 | -0.57 | -2.99 | -2.12 |
+| startup_quiet (nA) | 3.7e-10 | 8.3e-17 | 1.1e-07 | 9.9e-13 | 3.3e-05 |
+| stability_buffer (degrees) | 79.42 | 85.61 | 83.35 | 69.00 | 71.14 |
+| buffer unity gain (MHz) | 12.34 | 6.34 | 5.99 | 20.23 | 12.79 |
+| stability_replica (degrees) | 58.18 | 58.07 | 59.88 | 54.41 | 55.57 |
+| startup (ns) | 296.9 | 350.3 | 363.2 | 233.8 | 252.4 |
+| startup_off (pA) | 2.2e-05 | 2.5e-12 | 0.028 | 2.3e-08 | 2.67 |
+| mismatch (%) | 0.028 | 0.030 | 0.030 | 0.036 | 0.047 |
+| function (uA) | 40.30 to 40.84 | 40.63 to 40.99 | 41.86 to 41.87 | 39.23 to 40.04 | 40.20 to 41.09 |
+
+startup_mc reads 267.6 to 310.2 ns in 10 samples at tt and 307.1 to 379.7 ns at ss_cold. The spo bench reads -0.05 ps at tt, and the ripple bench 1.172 mV at tt and 1.062 mV at ss_hot. shunt_cap reads 1.989 to 2.039 pF at tt. A 2.3 us hand run of the power deck reads 205.2 uW over its last 10 periods, with UP and DN at 42.65 uA and the output stage resting at 52.7 uA at vctrl 0.662 V, so the design target is missed at settled lock too.
+
+**Bias legs of 0.5 uA.** Each ota has its own line of three legs, from one NMOS leg on vbn. With legs of 0.5 uA (0.5 um NMOS) on the replica line, the pump-up at ss_cold took 363.6 ns against 338.2 ns before (core_startup), and the start-up device carried 0.39 uA at the start against 0.49 uA. Legs of 1 uA, with every diode at the density of the one it replaces, give XNsense and the replica ota tails what they carried before (0.708 uA and 0.697 uA at ss_cold, hand operating point), and the pump-up takes 350.3 ns. The remaining 12 ns were not traced. The dump line keeps legs of 0.5 uA.
+
 ## Drawn core
 
 **pSD spacing.** The PMOS units sit 0.24 um apart, under the 0.31 um implant spacing (pSD.b, 6 errors). One pSD now covers the whole row.
