@@ -91,7 +91,7 @@ The stage built is the last one: a rest current of 50 uA in each half (tt), I_B 
 | mismatch (%) | 0.028 | 0.030 | 0.030 | 0.036 | 0.047 |
 | function (uA) | 40.30 to 40.84 | 40.63 to 40.99 | 41.86 to 41.87 | 39.23 to 40.04 | 40.20 to 41.09 |
 
-startup_mc reads 267.6 to 310.2 ns in 10 samples at tt and 307.1 to 379.7 ns at ss_cold. The spo bench reads -0.05 ps at tt, and the ripple bench 1.172 mV at tt and 1.062 mV at ss_hot. shunt_cap reads 1.989 to 2.039 pF at tt. A 2.3 us hand run of the power deck reads 205.2 uW over its last 10 periods, with UP and DN at 42.65 uA and the output stage resting at 52.7 uA at vctrl 0.662 V, so the design target is missed at settled lock too.
+startup_mc reads 267.6 to 310.2 ns in 10 samples at tt and 307.1 to 379.7 ns at ss_cold. The spo bench reads -0.05 ps at tt, and the ripple bench 1.172 mV at tt and 1.062 mV at ss_hot. shunt_cap reads 1.989 to 2.039 pF at tt. Outside the rows this work had to hold, model_agreement reads 3.226% at tt and 3.751% at ss_hot (2.427% and 4.202% before), and qsweep reads no reversal and a least gain of 85.7% at tt and 83.9% at ss_cold. A 2.3 us hand run of the power deck reads 205.2 uW over its last 10 periods, with UP and DN at 42.65 uA and the output stage resting at 52.7 uA at vctrl 0.662 V, so the design target is missed at settled lock too.
 
 **Bias legs of 0.5 uA.** Each ota has its own line of three legs, from one NMOS leg on vbn. With legs of 0.5 uA (0.5 um NMOS) on the replica line, the pump-up at ss_cold took 363.6 ns against 338.2 ns before (core_startup), and the start-up device carried 0.39 uA at the start against 0.49 uA. Legs of 1 uA, with every diode at the density of the one it replaces, give XNsense and the replica ota tails what they carried before (0.708 uA and 0.697 uA at ss_cold, hand operating point), and the pump-up takes 350.3 ns. The remaining 12 ns were not traced. The dump line keeps legs of 0.5 uA.
 
