@@ -34,10 +34,12 @@ Xw_vco vctrl 0 cparasitic c=20f
 .control
 set num_threads=1
 save v(vdd) i(vdd)
-* 10 periods after the ramp and 5 more
-let start = 100e-9 + 5 / 48e6
+* After the supply ramp the replica loop takes about 0.5 us to settle, and a
+* window from 0.2 us read 232 uW against 206 uW at lock (tt). Ten periods
+* from 1 us are within 0.05 uW of those from 2.2 us.
+let start = 1e-6
 let stop = start + 10 / 48e6
-tran 20p $&stop
+tran 100p $&stop
 let power = -1e6 * v(vdd) * i(vdd)
 meas tran power_uw avg power from=$&start to=$&stop
 .endc
