@@ -23,16 +23,14 @@ XRfollow r follow vss rppd w=0.5u l=50u b=0   ; 25 kOhm, low so the pole at R si
 XCfollow follow c1 cap_cmim w=58u l=58u   ; 5 pF, its zero at 1.3 MHz sits below unity gain at every corner
 
 * REPLICA OTA BIAS
-* Legs of 1 uA, with every diode at the current density of the one it
-* replaces, so the tails and XNsense keep their currents. Legs of 0.5 uA
-* with 0.5 um NMOS ran 15 to 20% low, and XNsense with them, which took the
-* pump-up at ss_cold from 338 to 364 ns.
-XNrep_bp rep_bp_leg vbn vss vss sg13_lv_nmos w=1u l=5u   ; 1 uA
-XPrep_bp rep_vbp rep_vbp vdd vdd sg13_lv_pmos w=2u l=2u
-XPrep_bn rep_vbn rep_vbp vdd vdd sg13_lv_pmos w=2u l=2u   ; 1 uA into the tail diode
-XNrep_bn rep_vbn rep_vbn vss vss sg13_lv_nmos w=1u l=5u
-XPrep_cn rep_vcn rep_vbp vdd vdd sg13_lv_pmos w=2u l=2u
-XNrep_cn rep_vcn rep_vcn vss vss sg13_lv_nmos w=0.5u l=4u   ; cascode gate, about 150 mV above the mirror Vgs
+* Legs of 2 uA. With legs of 1 uA the bias took about 40 ns longer to start
+* after power-down, and the wake at ss_cold rose from 395 to 432 ns.
+XNrep_bp rep_bp_leg vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA
+XPrep_bp rep_vbp rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XPrep_bn rep_vbn rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u   ; 2 uA into the tail diode
+XNrep_bn rep_vbn rep_vbn vss vss sg13_lv_nmos w=2u l=5u
+XPrep_cn rep_vcn rep_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XNrep_cn rep_vcn rep_vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 150 mV above the mirror Vgs
 
 * DUMP BUFFER
 * The ota drives the gate of the NMOS sink, and a 20th of the sink current,
@@ -98,7 +96,7 @@ XPsleep sleep en vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; sleep is en inverted
 XNsleep sleep en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Mirror legs on vbn, cut in their drains
-XNcut_rep_bp rep_vbp en rep_bp_leg vss sg13_lv_nmos w=1u l=0.13u
+XNcut_rep_bp rep_vbp en rep_bp_leg vss sg13_lv_nmos w=2u l=0.13u
 XNcut_dump_bp dump_vbp en dump_bp_leg vss sg13_lv_nmos w=1u l=0.13u
 XNcut_dump_ref dump_src en dump_ref_leg vss sg13_lv_nmos w=1u l=0.13u   ; 3 uA
 XNcut_clamp_ref clamp_g en clamp_leg vss sg13_lv_nmos w=0.5u l=0.13u
