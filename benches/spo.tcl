@@ -7,8 +7,9 @@ proc value {text name} {
     return $number
 }
 
-# Mismatch of a charge_pump of its own with both switches held on, against the
-# mean of the UP and DN currents of two more with one switch on.
+# Mismatch at the held level of a charge_pump of its own with both switches
+# held on, against the mean of the UP and DN currents of two more with one
+# switch on.
 proc mismatch {} {
     set body [string map [list @PDK@ $::env(PDK_ROOT) @ROOT@ $bench::root] {
 .include @ROOT@/spice/charge_pump.sp
@@ -24,12 +25,12 @@ Xhigh high high_in bench 0 sg13g2_buf_2
 Xlow low 0 bench 0 sg13g2_buf_2
 }]
     foreach {case up dn} {both high high up high low dn low high} {
-        append body [string map [list @CASE@ $case @UP@ $up @DN@ $dn] {
+        append body [string map [list @CASE@ $case @UP@ $up @DN@ $dn @HELD@ $bench::held] {
 Ibias_@CASE@ bench ibias_@CASE@ 10u
 Rbias_@CASE@ bench ibias_@CASE@ 10meg
 Cbias_@CASE@ bench ibias_@CASE@ 100f
 Xcore_@CASE@ @UP@ @DN@ ibias_@CASE@ held_@CASE@ held_@CASE@ vdd 0 charge_pump
-Vhold_@CASE@ held_@CASE@ 0 0.55
+Vhold_@CASE@ held_@CASE@ 0 @HELD@
 }]
     }
     append body {

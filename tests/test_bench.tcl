@@ -73,3 +73,37 @@ test clocks_sign {
     near [lindex $early 3] [expr {$bench::edge - 25e-12}] 1e-16
     near [llength $early] 5 0
 }
+
+# HELD LEVEL
+proc held_with {value} {
+    global env
+    set saved [array get env SIGNOFF_VHOLD]
+    if {$value eq "unset"} {
+        unset -nocomplain env(SIGNOFF_VHOLD)
+    } else {
+        set env(SIGNOFF_VHOLD) $value
+    }
+    set failed [catch {bench::held_level} result]
+    unset -nocomplain env(SIGNOFF_VHOLD)
+    array set env $saved
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+test held_default {
+    near [held_with unset] 0.55 0
+    near [held_with ""] 0.55 0
+}
+
+test held_from_row {
+    near [held_with 0.35] 0.35 0
+    near [held_with " 0.75 "] 0.75 0
+}
+
+test held_garbled {
+    fails {held_with 0.6V} "*not a vctrl level*"
+    fails {held_with 650} "*not a vctrl level*"
+    fails {held_with -0.55} "*not a vctrl level*"
+}

@@ -1,12 +1,28 @@
 source [file join [file dirname [info script]] charge.tcl]
 
+namespace eval bench {}
+
+# Level at which vctrl is held, from SIGNOFF_VHOLD when a row sets it. A value
+# outside the control range is refused rather than clipped.
+proc bench::held_level {} {
+    global env
+    if {![info exists env(SIGNOFF_VHOLD)] || [string trim $env(SIGNOFF_VHOLD)] eq ""} {
+        return 0.55
+    }
+    set level [string trim $env(SIGNOFF_VHOLD)]
+    if {![string is double -strict $level] || $level < 0.2 || $level > 0.9} {
+        error "held level '$level' is not a vctrl level in volts"
+    }
+    return $level
+}
+
 namespace eval bench {
     variable period [expr {1.0 / 48e6}]
     variable first 5e-9  ;# first reference edge
     variable aligned 3  ;# cycles at nearly zero skew before the first skewed one
     variable lag 5e-12  ;# skew of those cycles
     variable edge [expr {$first + $aligned * $period}]  ;# first skewed reference edge
-    variable held 0.55
+    variable held [held_level]
     variable root [pwd]
     variable settle 6  ;# cycles skipped by each search run
     variable measured 2  ;# cycles measured by each search run
@@ -133,7 +149,7 @@ proc bench::clocks {skew cycles} {
 
 # HELD CONTROL NODE
 
-# Runs hibpump with vctrl held at 0.55 V and returns a table of the charge
+# Runs hibpump with vctrl held at the held level and returns a table of the charge
 # into vctrl, and of UP and DN.
 proc bench::held_run {name clocks stop} {
     variable held
