@@ -277,31 +277,24 @@ vline("Metal3", vdd_join, VDD_LOW, VDD_RAIL[0] + 0.6, 0.3)
 stack(vdd_join, VDD_RAIL[0] + 0.6)
 
 # REPLICA SWITCHES
-# One TG per replica unit, drawn as four-finger devices on the strips rep_p,
-# r, rep_n, r, rep_p, so each copy has two fingers as a unit switch has.
+# One TG per replica unit, drawn as two-finger devices on rep_p, r, rep_n.
 rep_u = 21.2
-rep_nmos = Device("nmos", 2, 0.13, 4, rep_u, 19.3)
-rep_pmos = Device("pmos", 8, 0.13, 4, rep_u, ROW_P)
-for strip in range(5):
+rep_nmos = Device("nmos", 2, 0.13, 2, rep_u, 19.3)
+rep_pmos = Device("pmos", 4, 0.13, 2, rep_u, ROW_P)
+for strip in (0, 1, 2):
     vline("Metal1", rep_nmos.strip(strip), rep_nmos.top - 0.1, rep_pmos.bottom + 0.1, 0.16)
 label("Metal1.pin", "r", rep_nmos.strip(1), 21.4, 0.16, 0.3)
-for strips, y in (((1, 3), 21.4), ((0, 4), 20.7)):
-    for strip in strips:
-        strip_via(rep_nmos.strip(strip), y)
-    hline("Metal2", y, rep_nmos.strip(strips[0]) - 0.1, rep_nmos.strip(strips[1]) + 0.1, 0.21)
 
-rep_gate_n = rep_u + 3.0
-rep_gate_p = rep_u + 3.7
 gate_n = rep_nmos.bar("top", reach_outer=1.3)
-poly_contact(rep_gate_n, gate_n)
-via1(rep_gate_n, gate_n)
-vline("Metal2", rep_gate_n, gate_n, VDD_RAIL[0] + 0.6, 0.3)
-via1(rep_gate_n, VDD_RAIL[0] + 0.6)
+poly_contact(23.2, gate_n)
+via1(23.2, gate_n)
+vline("Metal2", 23.2, gate_n, VDD_RAIL[0] + 0.6, 0.3)
+via1(23.2, VDD_RAIL[0] + 0.6)
 
 gate_p = rep_pmos.bar("top", reach_outer=2.0)
-poly_contact(rep_gate_p, gate_p)
-via1(rep_gate_p, gate_p)
-vline("Metal2", rep_gate_p, VCTRL, gate_p, 0.3)
+poly_contact(23.9, gate_p)
+via1(23.9, gate_p)
+vline("Metal2", 23.9, VCTRL, gate_p, 0.3)
 
 hline("Metal3", REP_N, -0.2, rep_nmos.strip(2) + 0.2, 0.3)
 stack(rep_nmos.strip(2), REP_N)
@@ -313,26 +306,9 @@ pad("Metal1", rep_pmos.strip(0), 23.5, 0.25, 0.31)
 
 # CONTROL NODES
 # vctrl runs on Metal3 over the vss shield, dump on Metal3 above it.
-# Fingers and finger widths (NMOS, PMOS) of the compensation, vctrl switch
-# and dump switch columns of each side, from the axis out
-COLUMNS = {
-    "up": [(4, 0.5, 2.0), (8, 0.5, 2.0), (8, 0.5, 2.0)],
-    "dn": [(4, 0.5, 2.0), (8, 0.5, 2.0), (8, 0.5, 2.0)],
-}
-COLUMN_GAP = 0.9
-
-
-def span(fingers):
-    return fingers * 0.51 + 0.30
-
-
-def group_end(name):
-    return GROUP + sum(span(column[0]) for column in COLUMNS[name]) + (len(COLUMNS[name]) - 1) * COLUMN_GAP
-
-
-control_end = max(group_end("up"), group_end("dn"))
-hline("Metal3", VCTRL, -control_end, control_end, 0.6)
-hline("Metal3", DUMP, -control_end, control_end, 0.4)
+group_end = GROUP + 3 * 2.34 + 2 * 0.9
+hline("Metal3", VCTRL, -group_end, group_end, 0.6)
+hline("Metal3", DUMP, -group_end, group_end, 0.4)
 label("Metal3.pin", "vctrl", 0.0, VCTRL, 0.6)
 label("Metal3.pin", "dump", 0.0, DUMP, 0.4)
 
@@ -343,13 +319,13 @@ def side(s, name):
     true, bar, split_n, split_p = (f"{name}_true", f"{name}_bar", f"{name}_split_n", f"{name}_split_p")
 
     # Switch group: compensation, vctrl switch and dump switch from the axis out
+    step = 2.34 + 0.9
     columns = []
-    u = GROUP
-    for (fingers, nmos_width, pmos_width), ends in zip(COLUMNS[name], ("vv", "vd", "md")):
-        roles = "".join(ends[strip % 2] for strip in range(fingers + 1))
-        nmos = Device("nmos", fingers * nmos_width, 0.13, fingers, u, N_TOP - nmos_width, s)
-        pmos = Device("pmos", fingers * pmos_width, 0.13, fingers, u, P_BOTTOM, s)
-        u += span(fingers) + COLUMN_GAP
+    for index, (nmos_width, pmos_width, roles) in enumerate([
+            (0.5, 1.0, "vvvvv"), (1.0, 2.0, "vdvdv"), (1.0, 2.0, "mdmdm")]):
+        u = GROUP + index * step
+        nmos = Device("nmos", 4 * nmos_width, 0.13, 4, u, N_TOP - nmos_width, s)
+        pmos = Device("pmos", 4 * pmos_width, 0.13, 4, u, P_BOTTOM, s)
         for strip, role in enumerate(roles):
             x = nmos.strip(strip)
             strip_via(x, N_TOP - 0.155)
@@ -357,7 +333,7 @@ def side(s, name):
             vline("Metal2", x, N_TOP - 0.31, P_BOTTOM + 0.31, 0.21)
             via2(x, {"v": VCTRL, "d": DRAIN, "m": DUMP}[role], metal2=0.21)
         columns.append((nmos, pmos))
-    hline("Metal3", DRAIN, s * DRAIN_DROP, s * (group_end(name) - 0.3), 0.4)
+    hline("Metal3", DRAIN, s * DRAIN_DROP, s * (group_end - 0.3), 0.4)
 
     # Gate lines above the PMOS and below the NMOS of the group
     gates = [(columns[1][1], 0), (columns[2][1], 1), (columns[0][1], 2)]
@@ -378,7 +354,7 @@ def side(s, name):
 
     # Driver stages from the group out: true and bar inverters side by side,
     # the TG that makes split_p, the split_n inverter, the squaring pair.
-    u = group_end(name) + 1.5
+    u = group_end + 1.5
 
     def inverter(u, nmos_width, pmos_width, fingers, input_track, output_track):
         column = u
@@ -446,7 +422,7 @@ def side(s, name):
 
     # split_n inverter
     x_split_n = s * (u - 0.5)
-    x_sn_in, sn_drains, u = inverter(u, 2.5, 5, 2, 1, 2)
+    x_sn_in, sn_drains, u = inverter(u, 3, 6, 2, 1, 2)
     hline("Metal2", TRACKS[2], x_true_in, sn_drains[-1] + 0.1 * s, 0.3)
     via2(x_split_n, TRACKS[2])
     vline("Metal3", x_split_n, BOTTOM_LINES[2] - 0.15, TRACKS[2] + 0.15, 0.3)
