@@ -277,13 +277,13 @@ vline("Metal3", vdd_join, VDD_LOW, VDD_RAIL[0] + 0.6, 0.3)
 stack(vdd_join, VDD_RAIL[0] + 0.6)
 
 # REPLICA SWITCHES
-# One TG per replica unit, drawn as two-finger devices on rep_p, r, rep_n.
+# One switch copy per replica unit on the strips rep_p, r and rep_n: a PMOS
+# finger on rep_p and r, an NMOS finger on r and rep_n.
 rep_u = 21.2
-rep_nmos = Device("nmos", 2, 0.13, 2, rep_u, 19.3)
-rep_pmos = Device("pmos", 4, 0.13, 2, rep_u, ROW_P)
-for strip in (0, 1, 2):
-    vline("Metal1", rep_nmos.strip(strip), rep_nmos.top - 0.1, rep_pmos.bottom + 0.1, 0.16)
-label("Metal1.pin", "r", rep_nmos.strip(1), 21.4, 0.16, 0.3)
+rep_pmos = Device("pmos", 2, 0.13, 1, rep_u, ROW_P)
+rep_nmos = Device("nmos", 1, 0.13, 1, rep_u + 0.51, 19.3)
+vline("Metal1", rep_nmos.strip(0), rep_nmos.top - 0.1, rep_pmos.bottom + 0.1, 0.16)
+label("Metal1.pin", "r", rep_nmos.strip(0), 21.4, 0.16, 0.3)
 
 gate_n = rep_nmos.bar("top", reach_outer=1.3)
 poly_contact(23.2, gate_n)
@@ -291,14 +291,14 @@ via1(23.2, gate_n)
 vline("Metal2", 23.2, gate_n, VDD_RAIL[0] + 0.6, 0.3)
 via1(23.2, VDD_RAIL[0] + 0.6)
 
-gate_p = rep_pmos.bar("top", reach_outer=2.0)
+gate_p = rep_pmos.bar("top", reach_outer=2.6)
 poly_contact(23.9, gate_p)
 via1(23.9, gate_p)
 vline("Metal2", 23.9, VCTRL, gate_p, 0.3)
 
-hline("Metal3", REP_N, -0.2, rep_nmos.strip(2) + 0.2, 0.3)
-stack(rep_nmos.strip(2), REP_N)
-rep_nmos.extend(2, REP_N)
+hline("Metal3", REP_N, -0.2, rep_nmos.strip(1) + 0.2, 0.3)
+stack(rep_nmos.strip(1), REP_N)
+rep_nmos.extend(1, REP_N)
 hline("Metal3", REP_P, -0.2, rep_pmos.strip(0) + 0.15, 0.3)
 vline("Metal3", rep_pmos.strip(0), 23.5, REP_P + 0.15, 0.3)
 stack(rep_pmos.strip(0), 23.5)
@@ -314,30 +314,42 @@ label("Metal3.pin", "dump", 0.0, DUMP, 0.4)
 
 
 # SWITCH GROUP AND DRIVER OF ONE SIDE
+# Finger widths (NMOS, PMOS) of the compensation, vctrl switch and dump switch
+SWITCH_WIDTHS = {
+    "up": [(0, 1.0), (0, 2.0), (0, 2.0)],
+    "dn": [(0.5, 0), (1.0, 0), (1.0, 0)],
+}
+
 
 def side(s, name):
     true, bar, split_n, split_p = (f"{name}_true", f"{name}_bar", f"{name}_split_n", f"{name}_split_p")
 
-    # Switch group: compensation, vctrl switch and dump switch from the axis out
+    # Switch group: compensation, vctrl switch and dump switch from the axis out.
+    # UP steers with PMOS alone and DN with NMOS alone, so a width of 0 leaves
+    # that device out.
     step = 2.34 + 0.9
     columns = []
-    for index, (nmos_width, pmos_width, roles) in enumerate([
-            (0.5, 1.0, "vvvvv"), (1.0, 2.0, "vdvdv"), (1.0, 2.0, "mdmdm")]):
+    for index, ((nmos_width, pmos_width), roles) in enumerate(zip(SWITCH_WIDTHS[name], ("vvvvv", "vdvdv", "mdmdm"))):
         u = GROUP + index * step
-        nmos = Device("nmos", 4 * nmos_width, 0.13, 4, u, N_TOP - nmos_width, s)
-        pmos = Device("pmos", 4 * pmos_width, 0.13, 4, u, P_BOTTOM, s)
+        nmos = Device("nmos", 4 * nmos_width, 0.13, 4, u, N_TOP - nmos_width, s) if nmos_width else None
+        pmos = Device("pmos", 4 * pmos_width, 0.13, 4, u, P_BOTTOM, s) if pmos_width else None
         for strip, role in enumerate(roles):
-            x = nmos.strip(strip)
-            strip_via(x, N_TOP - 0.155)
-            strip_via(x, P_BOTTOM + 0.155)
-            vline("Metal2", x, N_TOP - 0.31, P_BOTTOM + 0.31, 0.21)
-            via2(x, {"v": VCTRL, "d": DRAIN, "m": DUMP}[role], metal2=0.21)
+            x = (nmos or pmos).strip(strip)
+            if nmos:
+                strip_via(x, N_TOP - 0.155)
+            if pmos:
+                strip_via(x, P_BOTTOM + 0.155)
+            y = {"v": VCTRL, "d": DRAIN, "m": DUMP}[role]
+            vline("Metal2", x, N_TOP - 0.31 if nmos else y - 0.155, P_BOTTOM + 0.31 if pmos else y + 0.155, 0.21)
+            via2(x, y, metal2=0.21)
         columns.append((nmos, pmos))
     hline("Metal3", DRAIN, s * DRAIN_DROP, s * (group_end - 0.3), 0.4)
 
     # Gate lines above the PMOS and below the NMOS of the group
     gates = [(columns[1][1], 0), (columns[2][1], 1), (columns[0][1], 2)]
     for device, line in gates:
+        if device is None:
+            continue
         y = device.bar("top")
         x = device.centre()
         poly_contact(x, y)
@@ -345,6 +357,8 @@ def side(s, name):
         via1(x, TOP_LINES[line])
     gates = [(columns[1][0], 0), (columns[2][0], 1), (columns[0][0], 2)]
     for device, line in gates:
+        if device is None:
+            continue
         y = device.bar("bottom")
         x = device.centre()
         poly_contact(x, y)
@@ -422,7 +436,7 @@ def side(s, name):
 
     # split_n inverter
     x_split_n = s * (u - 0.5)
-    x_sn_in, sn_drains, u = inverter(u, 3, 6, 2, 1, 2)
+    x_sn_in, sn_drains, u = inverter(u, 3.5, 7, 2, 1, 2)
     hline("Metal2", TRACKS[2], x_true_in, sn_drains[-1] + 0.1 * s, 0.3)
     via2(x_split_n, TRACKS[2])
     vline("Metal3", x_split_n, BOTTOM_LINES[2] - 0.15, TRACKS[2] + 0.15, 0.3)
