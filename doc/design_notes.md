@@ -32,6 +32,16 @@ Each entry is a failure met while the block was built, with its cause and the fi
 
 Three other levers were measured in hand runs and dropped. The dump switch width moves the net charge by the same ratio at every corner, so it cannot correct tt and ff_hot apart. Dummies on the drain nodes left -3.7 fC and spikes of about 10 fC. The compensating device width only trades the positive spike for the negative one.
 
+**Static offset moved with the held level.** The signed-off core held the static offset at vctrl 0.55 V only. With vctrl held at the other levels of the control range (spo bench, extracted core) it read -17.1 ps at 0.65 V at ss_hot, -13.2 ps at 0.75 V at ss_cold and +10.6 ps at 0.35 V at ff_cold, and it jumped by up to 20 ps between neighbouring levels at the ss corners (-2.8 to -13.2 ps from 0.65 to 0.75 V at ss_cold, +2.8 to -17.1 to +3.9 ps from 0.55 to 0.75 V at ss_hot). The current mismatch at the held level (0.032% at ss_hot 0.65 V, -0.006% at ss_cold 0.75 V) and the dump node error (under 1 mV at those points) are far too small to explain it. The cause is the transmission-gate steering switch:
+
+- At 1.08 V in the ss corners, Vtn + |Vtp| of a 0.13 um switch is close to the supply, so a gate has a dead band in the middle of the range. Each drain sits away from vctrl by the switch drop, the UP drain above and the DN drain below, by up to 78 and 235 mV at ss_cold 0.65 V against the 45 mV that the plan assumed.
+- As vctrl rises, each switch hands its current over from the NMOS half to the PMOS half. Because the two drains sit on opposite sides of vctrl, the UP switch hands over at a lower vctrl than the DN switch. At ss_hot 0.55 V the UP switch carried 89% of its vctrl charge in the PMOS half and the DN switch 83% in the NMOS half, at 0.65 V 99% and 22%, at 0.75 V both 100% PMOS.
+- The halves are driven by lines 28 to 36 ps apart at the ss corners (the bar lag). An NMOS half makes before it breaks on the leading edge and breaks before it makes on the trailing one, a PMOS half the other way round, and each half reaches its threshold at a different point of an edge of 45 to 80 ps. A side that steers through one half therefore has a different effective window than a side that steers through the other. Between the two hand-over levels UP and DN steer with different halves, and the offset jumps.
+- The drain moves by 50 to 60 mV during the gap on the leading edge (ss_hot 0.65 V) and has not settled when the 290 ps reset pulse ends, and what is left goes to the dump node.
+- At ff_cold 0.35 V only the NMOS halves conduct. The gap on the trailing edge sends more of their channel charge into vctrl than they take from it on the leading edge, with the same sign on both sides, so the offset there moved by about 5 ps for each ps of lag.
+
+We made UP steer with PMOS alone and DN with NMOS alone, compensation and replica copies to match. A drop across such a switch raises its own gate drive (Vsg of the UP PMOS is the UP drain voltage, Vgs of the DN NMOS is vdd less the DN drain voltage), so each switch stays in one regime over the whole range, and the offset now moves smoothly with vctrl. The figures, the attempts before it and the final runs are under Records.
+
 ## Large-signal repairs
 
 Figures in this section are from `signoff sim signoff/hibpump.toml BENCH --corner C --samples 0`, one bench at one corner, on the schematic of pump_bias with the pump core as the run names.
@@ -224,3 +234,62 @@ The analysis column uses the s-domain model of Toihria et al., "Analysis of a Th
 ### Fine charge sweep
 
 `make qsweep_fine` (schematic, before the repairs, 10 min 35 s on 2 cores): no reversal at tt or ss_cold. The least gain of a 10 ps step within 100 ps of zero is 84.4% (tt) and 108% (ss_cold), and 74.7% (tt) and 59.6% (ss_cold) anywhere over -2 to +2 ns. From 100 to 350 ps, where the pulses pass the reset width, the gain is 80 to 121% at tt and 65 to 130% at ss_cold.
+
+### Static offset over the control range
+
+Hand runs for this record are plain ngspice decks built from the spo bench's deck in its run folder: the same hibpump, clock buffers, bias and VCO load, with the core from that folder (extracted unless a line says schematic). The far terminal of every steering and compensating device is moved behind a zero-volt source, so each device's charge per cycle can be integrated. Each skew is held for two cycles and the second is measured, after six lead cycles. The offset estimate interpolates the net charge between skews of -19, 1 and 21 ps. On the signed-off core it read within 2 ps of the bench: -16.5 against -17.1 ps at ss_hot 0.65 V, -12.9 against -13.2 ps at ss_cold 0.75 V and +12.4 against +10.6 ps at ff_cold 0.35 V. The screens of five held levels put one hibpump per level in a deck, each with its own clock buffers.
+
+Signed-off core, hand runs at skews near zero. The drain figures are the drain less vctrl with the side on the dump path. The effective window is the side's vctrl charge divided by its current, against the PFD pulse at mid-rail.
+
+| Corner, vctrl | Net charge at zero skew | Zero of the 5 ps sweep | UP drain, DN drain | dump less vctrl | NMOS share of the vctrl charge, UP / DN | Effective window less PFD pulse, UP / DN |
+|---|---|---|---|---|---|---|
+| ss_hot 0.55 V | -0.18 fC | +3 ps | +98, -112 mV | -0.3 mV | 11% / 83% | -22.8 / -18.0 ps |
+| ss_hot 0.65 V | +1.10 fC | -17 ps | +57, -101 mV | -0.9 mV | 1% / 22% | -15.7 / -38.3 ps |
+| ss_hot 0.75 V | -0.21 fC | +4 ps | +31, -50 mV | -5.3 mV | 0% / 0% | -13.9 / -8.0 ps |
+| ss_cold 0.65 V | | | +78, -235 mV | +0.9 mV | 0% / 65% | -11.2 / -15.6 ps |
+| ss_cold 0.75 V | +0.74 fC | -13 ps | +41, -61 mV | -0.2 mV | 0% / 0% | -4.1 / -20.5 ps |
+| ff_cold 0.35 V | -0.63 fC | +10 ps | +9, -12 mV | -1.6 mV | 100% / 100% | -13.5 / +2.8 ps |
+
+The charge gain near zero was 0.057 to 0.065 fC/ps at the ss corners. The bar lag was 28.5 ps on the leading edge and 17.6 ps on the trailing one at ss_hot, 35.8 and 22.5 ps at ss_cold, 10.2 and 6.1 ps at ff_cold. The true line's edges took 42 to 49 ps (10 to 90%) at the ss corners and the bar line's 64 to 80 ps. The current mismatch printed by the spo bench at the held level was 0.032% (ss_hot 0.65 V) and -0.006% (ss_cold 0.75 V), and the hand runs gave 40.39 against 40.35 uA at ff_cold 0.35 V. The dump error of -5.3 mV at ss_hot 0.75 V is the dump ota's offset at that input level, and with about 120 fF of drain capacitance on the two sides it is worth about +10 ps there. The ota is left as it is.
+
+Attempts, hand-run estimates in ps. Each line changed the signed-off core as stated.
+
+| Attempt | ss_hot 0.65 V | ss_cold 0.75 V | ff_cold 0.35 V | ss_hot 0.45 V | Other points |
+|---|---|---|---|---|---|
+| signed-off core, extracted | -16.5 | -12.9 | +12.4 | +10.4 | |
+| signed-off core, schematic | -11.7 | -1.2 | +36.0 | +6.4 | the schematic is no proxy at the ff and ss_cold points |
+| every switch half and compensation twice as wide, schematic | -5.2 | | | +8.5 | ss_hot 0.75 V +30.0 |
+| the same with the true and bar inverters twice as wide, schematic | -13.2 | | | -12.7 | ss_hot 0.75 V -13.0 |
+| UP NMOS and DN PMOS halves twice as wide, schematic | -4.0 | +30.4 | +67.8 | -4.8 | |
+| true and bar inverters twice as wide, schematic | -10.6 | -9.8 | +10.1 | +10.8 | true pulse 63 ps short |
+| driver after the input inverter twice as wide, schematic | -4.9 | +30.2 | -14.2 | +1.2 | lag 1.6 ps on the leading edge |
+| make before break for both halves: wide and narrow windows from skewed inverters, four gate lines, schematic | +82.1 | +126.9 | +217.8 | +48.6 | the dump switch's channel charge passes through the vctrl switch that is on |
+| every switch half and compensation twice as wide | -12.4 | +5.0 | +48.2 | +2.1 | vctrl_cap 2.094 pF |
+| PMOS halves twice as wide | -12.4 | +6.6 | +26.5 | +6.7 | |
+| split_n inverter 2/4 um (no lag) | -17.3 | -17.6 | -45.4 | +14.4 | |
+| PMOS halves twice as wide, split_n 2.5/5 um | -14.3 | -7.0 | -2.1 | +8.1 | ss_cold 0.65 V -27.8; spo bench -16.29 (ss_hot 0.65 V) and -2.24 ps (ff_cold 0.35 V) |
+| PMOS halves twice as wide, split_n 2.75/5.5 um | -13.7 | -0.9 | +13.3 | +8.1 | |
+| the same as split_n 2.5/5 with true and bar inverters 12/24 um | -19.4 | | | | |
+| the same as split_n 2.5/5 with the DN dump NMOS 0.7 times as wide | -23.7 | | | | |
+| the same as split_n 2.5/5 with the DN dump NMOS 1.5 times as wide | -5.2 | +8.5 | +21.2 | -1.7 | ss_cold 0.65 V -33.1, ss_hot 0.75 V +20.4 |
+| the same as split_n 2.5/5 with every DN NMOS half 1.5 times as wide | -15.8 | -7.3 | -5.7 | | |
+| UP PMOS alone, DN NMOS alone, schematic | +4.3 | -0.8 | +6.8 | +7.7 | -5.1 to +9.9 at every corner and level |
+| UP PMOS alone, DN NMOS alone, split_n 3/6 um | +8.2 | +2.0 | +6.7 | +13.7 | +1.8 to +13.7 at every corner and level |
+| the same with split_n 4/8 um | | -7.8 | | | ss_hot +1.0 to +3.2, ss_cold -9.3 to -3.4, ff_hot +5.7 to +13.6 |
+| the same with split_n 2.5/5 um | | +11.7 | | | up to +20.6 (ss_cold 0.55 V) |
+| the same with split_n 3.5/7 um (built) | +2.2 | -4.7 | +9.0 | +7.7 | below |
+| the same with every DN NMOS 1.5 times as wide | | | | | ff_hot +7.2 to +12.8 |
+
+Wider switches help where a switch is weak but move the injection and the lag, and the ff_cold point then runs away. Trimming the lag trades the ff points against the ss points. The dump switch width is a strong lever at one level and the wrong one at the next. None of them removes the hand-over of the TG halves, which is why the built fix drops one half on each side.
+
+Screen of the built circuit (UP PMOS alone, DN NMOS alone, split_n 3.5/7 um), hand-run estimates in ps:
+
+| Corner | 0.35 V | 0.45 V | 0.55 V | 0.65 V | 0.75 V |
+|---|---|---|---|---|---|
+| tt | +7.9 | +7.7 | +7.3 | +3.7 | +1.5 |
+| ss_cold | -5.1 | -0.7 | +1.8 | -1.5 | -4.7 |
+| ss_hot | +5.6 | +7.7 | +7.1 | +2.2 | +3.5 |
+| ff_cold | +9.0 | +7.5 | +6.3 | +3.6 | +1.9 |
+| ff_hot | +12.7 | +11.7 | +9.7 | +8.2 | +7.3 |
+
+The offset now changes by at most 4.4 ps between neighbouring levels. The ff_hot figures at 0.35 and 0.45 V stay above the 10 ps target. A lag trim that lowers them raises the ss_cold figures about as much, and a wider DN NMOS did not move them.
