@@ -244,8 +244,8 @@ Signed-off core, hand runs at skews near zero. The drain figures are the drain l
 | Corner, vctrl | Net charge at zero skew | Zero of the 5 ps sweep | UP drain, DN drain | dump less vctrl | NMOS share of the vctrl charge, UP / DN | Effective window less PFD pulse, UP / DN |
 |---|---|---|---|---|---|---|
 | ss_hot 0.55 V | -0.18 fC | +3 ps | +98, -112 mV | -0.3 mV | 11% / 83% | -22.8 / -18.0 ps |
-| ss_hot 0.65 V | +1.10 fC | -17 ps | +57, -101 mV | -0.9 mV | 1% / 22% | -15.7 / -38.3 ps |
-| ss_hot 0.75 V | -0.21 fC | +4 ps | +31, -50 mV | -5.3 mV | 0% / 0% | -13.9 / -8.0 ps |
+| ss_hot 0.65 V | +1.10 fC | -18 ps | +57, -101 mV | -0.9 mV | 1% / 22% | -15.7 / -38.3 ps |
+| ss_hot 0.75 V | -0.21 fC | +5 ps | +31, -50 mV | -5.3 mV | 0% / 0% | -13.9 / -8.0 ps |
 | ss_cold 0.65 V | | | +78, -235 mV | +0.9 mV | 0% / 65% | -11.2 / -15.6 ps |
 | ss_cold 0.75 V | +0.74 fC | -13 ps | +41, -61 mV | -0.2 mV | 0% / 0% | -4.1 / -20.5 ps |
 | ff_cold 0.35 V | -0.63 fC | +10 ps | +9, -12 mV | -1.6 mV | 100% / 100% | -13.5 / +2.8 ps |
@@ -261,7 +261,7 @@ Attempts, hand-run estimates in ps. Each line changed the signed-off core as sta
 | every switch half and compensation twice as wide, schematic | -5.2 | | | +8.5 | ss_hot 0.75 V +30.0 |
 | the same with the true and bar inverters twice as wide, schematic | -13.2 | | | -12.7 | ss_hot 0.75 V -13.0 |
 | UP NMOS and DN PMOS halves twice as wide, schematic | -4.0 | +30.4 | +67.8 | -4.8 | |
-| true and bar inverters twice as wide, schematic | -10.6 | -9.8 | +10.1 | +10.8 | true pulse 63 ps short |
+| true and bar inverters twice as wide, schematic | -10.6 | -9.8 | +10.1 | +10.8 | true pulse 73 ps shorter than the PFD pulse |
 | driver after the input inverter twice as wide, schematic | -4.9 | +30.2 | -14.2 | +1.2 | lag 1.6 ps on the leading edge |
 | make before break for both halves: wide and narrow windows from skewed inverters, four gate lines, schematic | +82.1 | +126.9 | +217.8 | +48.6 | the dump switch's channel charge passes through the vctrl switch that is on |
 | every switch half and compensation twice as wide | -12.4 | +5.0 | +48.2 | +2.1 | vctrl_cap 2.094 pF |
@@ -292,4 +292,4 @@ Screen of the built circuit (UP PMOS alone, DN NMOS alone, split_n 3.5/7 um), ha
 | ff_cold | +9.0 | +7.5 | +6.3 | +3.6 | +1.9 |
 | ff_hot | +12.7 | +11.7 | +9.7 | +8.2 | +7.3 |
 
-The offset now changes by at most 4.4 ps between neighbouring levels. The ff_hot figures at 0.35 and 0.45 V stay above the 10 ps target. A lag trim that lowers them raises the ss_cold figures about as much, and a wider DN NMOS did not move them.
+The offset now changes by at most 5 ps between neighbouring levels. The ff_hot figures at 0.35 and 0.45 V stay above the 10 ps target. A lag trim that lowers them raises the ss_cold figures about as much, and a wider DN NMOS did not move them.
