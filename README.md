@@ -7,7 +7,7 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
   ref --->|     |---->| charge_pump                              |------>| loop_filter   |--> VCO
           | pfd |     |  pump_core (drawn)                       |  c1   | 10k + 20p     |
   fb  --->|     |---->|   drivers: inverter + matched TG         |<------| 1.82p shunt   |
-          +-----+ dn  |   steering TGs + half-width compensation |       +---------------+
+          +-----+ dn  |   steering switches + half compensation  |       +---------------+
                       |   always-on sources, replica units       |
                       |  pump_bias (schematic)                   |
                       |   replica ota on c1 (vbp), dump buffer   |
@@ -37,6 +37,8 @@ Every figure below is from `signoff run signoff/hibpump.toml` on commit f1285c3 
 | Pump-up in 10 samples at tt and ss_cold | at most 400 ns | 374.1 ns | ss_cold | extracted core |
 | Model agreement with the transistors | within 5% | 4.20% | ss_hot | model against extracted core |
 
+The steering switches were changed after that run, and the static offset over the control range has its own row now. The figures of the change are in the design notes.
+
 The power figure counts the vdd supply alone. The 10 uA reference at ibias comes from the bench and draws another 12 uW at 1.2 V, which the figure leaves out.
 
 The project's own rows, from the same run: recovery of 1 ns pulses after a 15 ns pulse within -3.7 to +3.5% (limit 5%), single pulses in a free filter within -2.8 to +0.7% of the held charge (5%), the start-up device at most 3.3e-5 nA during those runs (10 nA) and at most 8.6 pA over vctrl 0.3 to 0.8 V (1000 pA), dump within 42.6 mV of vctrl during one-sided 10 ns pulses (50 mV), 1.992 to 2.050 pF of shunt capacitance at vctrl at tt (1.9 to 2.1 pF), and the pump measurement's known answer of 40 uA read as 39.86 to 39.90 uA. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the core alone gives a mismatch within 0.003% with an exact replica loop. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core) gives a mean and 3 sigma of -2.39 to +2.39%, and `make crossings` met every row at the eight crossing corners (design notes).
@@ -47,7 +49,7 @@ The datasheet, doc/datasheet.md, gives every row at every corner with the block'
 
 The PFD is two resettable flops with D tied high and an AND reset whose delay comes partly from an rppd resistor, so the reset pulse spreads less over the corners than gate delay alone. Its up and dn outputs feed the pump core.
 
-The pump core keeps its UP (PMOS) and DN (NMOS) sources on at all times and steers their currents with transmission gates at the drains, either into vctrl or into a dump node that a buffer holds at vctrl. A source node never floats, so no gate charge is dumped into vctrl when a switch opens. Each PFD output is squared by an inverter pair and then split into an inverter and an always-on transmission gate, followed by a pair of equal inverters, so the UP and DN paths are identical and both see the same delays. The transmission gate is kept small on purpose, so the complement lags by about 24 ps at tt and the vctrl and dump switches overlap at both edges. Each switch to vctrl carries a compensating device of half its width, driven from the complementary node that feeds its own switch's driver, which cancels its charge injection and clock feed-through on the same edge.
+The pump core keeps its UP (PMOS) and DN (NMOS) sources on at all times and steers their currents at the drains, either into vctrl or into a dump node that a buffer holds at vctrl. A source node never floats, so no gate charge is dumped into vctrl when a switch opens. UP steers with PMOS switches and DN with NMOS switches. The UP drain sits above vctrl by the switch drop and the DN drain below it, so a larger drop raises the switch's own gate drive, and each switch stays in one regime over the whole control range. Transmission gates handed over between their halves at different vctrl on the two sides, which moved the static offset by up to 20 ps between neighbouring levels at the ss corners (design notes). Each PFD output is squared by an inverter pair and then split into an inverter and an always-on transmission gate, followed by a pair of equal inverters, so the UP and DN drivers are identical. The transmission gate is kept small on purpose, so the complement lags by about 24 ps at tt, and the split inverter trims that lag. Each switch to vctrl carries a compensating device of half its width, driven from the complementary node that feeds its own switch's driver, which cancels its charge injection and clock feed-through on the same edge.
 
 The sources are long-channel unit devices, four for 40 uA against one of 10 uA. The 10 uA at ibias sets vbn through an NMOS diode unit. A replica branch of one PMOS and one NMOS unit, each behind an always-on unit switch, meets at node R. The replica ota drives vbp until R equals the loop filter's C1 node, which equals vctrl at lock and moves at most a few mV/ns, so the loop never has to follow a pump pulse. R is tied to C1 through 25 kOhm and a 5 pF blocking capacitor, so a move of C1 is carried to R without any help from vbp, and 2 pF on vbp makes it the dominant pole. A start-up device pulls vbp down while the UP current is below about a third of its nominal value, which can only happen near vctrl = 0 V, so the loop always pumps up from a discharged filter.
 

@@ -7,7 +7,7 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
   ref --->|     |---->| charge_pump                              |------>| loop_filter   |--> VCO
           | pfd |     |  pump_core (drawn)                       |  c1   | 10k + 4 x 5p  |
   fb  --->|     |---->|   drivers: inverter + small TG           |<------| 1.82p shunt   |
-          +-----+ dn  |   steering TGs + half-width compensation |       +---------------+
+          +-----+ dn  |   steering switches + half compensation  |       +---------------+
                       |   always-on sources, replica units       |
                       |  pump_bias (schematic)                   |
                       |   replica ota on c1 (vbp)                |
@@ -24,9 +24,9 @@ The PFD holds two resettable flops with D tied high, one clocked by ref and one 
 
 ### Pump core
 
-The UP source (four PMOS units, W/L 16/2 um each) and the DN source (four NMOS units, 10/5 um each) are never switched off. Their currents are steered at the drains. Each source drain feeds two transmission-gate switches, one to vctrl and one to a dump node that a buffer holds at vctrl. A drain therefore sits at vctrl in both states, and no source gate charge is dumped into vctrl when a switch changes state. The switches are transmission gates because a single NMOS or PMOS has too little gate drive somewhere in 0.35 to 0.75 V at 1.08 V. Each steering switch is four unit switches (NMOS 1/0.13 um, PMOS 2/0.13 um), one per source unit.
+The UP source (four PMOS units, W/L 16/2 um each) and the DN source (four NMOS units, 10/5 um each) are never switched off. Their currents are steered at the drains. Each source drain feeds two transmission-gate switches, one to vctrl and one to a dump node that a buffer holds at vctrl. A drain therefore sits at vctrl in both states, and no source gate charge is dumped into vctrl when a switch changes state. UP steers with PMOS switches and DN with NMOS switches. The UP drain sits above vctrl by the switch drop and the DN drain below it, so a larger drop raises the switch's own gate drive and each switch conducts in one regime over 0.35 to 0.75 V. Each steering switch is four unit switches (PMOS 2/0.13 um for UP, NMOS 1/0.13 um for DN), one per source unit.
 
-The UP and DN drivers are identical. Each PFD output is squared by two inverters and then split into an inverter and an always-on transmission gate, and a final pair of equal inverters makes the true and bar lines. The transmission gate is kept small, so the bar line lags the true line and the vctrl and dump paths overlap at both edges (make before break). Each vctrl switch carries a compensating device of half its width with drain and source on vctrl. It is driven from the input of the inverter that drives its own switch, so it cancels that switch's charge injection and clock feed-through on the same edge.
+The UP and DN drivers are identical. Each PFD output is squared by two inverters and then split into an inverter and an always-on transmission gate, and a final pair of equal inverters makes the true and bar lines. The transmission gate is kept small, so the bar line lags the true line, and the split inverter trims that lag. Each vctrl switch carries a compensating device of half its width with drain and source on vctrl. It is driven from the input of the inverter that drives its own switch, so it cancels that switch's charge injection and clock feed-through on the same edge.
 
 ### Bias and replica loop
 
