@@ -112,4 +112,9 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - Seeds are dealt in netlist order, so the split and the flat extracted core draw new samples, and mismatch_mc can move by about 0.3 point with nothing wrong.
      - The corner rows were compared across the split (design notes). mismatch_mc runs on the extracted core.
      - Split at tt: every row figure equal, the pump current within 0.005 uA. mismatch_mc (run, extracted core): mean and 3 sigma -2.40 to +2.31%. ``make mc300`` on the extracted core: mean and 3 sigma -2.39 to +2.39% (design notes), against -2.43 to +2.49% for the first cut's schematic.
+   * - V1
+     - high
+     - The static offset was held at vctrl 0.55 V only. With vctrl held elsewhere (extracted core) it read -17.1 ps at 0.65 V (ss_hot), -13.2 ps at 0.75 V (ss_cold) and +10.6 ps at 0.35 V (ff_cold), and jumped by up to 20 ps between neighbouring levels at the ss corners.
+     - The transmission-gate switches handed over between their halves at different vctrl on the two sides (design notes). UP now steers with PMOS alone and DN with NMOS alone, and the split inverter trims the lag. This changes the plan's switch and wants the same review.
+     - Own row spo_range with spo at 0.35, 0.45, 0.55, 0.65 and 0.75 V at every corner: -3.54 to +12.75 ps, at most 5 ps between neighbouring levels. ff_hot at 0.35 and 0.45 V misses the 10 ps target.
 

@@ -293,3 +293,27 @@ Screen of the built circuit (UP PMOS alone, DN NMOS alone, split_n 3.5/7 um), ha
 | ff_hot | +12.7 | +11.7 | +9.7 | +8.2 | +7.3 |
 
 The offset now changes by at most 5 ps between neighbouring levels. The ff_hot figures at 0.35 and 0.45 V stay above the 10 ps target. A lag trim that lowers them raises the ss_cold figures about as much, and a wider DN NMOS did not move them.
+
+Final runs of the built circuit, `signoff sim signoff/hibpump.toml BENCH --corner C --samples 0 -j 1` (pump core extracted, the other blocks schematic). spo with `--at vhold=0.35,0.45,0.55,0.65,0.75`, offset in ps:
+
+| Corner | 0.35 V | 0.45 V | 0.55 V | 0.65 V | 0.75 V |
+|---|---|---|---|---|---|
+| tt | +7.89 | +7.21 | +6.65 | +3.16 | +1.03 |
+| ss_cold | -3.54 | -0.22 | +1.83 | -0.84 | -3.11 |
+| ss_hot | +5.74 | +7.79 | +7.17 | +1.58 | +3.00 |
+| ff_cold | +9.13 | +7.40 | +5.33 | +3.57 | +1.58 |
+| ff_hot | +12.75 | +12.56 | +9.60 | +8.34 | +7.17 |
+
+Every point meets the 20 ps limit. ff_hot at 0.35 and 0.45 V misses the 10 ps design target by 2.8 ps. Other rows from the same runs:
+
+| Bench | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| dc_mismatch | mismatch_pct | 0.024 | 0.010 | 0.019 | 0.031 | 0.043 |
+| ripple | ripple_mv | | 0.907 | 0.848 | 0.729 | |
+| qsweep | reversals, min_gain_pct | | 0, 62.4 | 0, 88.1 | 0, 91.5 | |
+| pump | icp_ua | 41.51 to 41.85 | 40.71 to 40.85 | 41.50 to 42.00 | 41.08 to 41.45 | 41.03 to 41.92 |
+| core_step | step_error_pct | -1.79 | -1.34 | +3.08 | -2.66 | +2.66 |
+| dump_hold | dump_error_mv | 27.98 | 25.41 | 38.67 | 37.68 | 42.78 |
+| core_startup | startup_ns | 274.2 | 338.7 | 351.3 | 221.1 | 239.0 |
+
+vctrl_cap reads 1.971 to 2.025 pF at tt, power 291.49 uW at tt, and `signoff run signoff/pump_core.toml -j 2` ends SIGNOFF PASS. Not run again after the change: stability, the model bench, the 40-sample mismatch row, wake and crossings.
