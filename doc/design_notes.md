@@ -77,6 +77,8 @@ The specification allows 300 uW at lock (tt), and the design target is 200 uW. B
 
 **The power bench reads the replica loop settling.** The bench ramps vdd over 100 ns and averages from 204 to 412 ns. A hand run of the same deck with the device currents saved shows the UP sources at 82 uA against 42.5 uA in the DN sources through that window, with c1 rising from 0.54 to 0.64 V, and the previous circuit gives 77 uA. The dump sink takes the difference. A hand run of 2.1 us of an early form of the first attempt below (dump ota at 1.5 uA per pair) read 152.9 uW in its last 10 periods, where UP and DN both carry 42.6 uA and c1 has settled at 0.661 V, against 202.3 uW from the bench. The bench figure is the row's figure, so every power figure below is the bench's, but a stage whose source turns off while the sink takes 34 uA looks cheaper in the bench than at lock.
 
+**The bench now measures at lock.** We moved the power bench's window to ten periods from 1 us, with a 100 ps step. One run of the merged circuit (tt, extracted core before the single-type steering, low-power bias with the power-down devices) printed the window average at several starts: 232.25 uW from 0.2 us, 206.98 from 0.6 us, 206.44 from 1.0 us and 206.45 from 2.2 us. The earlier figures in this section were taken with the old window and are kept as they were measured.
+
 **Output stage.** The push-pull stage keeps its form: the ota drives the NMOS sink, and a copy of the sink current is taken out of I_B in the diode that drives the PMOS source. With a copy ratio n and a source-to-diode ratio k, the source carries k (I_B - I_sink / n), so the rest current is k I_B / (1 + k / n), the source can reach k I_B, and the copy leg costs I_sink / n. The old stage had k = 8 and n = 9.7, so both halves had to rest at 61 uA to source 110 uA. With k much larger than n the rest current is close to n I_B and the source reach is k I_B, so a small I_B gives a small rest current and a large reach. The sink is wide (20/0.5 um) so that it stays in weak inversion, where it has the most transconductance for its current.
 
 We tried, each judged on dump_hold, core_step and stability:
@@ -157,6 +159,8 @@ An operating point of the power_down deck at ff_hot with en low (schematic, hand
 
 **A primed start-up device overshot.** The restart takes about 100 ns at ss_cold before XPstart acts. The ota bias lines start within 50 ns, and then the 0.74 uA of XNsense pulls start down from vdd in about 70 ns (hand run, wake deck, ss_cold). We tried holding start at vss in power-down with XPstart cut at its vss end by a 4/0.13 um switch on en, so that XPstart pulls at once when en rises. wake_ns fell to 24.8 ns at ss_cold, but XPstart pulled vbp to 0.41 V before XNsense was biased, the UP current ran at several times 40 uA, and vctrl reached 0.90 V at 120 ns with C1 at 0.16 V (hand run, ss_cold). We kept start clamped to vdd. Leaving the replica ota's bias lines unclamped, so that they restart from a subthreshold level, gained only 9 ns (386.3 ns at ss_cold) for 42 nA more at ff_hot (1.017 uA), and was not kept either.
 
+**Wake slowed by the 1 uA replica legs.** On the merged circuit (low-power bias with the power-down devices ported onto its legs), wake at ss_cold read 432.1 ns against 395.4 ns with the 2 uA legs (`signoff sim`, extracted core before the single-type steering). The bias line has to pull its PMOS gates down from vdd and its NMOS gates up from vss before XNsense acts, and half the current takes about twice as long. The replica line is back at 2 uA legs (the dump line keeps 0.5 uA): wake 399.7 ns at ss_cold, and wake_mc 367.6 to 493.0 ns in the 10 ss_cold samples, a margin of 7 ns. The clamp of the dump source, new in the low-power bias, needed its own cut (XNcut_clamp_ref) and a pull-up on its gate (XPoff_clamp_g), because with dump_src pulled to vdd and clamp_g low XPclamp would conduct from vdd to vss.
+
 ### Normal operation with the power-down devices
 
 Each bench was run at the named corner on the last commit before the change and on this version, with the pump core extracted. The rows marked as the datasheet run take the figure before the change from the datasheet's clean-clone run.
@@ -203,6 +207,8 @@ Plain ngspice decks of the signoff netlists at tt, with the pump core extracted,
 **Coincident edges.** Nearly aligned cycles with the fb edge at exactly the instant of ref's ended some runs with a timestep too small. The fb edges of those cycles come 5 ps late.
 
 **Glitches in the driver bench.** The current in the vctrl source crosses 20 uA three to five times in each 1 ns pulse, because of the switching spikes, so a width timed at half current was undefined. core_drive now times each pulse by its charge divided by the current on the flat top of a 5 ns pulse.
+
+**Model bench over five minutes.** The model bench ran its held sweep in the background beside its other decks, so a signoff run with `-j 8` put up to 18 simulations on 8 cores, and single runs took up to 322 s. Run one after another, its decks took 6 min 18 s at tt on a loaded machine (held sweep 158 s, edges 64 s, free pulses 58 s, dump 54 s, tables 9 s, power-down 3 s). We cut them in three ways. The held sweep takes 200 ps steps, and 20 ps steps within 100 ps of zero, with only zero and the whole ns held two cycles (39 cycles against 87). The free pulses come six periods apart instead of ten, because their charge is taken from both filter nodes: at tt the transistor charges of the six pulses moved by at most 0.03 fC. The edges deck drops the whole block and keeps the PFD with its two one-sided pumps, and the residue is taken from the held sweep at zero skew. The bench then took 4 min 32 s at tt and 4 min 27 s at ss_hot on the same machine, with model_agreement 2.64% and 3.56% (`signoff sim`, extracted core before the single-type steering).
 
 **Tables in the wrong folder.** The command benches first ran ngspice from the project's root, so wrdata wrote its tables there and a later run could read an earlier run's file. ngspice now runs in the run's own folder.
 
