@@ -83,20 +83,20 @@ The rows are judged at the five corners of the specification, except where the r
 
 The power figure counts the vdd supply alone, at zero phase error with the filter started at vctrl 0.55 V. It includes the PFD, the drivers, both sources, the replica loop, the dump buffer and the bias. It leaves out the 10 uA reference at ibias, which draws another 12 uW at 1.2 V from the bench supply, and the clock buffers of the testbench.
 
-The supply current of each consumer at rest comes from an operating point of the pump core (extracted) and pump_bias (schematic) at tt, with up and dn low and vctrl held at 0.55 V (hand run). The PFD and the drivers draw only leakage at rest, and their switching current comes on top at lock.
+The supply current of each consumer at rest comes from an operating point of pump_core and pump_bias (both schematic) at tt, with up and dn low, en high and vctrl held at 0.55 V (hand run of the netlists of this commit). The PFD and the drivers draw only leakage at rest, and their switching current comes on top at lock.
 
 | Consumer | Supply current at rest, tt (uA) |
 |---|---|
 | pump path (four UP units, steered to dump) | 41.7 |
 | replica branch | 10.4 |
-| dump output stage | 56.0 |
-| dump ota | 8.7 |
-| replica ota | 4.5 |
-| two bias lines | 4.1 |
+| dump output stage | 55.2 |
+| dump ota | 8.6 |
+| replica ota | 4.7 |
+| two bias lines | 7.0 |
 | start-up sense | 0.8 |
-| total | 126.3 |
+| total | 128.4 |
 
-The dump output stage holds both halves at their rest current of 50.3 uA, I_B (3.0 uA), the copy leg (2.5 uA) and the clamp reference (0.2 uA). The bias lines are the replica line (three legs of 1 uA) and the dump line (three legs of 0.5 uA).
+The dump output stage holds its source at a rest current of 49.6 uA, with I_B, the copy leg and the clamp reference making up the rest. The bias lines are the replica line (three legs of 2 uA) and the dump line (three legs of 0.5 uA).
 
 ## Results
 
