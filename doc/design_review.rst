@@ -116,13 +116,28 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - high
      - The static offset was held at vctrl 0.55 V only. With vctrl held elsewhere (extracted core) it read -17.1 ps at 0.65 V (ss_hot), -13.2 ps at 0.75 V (ss_cold) and +10.6 ps at 0.35 V (ff_cold), and jumped by up to 20 ps between neighbouring levels at the ss corners.
      - The transmission-gate switches handed over between their halves at different vctrl on the two sides (design notes). UP now steers with PMOS alone and DN with NMOS alone, and the split inverter trims the lag. This changes the plan's switch and wants the same review.
-     - Own row spo_range with spo at 0.35, 0.45, 0.55, 0.65 and 0.75 V at every corner: -3.54 to +12.75 ps, at most 5 ps between neighbouring levels. ff_hot at 0.35 and 0.45 V misses the 10 ps target.
+     - spo and the own row spo_range (run, extracted core), vctrl held at 0.35, 0.45, 0.55, 0.65 and 0.75 V at every corner: -2.79 to +9.30 ps, within the 10 ps target at every point. Before the bias cell was merged, ``signoff sim`` read up to +12.75 ps at ff_hot 0.35 V (design notes).
+   * - V2
+     - high
+     - Power at lock was 293.7 uW against 300 uW, with the dump buffer taking about 105 of the 168 uA of the idle block.
+     - A low-rest-current push-pull dump buffer with a source clamp, ota tails of 2 uA, bias legs of 2 and 0.5 uA, and a budget line for every consumer. The power bench read the replica loop's settling after the supply ramp (232 against 206 uW at tt) and now measures from 1 us.
+     - power and power_margin (run, extracted core): 208.0 uW at tt. The 200 uW design target is missed after three recorded attempts and stands in signoff/pending. dump_hold at most 40.5 mV, step_recovery -2.9 to +2.8%, stability 53.9 and 69.3 degrees at the least (run).
+   * - V3
+     - medium
+     - The model bench ran three decks side by side, so ``-j 8`` put up to 18 simulations on 8 cores, single runs took up to 361 s and CI 22 min 45 s.
+     - Every command bench runs its decks one after another. The model bench takes a coarser held sweep, closer free pulses and a smaller edges deck (design notes).
+     - Clean-clone CI of this commit (see README and design notes for its time and its longest runs).
+   * - N2
+     - medium
+     - The first budget left 40 uA for the dump buffer, both otas and their bias, less than the otas, bias lines and sense alone took.
+     - A line for every consumer in the budget.
+     - Supply current by consumer at rest (hand operating point, tt, datasheet): pump path 41.7, replica 10.4, dump output stage 55.2, dump ota 8.6, replica ota 4.7, bias lines 7.0 and start-up sense 0.8 uA, 128.4 uA in all. The switching current of the PFD and drivers makes up the rest of the 208.0 uW at lock.
 
    * - N3
      - medium
      - With the bias merely switched off, the long lv NMOS devices with a drain at vdd leak about 1.3 uA at ff_hot (XNdump_ref alone 166 nA), and an unclamped gate of the dump output stage floats to 0.30 V and draws 19 uA in the copy leg.
      - Series switches in the drains of the bias legs on vbn, clamps on the gates of the dump output stage, the ota bias lines and the start node, vbp pulled to vdd, and a power-down current row at every corner.
-     - power_down (``signoff sim``, one corner a run, extracted core), en low and both clocks at 48 MHz: 0.0011 to 0.975 uA over the five corners, 0.0211 uA at tt (row pd_current, 2 uA). The planted fault that clamps start to vss is refused by this row (138.4 uA at tt).
+     - power_down (run, extracted core), en low and both clocks at 48 MHz: 0.0010 to 0.874 uA over the five corners, 0.020 uA at tt (row pd_current, 2 uA). The planted fault that clamps start to vss is refused by this row (run).
    * - N4
      - medium
      - A long discharge switch on vctrl leaks 9.3 nA at ff_hot with vctrl at 0.55 V, and two of them add about 9.6 ps of static offset.
@@ -132,4 +147,4 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - medium
      - After power-down the bench's 10 uA must charge about 4 pF on vbn, 154 to 207 ns, on top of a pump-up of up to 352 ns.
      - vbn is never cut. Only the legs that mirror it are opened, so the input diode keeps vbn at its level.
-     - wake (``signoff sim``, extracted core): 94.2 to 395.4 ns over the five corners. wake_mc: 138.3 to 177.6 ns at tt and 367.6 to 485.5 ns at ss_cold in 10 samples each. A hand run with the bench current starting together with en took 302 ns at tt, against 147 ns with vbn held.
+     - wake (run, extracted core): 96.8 to 405.3 ns over the five corners. wake_mc (run): 136.7 to 162.5 ns at tt and 360.3 to 444.1 ns at ss_cold in 10 samples each. A hand run with the bench current starting together with en took 302 ns at tt, against 147 ns with vbn held.

@@ -17,33 +17,49 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
 
 ## Results
 
-Every figure below is from `signoff run signoff/hibpump.toml` on commit f1285c3 (clean clone, .ci/run), with the pump core extracted from its layout and every other block schematic with estimated wire loads, worst over the corners that the row names. signoff's own tables label these figures "schematic" because not every cell is drawn. The run ends SIGNOFF PASS, with every row met and each of the three planted faults refused by its row or check.
+Every figure below is from `signoff run signoff/hibpump.toml` on commit 7262cd0 (clean clone, .ci/run), with the pump core extracted from its layout and every other block schematic with estimated wire loads, worst over the corners that the row names. signoff's own tables label these figures "schematic" because not every cell is drawn. The run ends SIGNOFF OPEN: every row of the specification is met, each of the four planted faults is refused by its row or check, and the one open item is the project's own power target of 200 uW (below).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| Current mismatch, vctrl 0.35 to 0.75 V | within 2.5% | 0.048% | ff_hot | extracted core |
-| Current mismatch, mean and 3 sigma of 40 samples at 1.08 V | within 6% | -2.40% | tt | extracted core |
-| Current mismatch, vctrl 0.3 to 0.8 V (stretch) | within 1.5% | 0.054% | ff_hot | extracted core |
-| Static phase offset, vctrl 0.55 V | within 20 ps | 5.0 ps | ss_cold | extracted core |
-| vctrl ripple at the offset skew | at most 3 mV | 1.49 mV | ss_cold | extracted core |
+| Current mismatch, vctrl 0.35 to 0.75 V | within 2.5% | 0.039% | ff_hot | extracted core |
+| Current mismatch, mean and 3 sigma of 40 samples at 1.08 V | within 6% | -2.87% | tt | extracted core |
+| Current mismatch, vctrl 0.3 to 0.8 V (stretch) | within 1.5% | 0.045% | ff_hot | extracted core |
+| Static phase offset, vctrl 0.55 V | within 20 ps | 6.3 ps | ss_hot | extracted core |
+| vctrl ripple at the offset skew | at most 3 mV | 0.93 mV | ss_cold | extracted core |
 | Reversals of charge from -2 to +2 ns | 0 | 0 | all | extracted core |
-| Least gain of a 10 ps step within 100 ps | at least 50% | 69.0% | ff_hot | extracted core |
-| Power at lock, 1.2 V, 27 C | at most 300 uW | 293.7 uW | tt | extracted core |
-| Pump current at 1 ns either way, tt | 36 to 44 uA | 40.6 to 41.1 uA | tt | extracted core |
-| Pump current at 1 ns either way | 34 to 46 uA | 39.4 to 41.9 uA | all | extracted core |
-| Replica loop phase margin | at least 45 degrees | 54.1 degrees | ff_cold | extracted core |
-| Dump buffer loop phase margin | at least 45 degrees | 65.0 degrees | ff_cold | extracted core |
-| Pump-up from 0 V to 0.35 V | at most 400 ns | 352.3 ns | ss_hot | extracted core |
-| Pump-up in 10 samples at tt and ss_cold | at most 400 ns | 374.1 ns | ss_cold | extracted core |
-| Model agreement with the transistors | within 5% | 4.20% | ss_hot | model against extracted core |
+| Least gain of a 10 ps step within 100 ps | at least 50% | 73.2% | ss_hot | extracted core |
+| Power at lock, 1.2 V, 27 C | at most 300 uW | 208.0 uW | tt | extracted core |
+| Pump current at 1 ns either way, tt | 36 to 44 uA | 41.4 to 41.7 uA | tt | extracted core |
+| Pump current at 1 ns either way | 34 to 46 uA | 40.8 to 42.0 uA | all | extracted core |
+| Replica loop phase margin | at least 45 degrees | 53.9 degrees | ff_cold | extracted core |
+| Dump buffer loop phase margin | at least 45 degrees | 69.3 degrees | ff_cold | extracted core |
+| Pump-up from 0 V to 0.35 V | at most 400 ns | 358.4 ns | ss_hot | extracted core |
+| Pump-up in 10 samples at tt and ss_cold | at most 400 ns | 375.3 ns | ss_cold | extracted core |
+| Model agreement with the transistors | within 5% | 2.57% | ss_hot | model against extracted core |
 
-The steering switches were changed after that run, and the static offset over the control range has its own row now. The figures of the change are in the design notes.
+The power figure counts the vdd supply alone, averaged over ten periods from 1 us, when the replica loop has settled. The 10 uA reference at ibias comes from the bench and draws another 12 uW at 1.2 V, which the figure leaves out.
 
-The power figure counts the vdd supply alone. The 10 uA reference at ibias comes from the bench and draws another 12 uW at 1.2 V, which the figure leaves out.
+The project's own rows, from the same run:
 
-The project's own rows, from the same run: recovery of 1 ns pulses after a 15 ns pulse within -3.7 to +3.5% (limit 5%), single pulses in a free filter within -2.8 to +0.7% of the held charge (5%), the start-up device at most 3.3e-5 nA during those runs (10 nA) and at most 8.6 pA over vctrl 0.3 to 0.8 V (1000 pA), dump within 42.6 mV of vctrl during one-sided 10 ns pulses (50 mV), 1.992 to 2.050 pF of shunt capacitance at vctrl at tt (1.9 to 2.1 pF), and the pump measurement's known answer of 40 uA read as 39.86 to 39.90 uA. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the core alone gives a mismatch within 0.003% with an exact replica loop. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core) gives a mean and 3 sigma of -2.39 to +2.39%, and `make crossings` met every row at the eight crossing corners (design notes).
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Static phase offset, vctrl held at 0.35, 0.45, 0.65 and 0.75 V | within 20 ps (target 10 ps) | 9.3 ps | ff_hot, 0.35 V |
+| Power at lock (design target) | at most 200 uW | 208.0 uW, open | tt |
+| Supply current with en low, clocks running | at most 2 uA | 0.87 uA | ff_hot |
+| vctrl and C1 2 us after en falls from 0.55 V | within 20 mV | 0.07 mV | ss_hot |
+| Wake from en to vctrl 0.35 V | at most 500 ns | 405.3 ns | ss_cold |
+| Wake in 10 samples at tt and ss_cold | at most 500 ns | 444.1 ns | ss_cold |
+| 1 ns pulses after a 15 ns pulse, against the DC current | within 5% | -2.9% | ff_cold |
+| Single pulses in a free filter, against the held charge | within 5% | -2.1% | ff_cold |
+| Start-up device during those runs | at most 10 nA | 3.3e-5 nA | ff_hot |
+| Start-up device over vctrl 0.3 to 0.8 V | at most 1000 pA | 2.4 pA | ff_hot |
+| dump less vctrl in one-sided 10 ns pulses | at most 50 mV | 40.5 mV | ff_cold |
+| Shunt capacitance at vctrl, tt | 1.9 to 2.1 pF | 1.968 to 2.013 pF | tt |
+| Known answer of the pump measurement, 40 uA | 39.6 to 40.4 uA | 39.86 to 39.90 uA | all |
 
-The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending, the list of open items, is empty.
+The power target of 200 uW at tt is missed after three recorded attempts on the dump buffer (design notes, Power at lock) and stands in signoff/pending with its figure. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the planted layout fault refused. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core, commit 7262cd0) gives a mean and 3 sigma of -2.61 to +2.42%. The crossings of the final circuit are recorded in the design notes.
+
+The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending holds the power target and the cells that are not drawn yet (pfd, pump_bias, loop_filter and the top level).
 
 ## Operation
 
@@ -51,9 +67,9 @@ The PFD is two resettable flops with D tied high and an AND reset whose delay co
 
 The pump core keeps its UP (PMOS) and DN (NMOS) sources on at all times and steers their currents at the drains, either into vctrl or into a dump node that a buffer holds at vctrl. A source node never floats, so no gate charge is dumped into vctrl when a switch opens. UP steers with PMOS switches and DN with NMOS switches. The UP drain sits above vctrl by the switch drop and the DN drain below it, so a larger drop raises the switch's own gate drive, and each switch stays in one regime over the whole control range. Transmission gates handed over between their halves at different vctrl on the two sides, which moved the static offset by up to 20 ps between neighbouring levels at the ss corners (design notes). Each PFD output is squared by an inverter pair and then split into an inverter and an always-on transmission gate, followed by a pair of equal inverters, so the UP and DN drivers are identical. The transmission gate is kept small on purpose, so the complement lags by about 24 ps at tt, and the split inverter trims that lag. Each switch to vctrl carries a compensating device of half its width, driven from the complementary node that feeds its own switch's driver, which cancels its charge injection and clock feed-through on the same edge.
 
-The sources are long-channel unit devices, four for 40 uA against one of 10 uA. The 10 uA at ibias sets vbn through an NMOS diode unit. A replica branch of one PMOS and one NMOS unit, each behind an always-on unit switch, meets at node R. The replica ota drives vbp until R equals the loop filter's C1 node, which equals vctrl at lock and moves at most a few mV/ns, so the loop never has to follow a pump pulse. R is tied to C1 through 25 kOhm and a 5 pF blocking capacitor, so a move of C1 is carried to R without any help from vbp, and 2 pF on vbp makes it the dominant pole. A start-up device pulls vbp down while the UP current is below about a third of its nominal value, which can only happen near vctrl = 0 V, so the loop always pumps up from a discharged filter.
+The sources are long-channel unit devices, four for 40 uA against one of 10 uA. The 10 uA at ibias sets vbn through an NMOS diode unit. A replica branch of one PMOS and one NMOS unit, each behind an always-on unit switch, meets at node R. The replica ota drives vbp until R equals the loop filter's C1 node, which equals vctrl at lock and moves at most a few mV/ns, so the loop never has to follow a pump pulse. R is tied to C1 through 25 kOhm and a 5 pF blocking capacitor, so a move of C1 is carried to R without any help from vbp, and 2 pF on vbp makes it the dominant pole. A start-up device pulls vbp down while the UP current is below about 30% of its nominal value, which can only happen near vctrl = 0 V, so the loop always pumps up from a discharged filter.
 
-The dump buffer is an ota driving a common-source NMOS sink and a PMOS source in push-pull. A copy of the sink current is taken out of the source's mirror, so the source turns down as the sink turns up, and the buffer sinks or sources the full 40 uA of one side while the other is steered to vctrl, with 61 uA in each half at rest. Each ota has a bias line of its own.
+The dump buffer is an ota driving a wide common-source NMOS sink and a PMOS source in push-pull. A twentieth of the sink current is taken out of the 3 uA that feeds the source's diode, and the source is about 107 times that diode, so both halves rest at about 50 uA and the source can reach about 300 uA as the sink turns down. A clamp keeps the source gate from rising to vdd in a long sinking pulse, so the source comes back within a few ns. The buffer sinks or sources the full 40 uA of one side while the other is steered to vctrl. Each ota has a bias line of its own.
 
 With en low the PFD holds its reset and gates ref and fb at its inputs, and pump_bias turns off every bias leg but the input diode, holds the start-up device off and discharges vctrl and C1 to vss. The bench current keeps vbn at its level through power-down, so the bias restarts at once when en rises and the pump charges the filter from 0 V.
 

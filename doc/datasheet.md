@@ -81,7 +81,7 @@ The rows are judged at the five corners of the specification, except where the r
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 | ff_hot | ff | 1.32 V | 105 C | bcs |
 
-The power figure counts the vdd supply alone, at zero phase error with the filter started at vctrl 0.55 V. It includes the PFD, the drivers, both sources, the replica loop, the dump buffer and the bias. It leaves out the 10 uA reference at ibias, which draws another 12 uW at 1.2 V from the bench supply, and the clock buffers of the testbench.
+The power figure counts the vdd supply alone, at zero phase error with the filter started at vctrl 0.55 V, averaged over ten periods from 1 us, when the replica loop has settled after the supply ramp. It includes the PFD, the drivers, both sources, the replica loop, the dump buffer and the bias. It leaves out the 10 uA reference at ibias, which draws another 12 uW at 1.2 V from the bench supply, and the clock buffers of the testbench.
 
 The supply current of each consumer at rest comes from an operating point of pump_core and pump_bias (both schematic) at tt, with up and dn low, en high and vctrl held at 0.55 V (hand run of the netlists of this commit). The PFD and the drivers draw only leakage at rest, and their switching current comes on top at lock.
 
@@ -100,41 +100,47 @@ The dump output stage holds its source at a rest current of 49.6 uA, with I_B, t
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of commit f1285c3 on a clean clone (.ci/run), which ends SIGNOFF PASS. In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
+Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of commit 7262cd0 on a clean clone (.ci/run), which ends SIGNOFF OPEN with every row of the specification met and only the project's power target open. In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| mismatch | UP/DN current mismatch at DC, worst over vctrl 0.35 to 0.75 V (%) | -2.5 to 2.5 | 0.027 | 0.030 | 0.032 | 0.034 | 0.048 | extracted |
-| mismatch_wide | the same over vctrl 0.3 to 0.8 V, stretch (%) | -1.5 to 1.5 | 0.028 | 0.030 | 0.032 | 0.034 | 0.054 | extracted |
-| spo | static phase offset, vctrl held at 0.55 V (ps) | -20 to 20 | 0.11 | 5.02 | 2.80 | 1.29 | 3.39 | extracted |
-| ripple | peak vctrl ripple at the offset skew, in the loop filter (mV) | at most 3 | 1.186 | 1.486 | 1.060 | 1.256 | 0.989 | extracted |
+| mismatch | UP/DN current mismatch at DC, worst over vctrl 0.35 to 0.75 V (%) | -2.5 to 2.5 | 0.024 | 0.010 | 0.019 | 0.031 | 0.039 | extracted |
+| mismatch_wide | the same over vctrl 0.3 to 0.8 V, stretch (%) | -1.5 to 1.5 | 0.025 | 0.010 | 0.024 | 0.031 | 0.045 | extracted |
+| spo | static phase offset, vctrl held at 0.55 V (ps) | -20 to 20 | 5.97 | 2.57 | 6.33 | 5.13 | 5.33 | extracted |
+| spo_range | the same at vctrl 0.35 / 0.45 / 0.65 / 0.75 V (ps) | -20 to 20 | 7.59 / 6.98 / 3.25 / 0.82 | -1.97 / 0.67 / -0.50 / -2.79 | 5.16 / 7.01 / 0.17 / -2.06 | 7.53 / 6.43 / 2.02 / 0.83 | 9.30 / 7.51 / 2.90 / 0.99 | extracted |
+| ripple | peak vctrl ripple at the offset skew, in the loop filter (mV) | at most 3 | 0.761 | 0.929 | 0.874 | 0.723 | 0.678 | extracted |
 | monotonic | steps of phase error from -2 to +2 ns where the net charge does not rise | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| dead_zone | least charge gain of a 10 ps step within 100 ps of zero, against the gain at 1 ns (%) | at least 50 | 82.6 | 83.9 | 97.7 | 74.6 | 69.0 | extracted |
-| power | supply power at lock (uW) | at most 300 | 293.67 | | | | | extracted |
-| function_typical | pump current at +1 ns / -1 ns of phase error, in the loop filter (uA) | 36 to 44 | 41.06 / 40.60 | | | | | extracted |
-| function | the same at every corner (uA) | 34 to 46 | 41.06 / 40.60 | 40.69 / 40.98 | 41.81 / 41.88 | 40.01 / 39.41 | 40.65 / 40.66 | extracted |
-| stability_replica | phase margin of the replica loop, worst of vctrl 0.35, 0.55 and 0.75 V (degrees) | at least 45 | 58.01 | 57.38 | 59.94 | 54.13 | 55.64 | extracted |
-| stability_buffer | phase margin of the dump buffer loop, the same vctrl points (degrees) | at least 45 | 75.89 | 84.38 | 80.38 | 64.98 | 68.94 | extracted |
-| model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | 2.427 | 1.713 | 4.202 | 1.463 | 1.504 | model against extracted |
-| startup | pump-up from a discharged filter to vctrl 0.35 V (ns) | at most 400 | 275.5 | 338.2 | 352.3 | 222.3 | 240.7 | extracted |
-| startup_off | current of the start-up device over vctrl 0.3 to 0.8 V (pA) | at most 1000 | 1e-05 | 2.1e-12 | 0.0046 | 9.4e-08 | 8.62 | extracted |
-| step_recovery | charge of 1 ns pulses after a 15 ns pulse, against 1 ns times the DC current (%) | -5 to 5 | -2.41 | -2.00 | -2.01 | -3.73 | 3.54 | extracted |
-| startup_quiet | largest start-up device current during the pulse runs (nA) | at most 10 | 3.7e-10 | 8.3e-17 | 1.1e-07 | 1e-12 | 3.3e-05 | extracted |
-| free_gain | charge of single 0.5 to 4 ns pulses in a free filter, against vctrl held (%) | -5 to 5 | -1.99 | 0.74 | 0.56 | -2.81 | -1.65 | extracted |
-| dump_hold | largest dump to vctrl difference in one-sided 10 ns pulses (mV) | at most 50 | 28.65 | 25.38 | 39.87 | 37.23 | 42.55 | extracted |
-| shunt_cap | shunt capacitance at vctrl from 5 to 20 MHz, lowest and highest (pF) | 1.9 to 2.1 | 1.992 to 2.050 | | | | | extracted |
-| pump_measure | known answer of the pump bench's charge measurement, 40 uA for 1 ns a period (uA) | 39.6 to 40.4 | 39.876 to 39.879 | 39.887 to 39.896 | 39.889 to 39.899 | 39.858 to 39.863 | 39.856 to 39.870 | schematic |
+| dead_zone | least charge gain of a 10 ps step within 100 ps of zero, against the gain at 1 ns (%) | at least 50 | 89.9 | 77.8 | 73.2 | 91.9 | 89.2 | extracted |
+| power | supply power at lock (uW) | at most 300 | 208.00 | | | | | extracted |
+| power_margin | the same against the design target (uW) | at most 200 | 208.00, open | | | | | extracted |
+| function_typical | pump current at +1 ns / -1 ns of phase error, in the loop filter (uA) | 36 to 44 | 41.38 / 41.73 | | | | | extracted |
+| function | the same at every corner (uA) | 34 to 46 | 41.38 / 41.73 | 40.82 / 40.87 | 41.54 / 42.00 | 41.08 / 41.35 | 41.29 / 41.67 | extracted |
+| stability_replica | phase margin of the replica loop, worst of vctrl 0.35, 0.55 and 0.75 V (degrees) | at least 45 | 58.17 | 57.46 | 59.45 | 53.85 | 55.71 | extracted |
+| stability_buffer | phase margin of the dump buffer loop, the same vctrl points (degrees) | at least 45 | 79.76 | 86.03 | 83.70 | 69.27 | 71.43 | extracted |
+| model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | 1.730 | 1.486 | 2.567 | 1.339 | 1.004 | model against extracted |
+| startup | pump-up from a discharged filter to vctrl 0.35 V (ns) | at most 400 | 292.5 | 341.3 | 358.4 | 230.2 | 250.9 | extracted |
+| startup_off | current of the start-up device over vctrl 0.3 to 0.8 V (pA) | at most 1000 | 1.7e-05 | 1.9e-12 | 0.012 | 1.9e-08 | 2.36 | extracted |
+| step_recovery | charge of 1 ns pulses after a 15 ns pulse, against 1 ns times the DC current (%) | -5 to 5 | -1.90 | -1.49 | 1.73 | -2.91 | 2.81 | extracted |
+| startup_quiet | largest start-up device current during the pulse runs (nA) | at most 10 | 3.5e-10 | 8.2e-17 | 1.0e-07 | 9.5e-13 | 3.3e-05 | extracted |
+| free_gain | charge of single 0.5 to 4 ns pulses in a free filter, against vctrl held (%) | -5 to 5 | -1.08 | 1.04 | 0.53 | -2.06 | -1.04 | extracted |
+| dump_hold | largest dump to vctrl difference in one-sided 10 ns pulses (mV) | at most 50 | 39.26 | 37.36 | 31.34 | 40.50 | 38.79 | extracted |
+| shunt_cap | shunt capacitance at vctrl from 5 to 20 MHz, lowest and highest (pF) | 1.9 to 2.1 | 1.968 to 2.013 | | | | | extracted |
+| pump_measure | known answer of the pump bench's charge measurement, 40 uA for 1 ns a period (uA) | 39.6 to 40.4 | 39.876 to 39.878 | 39.887 to 39.899 | 39.889 to 39.899 | 39.856 to 39.864 | 39.856 to 39.870 | schematic |
+| pd_current | supply current with en low and both clocks running (uA) | at most 2 | 0.020 | 0.0010 | 0.051 | 0.027 | 0.874 | extracted |
+| pd_level_vctrl / pd_level_c1 | vctrl and C1 2 us after en falls from lock at 0.55 V (mV) | -20 to 20 | 0.0006 / 0.0025 | 0.011 / 0.028 | 0.029 / 0.071 | 0.0008 / 0.0005 | 0.0044 / 0.0023 | extracted |
+| wake | en rising to vctrl 0.35 V from a discharged filter, ref running, fb absent (ns) | at most 500 | 150.9 | 405.3 | 310.6 | 96.8 | 102.3 | extracted |
 
-The power, function_typical and shunt_cap rows are judged at tt alone, as the specification states. The rows from startup_off down are the project's own rows. They check the start-up device, the replica loop and dump buffer repairs made after the review of the first cut, the shunt capacitance and the pump bench's measurement, on the same circuit.
+The power, power_margin, function_typical and shunt_cap rows are judged at tt alone, as the specification states or as the design target is set. The rows from spo_range on that the specification does not name are the project's own rows. They check the offset over the control range, the power target, the start-up device, the replica loop and dump buffer repairs made after the review of the first cut, the shunt capacitance, the pump bench's measurement and the power-down input, on the same circuit. The power target of 200 uW is missed after three recorded attempts (design notes, Power at lock) and stands in signoff/pending.
 
-Two rows are judged on mismatch samples, with fixed seeds, in the same run:
+Three rows are judged on mismatch samples, with fixed seeds, in the same run:
 
 | Row | Figure | Limit | Result | Netlist |
 |---|---|---|---|---|
-| mismatch_mc | UP/DN mismatch at vctrl 0.55 V, mean and 3 sigma of 40 samples at tt, 1.08 V | -6 to 6% | -2.40 to +2.31% (mean -0.04%, 3 sigma 2.36%) | extracted |
-| startup_mc | pump-up to 0.35 V in each of 10 samples at tt and at ss_cold | at most 400 ns | 250.0 to 295.1 ns at tt, 281.7 to 374.1 ns at ss_cold | extracted |
+| mismatch_mc | UP/DN mismatch at vctrl 0.55 V, mean and 3 sigma of 40 samples at tt, 1.08 V | -6 to 6% | -2.87 to +2.46% (mean -0.21%, 3 sigma 2.66%) | extracted |
+| startup_mc | pump-up to 0.35 V in each of 10 samples at tt and at ss_cold | at most 400 ns | 268.9 to 316.9 ns at tt, 307.9 to 375.3 ns at ss_cold | extracted |
+| wake_mc | wake from power-down to 0.35 V in each of 10 samples at tt and at ss_cold | at most 500 ns | 136.7 to 162.5 ns at tt, 360.3 to 444.1 ns at ss_cold | extracted |
 
-Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of commit f1285c3, the circuit of the run under Results. At vctrl 0.55 V the samples spread from -2.29 to +2.39%, with a mean of -0.002% and a 3 sigma of 2.39% (sample standard deviation 0.80%). Mean and 3 sigma run from -2.39 to +2.39%, against the 6% limit of the 40-sample row. The nominal circuit at that supply gives 0.030% over 0.35 to 0.75 V.
+Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of commit 7262cd0, the circuit of the run under Results. At vctrl 0.55 V the samples spread from -2.36 to +2.58%, with a sample standard deviation of 0.84%. Mean and 3 sigma run from -2.61 to +2.42%, against the 6% limit of the 40-sample row.
 
 ## Curves
 
@@ -146,11 +152,11 @@ Every curve below was drawn by `make plots` from the run named under Results and
 
 ![Net charge per cycle near zero phase error](charge_zoom.png)
 
-*The same sweep within 100 ps of zero phase error (qsweep bench, extracted core). The charge rises at every 10 ps step at every corner, and the least gain of a step is 69% of the gain at 1 ns (ff_hot). The model's charge from the model bench of the same run is drawn dashed.*
+*The same sweep within 100 ps of zero phase error (qsweep bench, extracted core). The charge rises at every 10 ps step at every corner, and the least gain of a step is 73% of the gain at 1 ns (ss_hot). The model's charge from the model bench of the same run, at 20 ps steps, is drawn dashed.*
 
 ![UP and DN currents against vctrl](pump_currents.png)
 
-*UP current (lines) and DN current (circles) at DC with both switches held on, against vctrl at the five corners (dc_mismatch bench, extracted core). The dotted lines mark the control range of 0.35 to 0.75 V. The two currents follow each other because the replica loop sets the UP source from the DN side at every vctrl. The step in the ss_cold currents near 0.7 V appears on both sides, so the mismatch stays small there.*
+*UP current (lines) and DN current (circles) at DC with both switches held on, against vctrl at the five corners (dc_mismatch bench, extracted core). The dotted lines mark the control range of 0.35 to 0.75 V. The two currents follow each other because the replica loop sets the UP source from the DN side at every vctrl.*
 
 ![UP/DN mismatch against vctrl](pump_mismatch.png)
 
@@ -166,7 +172,7 @@ Every curve below was drawn by `make plots` from the run named under Results and
 
 ![vctrl at one reference edge](ripple_edge.png)
 
-*The same runs around one reference edge (ripple bench, extracted core). The disturbance is over within about 1.5 ns of the source edge.*
+*The same runs around one reference edge (ripple bench, extracted core).*
 
 ![Pump-up from a discharged filter](startup.png)
 
@@ -174,34 +180,35 @@ Every curve below was drawn by `make plots` from the run named under Results and
 
 ## Model
 
-model/hibpump.sv is a real-number SystemVerilog model of the whole block for loop simulations in Icarus (`iverilog -g2012`). Its ports are those of the block: vdd, vss and ibias as reals, ref and fb as logic, and vctrl as a real. It reads its parameters from the file that `+params=FILE` names, one "name value" line each, and stops on a missing, repeated, unknown or non-numeric entry. The model bench (`signoff sim signoff/hibpump.toml model --corner C`) measures every parameter on the transistors at its corner and writes such a file, model_params.txt, into its run folder.
+model/hibpump.sv is a real-number SystemVerilog model of the whole block for loop simulations in Icarus (`iverilog -g2012`). Its ports are those of the block: vdd, vss and ibias as reals, ref, fb and en as logic, and vctrl as a real. It reads its parameters from the file that `+params=FILE` names, one "name value" line each, and stops on a missing, repeated, unknown or non-numeric entry. The model bench (`signoff sim signoff/hibpump.toml model --corner C`) measures every parameter on the transistors at its corner and writes such a file, model_params.txt, into its run folder.
 
 - PFD: two flops with D high. A rising edge sets its flop clk_q later. The flop clocked second takes up to clk_q_trail, growing linearly with the skew over clk_q_ramp, because its state drives the reset gate against an input that is already high. Both clear reset_ps after both are set, and each re-arms as the transistor PFD does, so an edge during reset is lost and any power-up state recovers.
 - Pump: UP and DN currents are tables at vctrl 0.30 to 0.80 V in 50 mV steps, linear between points and scaled by ibias over 10 uA. There is no current below a supply of 0.9 V. Each side's switch closes up_on or dn_on after its state rises and opens up_off or dn_off after it falls. residue_fc enters vctrl at each reset and stands for the injection and feed-through of a pulse pair.
-- Drains and dump: an open side's drain sits at dump, a node with capacitance c_dump that the buffer pulls towards vctrl with time constant tau_dump and that the closed side's missing current charges. As a side closes, its drain and the overlap of the two paths share c_on (vctrl - dump) with vctrl. While it conducts, its drain follows vctrl with c_drain, and as it opens, the overlap takes c_off (vctrl - dump). With vctrl held and dump at vctrl these terms vanish, and in a free filter at tt they take 1.3 to 4.0 fC from a pulse of 0.5 to 2 ns (hand runs on the extracted core, design notes).
+- Drains and dump: an open side's drain sits at dump, a node with capacitance c_dump that the buffer pulls towards vctrl with time constant tau_dump and that the closed side's missing current charges. As a side closes, its drain and the overlap of the two paths share c_on (vctrl - dump) with vctrl. While it conducts, its drain follows vctrl with c_drain, and as it opens, the overlap takes c_off (vctrl - dump). With vctrl held and dump at vctrl these terms vanish.
 - Loop filter: R, C1, and C2 with the VCO load Cvco, as two state equations solved exactly between events.
+- Power-down: with en low the PFD is held in reset and ignores its inputs, the pump carries no current, and vctrl and C1 decay to vss with the time constants pd_tau_vctrl and pd_tau_c1, each the time that its node takes on the transistors to fall to 1/e of its lock level. After en rises the PFD re-arms as after a reset and the pump stays silent for wake_ps. The bench fits wake_ps so that the model's time from en to vctrl 0.35 V, from the level that the discharge left, with ref running and fb absent, equals the transistors'. The model thus gives the wake time, not the shape of the transistors' start.
 
 The model bench at each corner of the run named under Results gave these parameters (model_params.txt of the model bench, extracted core). The current tables are given at 0.55 V only.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| iup_ua_550 / idn_ua_550 (uA) | 41.74 / 41.73 | 39.83 / 39.83 | 40.76 / 40.75 | 42.56 / 42.55 | 42.35 / 42.33 |
-| clk_q_ps / clk_q_trail_ps | 258.9 / 277.3 | 422.9 / 455.3 | 421.7 / 450.1 | 166.2 / 178.0 | 180.5 / 191.9 |
-| clk_q_ramp_ps | 96.6 | 129.9 | 143.9 | 64.7 | 73.7 |
-| reset_ps | 207.1 | 297.6 | 276.6 | 163.2 | 162.4 |
-| up_on_ps / up_off_ps | 148.4 / 140.4 | 245.0 / 235.1 | 206.3 / 201.8 | 141.1 / 132.8 | 96.9 / 89.0 |
-| dn_on_ps / dn_off_ps | 154.4 / 145.4 | 254.5 / 249.8 | 212.7 / 208.7 | 132.1 / 126.1 | 93.9 / 92.5 |
-| residue_fc | -0.239 | 0.030 | -0.068 | 0.332 | -0.050 |
-| c_dump_pf / tau_dump_ps | 5.60 / 6495 | 5.98 / 5496 | 6.25 / 8207 | 5.14 / 4251 | 5.26 / 7645 |
-| c_on_up_ff / c_on_dn_ff | 76.0 / 43.9 | 14.1 / 8.1 | 38.8 / 28.5 | 67.8 / 50.8 | 65.0 / 52.3 |
-| c_drain_up_ff / c_drain_dn_ff | 77.4 / 46.8 | 14.4 / 9.7 | 44.5 / 42.1 | 80.7 / 52.5 | 75.1 / 54.8 |
-| c_off_up_ff / c_off_dn_ff | 6.30 / 4.32 | 1.02 / 0.74 | 3.08 / 2.72 | 5.65 / 5.00 | 5.18 / 4.94 |
+| iup_ua_550 / idn_ua_550 (uA) | 41.67 / 41.67 | 39.82 / 39.82 | 40.60 / 40.60 | 42.54 / 42.53 | 42.31 / 42.30 |
+| clk_q_ps / clk_q_trail_ps | 336.6 / 355.0 | 547.5 / 580.1 | 547.9 / 575.0 | 217.3 / 229.3 | 236.4 / 247.8 |
+| clk_q_ramp_ps | 97.5 | 129.1 | 144.8 | 64.2 | 74.0 |
+| reset_ps | 208.1 | 299.1 | 278.7 | 163.8 | 162.4 |
+| up_on_ps / up_off_ps | 155.4 / 148.3 | 247.4 / 245.1 | 210.7 / 202.7 | 125.4 / 122.1 | 104.5 / 93.5 |
+| dn_on_ps / dn_off_ps | 157.7 / 155.5 | 254.7 / 255.3 | 216.0 / 212.6 | 124.2 / 119.0 | 104.1 / 100.9 |
+| residue_fc | -0.153 | 0.025 | -0.209 | -0.399 | 0.064 |
+| c_dump_pf / tau_dump_ps | 5.32 / 5814 | 6.01 / 4813 | 5.92 / 8620 | 5.11 / 4289 | 4.95 / 7583 |
+| c_on_up_ff / c_on_dn_ff | 15.0 / 30.4 | 7.4 / 5.3 | 15.4 / 11.9 | 15.0 / 39.4 | 31.6 / 39.8 |
+| c_drain_up_ff / c_drain_dn_ff | 29.2 / 25.1 | 11.4 / 3.1 | 26.8 / 7.1 | 33.7 / 39.6 | 46.2 / 40.5 |
+| c_off_up_ff / c_off_dn_ff | 0.78 / 1.71 | 0.40 / 0.31 | 0.80 / 0.64 | 0.82 / 2.26 | 1.62 / 2.03 |
 | r_ohm | 10000 | 10890 | 11160 | 8926 | 9142 |
-| c1_pf / c2_pf / cvco_pf | 20.05 / 2.023 / 0.067 | 22.06 / 2.236 / 0.067 | 22.05 / 2.240 / 0.066 | 18.06 / 1.821 / 0.068 | 18.05 / 1.842 / 0.067 |
+| c1_pf / c2_pf / cvco_pf | 20.05 / 1.992 / 0.067 | 22.06 / 2.182 / 0.067 | 22.06 / 2.190 / 0.066 | 18.06 / 1.795 / 0.068 | 18.06 / 1.810 / 0.067 |
+| pd_tau_vctrl_ps / pd_tau_c1_ps | 27428 / 100184 | 66010 / 164104 | 73663 / 174451 | 14182 / 64655 | 20670 / 78422 |
+| wake_ps | 106107 | 345109 | 252207 | 52196 | 59760 |
 
-The drain terms are smallest at ss_cold, where the switches conduct least at vctrl 0.55 V and 1.08 V, so the drains move least within the bench's windows.
-
-The row model_agreement compares the model with the transistors over the held charge per cycle from -2 to +2 ns and over single pulses of 0.5, 1 and 2 ns of either sign in a free filter. The gap is largest at ss_hot (4.20%, a free 2 ns DN pulse), where the model's charge is 1.0 to 1.6 fC short on both sides of zero. There the lagging side's pulse, which lasts only the reset, delivers 17 to 25 ps of current less than the long-pulse delays give, and the model has no term for it. Outside sign-off, `make model_linearity` (charge per cycle at 1 ps steps) and `make model_loop` (a closed loop with a behavioural VCO of 200 MHz/V and a divider of 10) run the model; the design notes give their results.
+The row model_agreement compares the model with the transistors over the held charge per cycle from -2 to +2 ns (200 ps steps, 20 ps within 100 ps of zero) and over single pulses of 0.5, 1 and 2 ns of either sign in a free filter. The gap is largest at ss_hot (2.57%, a free 0.5 ns UP pulse), where the model's charge is short on both signs by 0.4 to 1.1 fC. The lagging side's pulse, which lasts only the reset, delivers 7 ps (UP) and 3 ps (DN) of current less than the long-pulse delays give there, and the model has no term for it. Outside sign-off, `make model_linearity` (charge per cycle at 1 ps steps) and `make model_loop` (a closed loop with a behavioural VCO of 200 MHz/V and a divider of 10) run the model; the design notes give their results, which were not run again on this circuit.
 
 ## Layout
 

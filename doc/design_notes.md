@@ -318,6 +318,8 @@ spo runs at ss_cold_bcs, which has the slowest switch edges against a reset puls
 
 `make mc300` (300 mismatch samples of dc_mismatch at tt, 1.08 V, 27 C, pump core extracted, on the commit with the push-pull dump buffer and before the start-up trim, which leaves the start-up device off in this DC bench): sigma 0.80% at vctrl 0.55 V, mean and 3 sigma -2.39 to +2.39%, worst sample -2.29 to +2.39% at 0.55 V and -2.29 to +2.65% over 0.35 to 0.75 V. The UP current spread is 0.39 uA (sigma) and the DN current 0.26 uA. The 40-sample row of the signoff run read -2.40 to +2.31% on the same extracted core, and the first cut's 300 samples on the schematic read -2.43 to +2.49%. A second run on commit f1285c3, after the start-up trim, gave the same figures at 0.55 V: samples from -2.29 to +2.39%, mean -0.002%, sigma 0.80%, mean and 3 sigma -2.39 to +2.39%.
 
+A third run on commit 7262cd0 (single-type steering switches, low-power dump buffer, power-down circuit), while the signoff run of the same commit ran beside it: sigma 0.84% at vctrl 0.55 V, samples from -2.36 to +2.58%, mean and 3 sigma -2.61 to +2.42%, worst over 0.35 to 0.75 V -2.45 to +2.85%. The UP current spread is 0.39 uA (sigma) and the DN current 0.25 uA. The 40-sample row of the signoff run read -2.87 to +2.46% (mean -0.21%, sigma 0.89%).
+
 ### Model agreement
 
 Each attempt is one run of the model bench at each corner (`signoff sim signoff/hibpump.toml model --corner C --samples 0 -j 1`, extracted core), worst gap between the model's and the transistors' charge as a share of the held charge at 1 ns. Attempt 1 is the bench of commit 1b10637, and its figures are those of its signoff run. Attempts 2 and 3 were made on a branch that was never merged and is no longer in the repository; their figures are the ones noted when they ran. Attempt 4 is commit 46d2276, and its figures are its five `signoff sim` runs.
@@ -334,6 +336,8 @@ Each attempt is one run of the model bench at each corner (`signoff sim signoff/
 - Attempt 2 added the trailing flop's clock-to-state (277.3 against 258.9 ps at tt), blended over the state node's rise (149 ps) so that the charge stays continuous through zero. It mended the held sweep (1.58% at ss_cold, 4.35% at ss_hot), but the free pulses still set the figure.
 - Attempt 3 added a dump node to the model: a first-order node pulled towards vctrl by the buffer (11.6 ns at tt) and loaded by the side steered to it (5.8 pF), with the charge that each side's drain brings from dump on its on and off edges (65.5 and 44.4 fF on, 12.2 and 5.7 fF off at tt), all measured by the bench with dump forced by a bench source. tt met 5% (3.46%) and ff_cold did not (6.83%).
 - Attempt 4 rebuilt attempts 2 and 3 on main and added what they lacked. Two hand runs at tt (extracted core; five pump cores beside one another, vctrl held by sources) showed the cause of the free-pulse gap. A free 0.5 ns UP pulse raised vctrl by 9.6 mV, while dump fell 3.5 mV from the imbalance and the buffer did not answer within the pulse. The leading side's drain follows vctrl while it conducts, which takes 77 fF times the rise (UP at tt, measured with vctrl ramped by 50 mV inside a pulse), and the lagging side's drain brings dump's level when it closes at the reset, which shares 44 fF (DN) times the difference (measured with dump forced 50 mV low). The transistors therefore delivered 1.3, 2.1 and 4.0 fC less than with vctrl held at 0.5, 1 and 2 ns. With vctrl held, dump still sags 12.4 mV during a 2 ns pulse (6.9 mV/ns at first, 41.7 uA into 5.6 pF), and the lagging side shares that sag. The model now has a dump node (c_dump and tau_dump, from two slopes of that sag), the drain charge of each side as it closes, conducts and opens (c_on, c_drain, c_off), and the trailing flop (clk_q_trail, blended over clk_q_ramp, the 10 to 90% rise of the state). The bench measures all of them at each corner in a sixth deck. The on and off delays now take the charge of a whole cycle rather than of a window that closed 1.5 ns after the pulse. The sag lends charge to the dump buffer's input pair at vctrl (a PMOS of 16/2 um) during the pulse, and it comes back over the next 20 to 30 ns: +1.1 fC after a 2 ns pulse with vctrl held (hand run). A held cycle and a settled free pulse carry it, but the window did not. Every corner now meets 5%. The largest gap is at ss_hot (4.20%, a free 2 ns DN pulse). There the model's charge is 1.0 to 1.6 fC short on both sides of zero, because the lagging side's pulse, which lasts only the reset, delivers 17 to 25 ps of current less than the long-pulse delays give (dn_short_extra_ps and up_short_extra_ps, printed by the bench). The model does not have that term.
+
+The signoff run of commit 7262cd0 (single-type steering switches, low-power dump buffer, power-down circuit, the model bench with its decks one after another and the shorter sweep, and the model's en input) read 1.73% at tt, 1.49% at ss_cold, 2.57% at ss_hot, 1.34% at ff_cold and 1.00% at ff_hot, extracted core. The ss_hot gap is still the lagging side's short pulse, now 7 ps (UP) and 3 ps (DN) short of the long-pulse delays. The model's fault (replica ota on vctrl) was refused by the row in the same run.
 
 ### Charge per cycle at 1 ps steps
 
