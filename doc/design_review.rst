@@ -126,7 +126,7 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - medium
      - The model bench ran three decks side by side, so ``-j 8`` put up to 18 simulations on 8 cores, single runs took up to 361 s and CI 22 min 45 s.
      - Every command bench runs its decks one after another. The model bench takes a coarser held sweep, closer free pulses and a smaller edges deck (design notes).
-     - Clean-clone CI of this commit (see README and design notes for its time and its longest runs).
+     - Clean-clone CI of commit 7262cd0: 36 min 55 s, longest single run qsweep at ff_cold (307 s), model bench at most 277 s. Both targets (25 min, 5 min) are missed and stand in signoff/pending.
    * - N2
      - medium
      - The first budget left 40 uA for the dump buffer, both otas and their bias, less than the otas, bias lines and sense alone took.

@@ -208,7 +208,7 @@ Plain ngspice decks of the signoff netlists at tt, with the pump core extracted,
 
 **Glitches in the driver bench.** The current in the vctrl source crosses 20 uA three to five times in each 1 ns pulse, because of the switching spikes, so a width timed at half current was undefined. core_drive now times each pulse by its charge divided by the current on the flat top of a 5 ns pulse.
 
-**Model bench over five minutes.** The model bench ran its held sweep in the background beside its other decks, so a signoff run with `-j 8` put up to 18 simulations on 8 cores, and single runs took up to 322 s. Run one after another, its decks took 6 min 18 s at tt on a loaded machine (held sweep 158 s, edges 64 s, free pulses 58 s, dump 54 s, tables 9 s, power-down 3 s). A longer maximum step was tried first on the held sweep (hand runs of its deck at tt): 200, 300 and 500 ps moved single cycles by up to 0.23, 0.31 and 0.18 fC and saved only 16 to 25% of the run, so the step stays at 100 ps. We cut the decks in three ways instead. The held sweep takes 200 ps steps, and 20 ps steps within 100 ps of zero, with only zero and the whole ns held two cycles (39 cycles against 87). The free pulses come six periods apart instead of ten, because their charge is taken from both filter nodes: at tt the transistor charges of the six pulses moved by at most 0.03 fC. The edges deck drops the whole block and keeps the PFD with its two one-sided pumps, and the residue is taken from the held sweep at zero skew. The bench then took 4 min 32 s at tt and 4 min 27 s at ss_hot on the same machine, with model_agreement 2.64% and 3.56% (`signoff sim`, extracted core before the single-type steering).
+**Model bench over five minutes.** The model bench ran its held sweep in the background beside its other decks, so a signoff run with `-j 8` put up to 18 simulations on 8 cores, and single runs took up to 322 s. Run one after another, its decks took 6 min 18 s at tt on a loaded machine (held sweep 158 s, edges 64 s, free pulses 58 s, dump 54 s, tables 9 s, power-down 3 s). A longer maximum step was tried first on the held sweep (hand runs of its deck at tt): 200, 300 and 500 ps moved single cycles by up to 0.23, 0.31 and 0.18 fC and saved only 16 to 25% of the run, so the step stays at 100 ps. We cut the decks in three ways instead. The held sweep takes 200 ps steps, and 20 ps steps within 100 ps of zero, with only zero and the whole ns held two cycles (39 cycles against 87). The free pulses come six periods apart instead of ten, because their charge is taken from both filter nodes: at tt the transistor charges of the six pulses moved by at most 0.03 fC. The edges deck drops the whole block and keeps the PFD with its two one-sided pumps, and the residue is taken from the held sweep at zero skew. The bench then took 4 min 32 s at tt and 4 min 27 s at ss_hot on the same machine, with model_agreement 2.64% and 3.56% (`signoff sim`, extracted core before the single-type steering). In the clean-clone CI run of commit 7262cd0 the model bench took at most 277 s (ff_cold), but the whole of .ci/run took 36 min 55 s against the 25 min target, and qsweep at ff_cold took 307 s against 5 min. The spo bench at 25 held levels and corners took 3754 s of the 10950 s of simulation in the spec check. Both targets stay open in signoff/pending.
 
 **Tables in the wrong folder.** The command benches first ran ngspice from the project's root, so wrdata wrote its tables there and a later run could read an earlier run's file. ngspice now runs in the run's own folder.
 
