@@ -281,6 +281,28 @@ The true-bar imbalance on a drain is 0.016 fF (UP) and 0.019 fF (DN), against th
 
 ### Crossings
 
+`make crossings LONG_JOBS=3` on commit 7262cd0 (single-type steering switches, low-power dump buffer, power-down circuit), pump core extracted and the rest schematic, run niced beside the clean-clone CI run of the same commit. Every row that it ran was met. spo ran with the row spo_range too, so its held levels are given.
+
+| Bench figure | ff_low_hot | ss_high_cold | ss_cold_bcs | ff_hot_wcs | sf_typical | fs_typical | sf_low_cold | fs_low_cold |
+|---|---|---|---|---|---|---|---|---|
+| dc_mismatch mismatch_pct | 0.030 | 0.021 | 0.010 | 0.039 | 0.024 | 0.024 | 0.014 | 0.016 |
+| pfd_reset reset_ps | 205.4 | 229.5 | 276.8 | 196.8 | 212.4 | 227.2 | 249.5 | 269.8 |
+| lf_measure icp_ua | 39.86-39.87 | 39.89-39.90 | 39.87 | 39.88-39.89 | 39.88 | 39.87-39.88 | 39.88 | 39.87-39.88 |
+| stability replica / buffer (deg) | 55.0 / 71.9 | 55.9 / 86.5 | 54.5 / 78.3 | 59.7 / 79.4 | 58.0 / 79.3 | 58.4 / 79.9 | 55.8 / 79.4 | 56.2 / 80.4 |
+| core_startup startup_ns | 266.0 | 309.2 | 300.4 | 281.1 | 295.9 | 285.8 | 295.9 | 283.9 |
+| core_startup startup_leak_pa | 2.4 | 2.3e-12 | 1.3e-12 | 23.4 | 7.5e-5 | 7.8e-6 | 1.6e-9 | 2.4e-11 |
+| core_step step_error_pct | 3.45 | -2.97 | 1.72 | 2.30 | -1.93 | -1.99 | 2.21 | -1.98 |
+| core_step free_gain_pct | -1.03 | -1.24 | 1.18 | -0.75 | -0.72 | -1.34 | 1.06 | 1.17 |
+| core_step startup_peak_na | 3.1e-5 | 8.3e-17 | 8.2e-17 | 3.2e-5 | 2.1e-9 | 6.1e-11 | 8.6e-14 | 8.3e-16 |
+| dump_hold dump_error_mv | 35.1 | 42.7 | 37.4 | 35.4 | 34.6 | 42.6 | 33.5 | 39.6 |
+| power_down pd_current_ua | 0.743 | 0.0021 | 0.0015 | 0.873 | 0.020 | 0.026 | 0.0033 | 0.0053 |
+| wake wake_ns | 141.7 | 159.3 | 362.2 | 102.3 | 129.8 | 188.6 | 230.3 | 307.2 |
+| spo offset_ps at 0.35 / 0.45 / 0.55 / 0.65 / 0.75 V | | | 0.20 / 1.61 / 5.00 / 2.40 / -1.94 | | | | | 3.48 / 3.72 / 5.12 / 2.69 / -1.13 |
+
+The run that follows is the record of the earlier circuit.
+
+### Crossings of the circuit before the power-down input
+
 `make crossings LONG_JOBS=3` on commit c452091's circuit (push-pull dump buffer, start-up trip at 30%), with the pump core extracted from its layout and the rest schematic. Every row that it ran was met. The run before the bias repairs (schematic core) also met every row that it ran, without core_step and dump_hold. The first run on the push-pull circuit read 3.9 nA for startup_off at ff_hot_wcs, which the start-up trim mended (entry above). The case stays in the table as the row startup_off at that crossing.
 
 | Bench figure | ff_low_hot | ss_high_cold | ss_cold_bcs | ff_hot_wcs | sf_typical | fs_typical | sf_low_cold | fs_low_cold |
