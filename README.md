@@ -57,7 +57,7 @@ The project's own rows, from the same run:
 | Shunt capacitance at vctrl, tt | 1.9 to 2.1 pF | 1.968 to 2.013 pF | tt |
 | Known answer of the pump measurement, 40 uA | 39.6 to 40.4 uA | 39.86 to 39.90 uA | all |
 
-The power target of 200 uW at tt is missed after three recorded attempts on the dump buffer (design notes, Power at lock) and stands in signoff/pending with its figure. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the planted layout fault refused. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core, commit 7262cd0) gives a mean and 3 sigma of -2.61 to +2.42%. The crossings of the final circuit are recorded in the design notes.
+The power target of 200 uW at tt is missed after three recorded attempts on the dump buffer (design notes, Power at lock) and stands in signoff/pending with its figure. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the planted layout fault refused. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core, commit 7262cd0) gives a mean and 3 sigma of -2.61 to +2.42%. `make crossings` on the same commit met every row that it ran at the eight crossing corners (design notes).
 
 The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending holds the power target, the cells that are not drawn yet (pfd, pump_bias, loop_filter and the top level), and the run-time targets: .ci/run took 36 min 55 s on a clean clone of 7262cd0 against 25 min, and its longest single run (qsweep at ff_cold) 307 s against 5 min.
 
