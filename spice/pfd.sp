@@ -84,24 +84,24 @@ XMrst_p       rst       both_d   vdd       vdd sg13_lv_pmos w=4.0u l=0.13u
 * Both clocks pass a NAND with en, so running clocks stop at the input gates.
 * The enable device sits next to the output, so the clock device's drain
 * rests at vss while en is low.
-XMref_gate_ne ref_gate_b en       ref_gate_s vss sg13_lv_nmos w=1.0u l=0.13u
+XMref_gate_ne ref_gate_b en       ref_gate_s vss sg13_lv_nmos w=1.0u l=0.13u   $ stacked pair as wide as the old edge gate, so the clock edge keeps its speed
 XMref_gate_nc ref_gate_s ref      vss       vss sg13_lv_nmos w=1.0u l=0.13u
-XMref_gate_pe ref_gate_b en       vdd       vdd sg13_lv_pmos w=0.6u l=0.13u
+XMref_gate_pe ref_gate_b en       vdd       vdd sg13_lv_pmos w=0.6u l=0.13u   $ the falling clock edge is not timed, so small
 XMref_gate_pc ref_gate_b ref      vdd       vdd sg13_lv_pmos w=0.6u l=0.13u
 XMref_gated_n ref_gated  ref_gate_b vss     vss sg13_lv_nmos w=0.6u l=0.13u $ drives the four clock gates of the flop
 XMref_gated_p ref_gated  ref_gate_b vdd     vdd sg13_lv_pmos w=1.2u l=0.13u
-XMfb_gate_ne  fb_gate_b  en       fb_gate_s  vss sg13_lv_nmos w=1.0u l=0.13u
+XMfb_gate_ne  fb_gate_b  en       fb_gate_s  vss sg13_lv_nmos w=1.0u l=0.13u   $ as the ref gate, so up and dn keep equal delays
 XMfb_gate_nc  fb_gate_s  fb       vss       vss sg13_lv_nmos w=1.0u l=0.13u
 XMfb_gate_pe  fb_gate_b  en       vdd       vdd sg13_lv_pmos w=0.6u l=0.13u
 XMfb_gate_pc  fb_gate_b  fb       vdd       vdd sg13_lv_pmos w=0.6u l=0.13u
-XMfb_gated_n  fb_gated   fb_gate_b vss      vss sg13_lv_nmos w=0.6u l=0.13u
+XMfb_gated_n  fb_gated   fb_gate_b vss      vss sg13_lv_nmos w=0.6u l=0.13u   $ as the ref side
 XMfb_gated_p  fb_gated   fb_gate_b vdd      vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * The reset driver is a NAND of both_d and a delayed en, so reset holds while
 * en is low. Reset is released four inverters after the clock gates open, so
 * a clock that is already high when en rises arms nothing and the first edge
 * counted is the next rising one.
-XMen_delay1_n en_delay1  en       vss       vss sg13_lv_nmos w=0.3u l=0.13u
+XMen_delay1_n en_delay1  en       vss       vss sg13_lv_nmos w=0.3u l=0.13u   $ minimum size, only the order of release matters
 XMen_delay1_p en_delay1  en       vdd       vdd sg13_lv_pmos w=0.6u l=0.13u
 XMen_delay2_n en_delay2  en_delay1 vss      vss sg13_lv_nmos w=0.3u l=0.13u
 XMen_delay2_p en_delay2  en_delay1 vdd      vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -110,7 +110,7 @@ XMen_delay3_p en_delay3  en_delay2 vdd      vdd sg13_lv_pmos w=0.6u l=0.13u
 XMen_delay4_n en_hold    en_delay3 vss      vss sg13_lv_nmos w=0.3u l=0.13u
 XMen_delay4_p en_hold    en_delay3 vdd      vdd sg13_lv_pmos w=0.6u l=0.13u
 XMrst_hold_n  rst_s      en_hold  vss       vss sg13_lv_nmos w=6.0u l=0.13u $ wide, so the stack ends the reset pulse as the lone driver did
-XMrst_hold_p  rst        en_hold  vdd       vdd sg13_lv_pmos w=0.5u l=0.13u
+XMrst_hold_p  rst        en_hold  vdd       vdd sg13_lv_pmos w=0.5u l=0.13u   $ holds rst high while en is low, small so the normal reset edge is not slowed
 
 * WIRE LOADS
 Xw_arm_ref    arm_ref   vss cparasitic c=2f

@@ -46,10 +46,10 @@ XNrep_cn rep_vcn rep_vcn vss vss sg13_lv_nmos w=1u l=4u   ; cascode gate, about 
 XRdump dump dump_sense vss rppd w=0.5u l=4u b=0   ; 2 kOhm, carries the loop-gain injection
 Xdump_ota dump_sense vctrl dump_out dump_ntail dump_ptail dump_vcn vdd vss ota
 XNdump_tail dump_ntail dump_vbn vss vss sg13_lv_nmos w=2u l=5u   ; 2 uA per pair
-XPdump_tail dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u
+XPdump_tail dump_ptail dump_vbp vdd vdd sg13_lv_pmos w=4u l=2u   ; 2 uA per pair, with XNdump_tail
 XNdump_sink dump dump_out vss vss sg13_lv_nmos w=20u l=0.5u ng=10   ; wide, so it stays in weak inversion up to about 100 uA
 XNdump_copy dump_copy dump_out vss vss sg13_lv_nmos w=1u l=0.5u   ; n = 20 by width, about 20 with its higher drain voltage
-XPcopy_diode dump_copy dump_copy vdd vdd sg13_lv_pmos w=1u l=0.5u
+XPcopy_diode dump_copy dump_copy vdd vdd sg13_lv_pmos w=1u l=0.5u   ; same size as the mirror, so the copy is taken one to one
 XPcopy_mirror dump_src dump_copy vdd vdd sg13_lv_pmos w=1u l=0.5u
 XPdump_diode dump_src dump_src vdd vdd sg13_lv_pmos w=0.15u l=0.25u   ; 0.5 uA at rest
 XPdump_source dump dump_src vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8   ; k = 107, short for a small gate
@@ -61,19 +61,19 @@ XCdump dump vss cap_cmim w=61u l=61u   ; 5.5 pF holds dump at the switching edge
 * XPclamp_top sets clamp_a where the source would carry a few uA, and
 * XPclamp conducts once dump_src rises past it. At rest it carries about
 * 10 nA.
-XPclamp_top clamp_a clamp_a vdd vdd sg13_lv_pmos w=1u l=0.25u
+XPclamp_top clamp_a clamp_a vdd vdd sg13_lv_pmos w=1u l=0.25u   ; sets clamp_a near the gate level of a few uA in the source
 XPclamp_low clamp_g clamp_g clamp_a vdd sg13_lv_pmos w=0.5u l=0.25u
 XNclamp_ref clamp_leg vbn vss vss sg13_lv_nmos w=0.25u l=5u   ; 0.25 uA
-XPclamp dump_src clamp_g vss vdd sg13_lv_pmos w=2u l=0.25u
+XPclamp dump_src clamp_g vss vdd sg13_lv_pmos w=2u l=0.25u   ; conducts only once dump_src rises past clamp_g
 
 * DUMP BUFFER BIAS
 XNdump_ref dump_ref_leg vbn vss vss sg13_lv_nmos w=3u l=5u   ; I_B, 3 uA, sets the rest current with n
 XNdump_bp dump_bp_leg vbn vss vss sg13_lv_nmos w=0.5u l=5u   ; 0.5 uA
-XPdump_bp dump_vbp dump_vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XPdump_bp dump_vbp dump_vbp vdd vdd sg13_lv_pmos w=1u l=2u   ; 0.5 uA legs, one line for the dump ota
 XPdump_bn dump_vbn dump_vbp vdd vdd sg13_lv_pmos w=1u l=2u
 XNdump_bn dump_vbn dump_vbn vss vss sg13_lv_nmos w=0.5u l=5u
 XPdump_cn dump_vcn dump_vbp vdd vdd sg13_lv_pmos w=1u l=2u
-XNdump_cn dump_vcn dump_vcn vss vss sg13_lv_nmos w=0.25u l=4u
+XNdump_cn dump_vcn dump_vcn vss vss sg13_lv_nmos w=0.25u l=4u   ; cascode gate, as XNrep_cn at a quarter of its current
 
 * START-UP
 * With C1 near 0 V the replica loop asks for almost no UP current, and an ota
@@ -93,10 +93,10 @@ XPstart vbp start vss vdd sg13_lv_pmos w=10u l=0.5u   ; pulls vbp down only whil
 * Every device of this section acts only while en is low. vbn is never cut,
 * so the bench current keeps it at its level and the bias restarts at once.
 XPsleep sleep en vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; sleep is en inverted
-XNsleep sleep en vss vss sg13_lv_nmos w=0.3u l=0.13u
+XNsleep sleep en vss vss sg13_lv_nmos w=0.3u l=0.13u   ; minimum inverter, it drives only clamp gates
 
 * Mirror legs on vbn, cut in their drains
-XNcut_rep_bp rep_vbp en rep_bp_leg vss sg13_lv_nmos w=2u l=0.13u
+XNcut_rep_bp rep_vbp en rep_bp_leg vss sg13_lv_nmos w=2u l=0.13u   ; short series switch, a few mV at 2 uA
 XNcut_dump_bp dump_vbp en dump_bp_leg vss sg13_lv_nmos w=1u l=0.13u
 XNcut_dump_ref dump_src en dump_ref_leg vss sg13_lv_nmos w=1u l=0.13u   ; 3 uA
 XNcut_clamp_ref clamp_g en clamp_leg vss sg13_lv_nmos w=0.5u l=0.13u
