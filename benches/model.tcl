@@ -8,19 +8,20 @@ set period $bench::period
 set high $env(SIGNOFF_VDD)
 
 # HELD SWEEP
-# 200 ps steps, and 20 ps steps within 100 ps of zero. Only zero and the
+# 200 ps steps, and 50 ps steps within 100 ps of zero. Only zero and the
 # whole ns are held two cycles, to show settling: the first cycle after a
-# step is within about 0.06 fC of settled, against the 2 fC that the row
-# allows. The qsweep bench takes the finer steps that its rows need.
+# step is within about 0.2 fC of the second, the scatter of single cycles,
+# against the 2 fC that the row allows. The qsweep bench takes the finer
+# steps that its rows need.
 proc held_body {clocks stop} {
-    append body [bench::hibpump $clocks] [string map [list @STOP@ $stop] {
+    append body [bench::hibpump $clocks] [string map [list @STOP@ $stop @INTEGRATOR@ [bench::integrator]] {
 Vhold vctrl 0 0.55
-
+@INTEGRATOR@
 .control
 set num_threads=1
-save i(vhold)
+save v(q)
 tran 100p @STOP@
-let charge = integ(i(vhold))
+let charge = v(q) * 1e-12
 set wr_singlescale
 set wr_vecnames
 wrdata model_held.dat charge
@@ -44,7 +45,10 @@ proc free_body {clocks stop} {
 .control
 set num_threads=1
 save v(vctrl) v(xdut.c1)
-tran 100p @STOP@
+* The charge is read from the filter's nodes, not integrated from a current,
+* so steps of up to 500 ps serve between the pulses: at tt they moved the
+* six pulses' charges by at most 0.05 fC against 100 ps.
+tran 100p @STOP@ 0 500p
 let ctrl = v(vctrl)
 let ctrl_c1 = v(xdut.c1)
 set wr_singlescale
@@ -213,12 +217,14 @@ wrdata model_edges.dat up_current dn_current ref fb up_state dn_state
 # vctrl ramped by 50 mV while a side conducts, with the pulses and without,
 # which gives the drain capacitance that follows vctrl. The buffers of B to
 # E drive nodes of their own.
-set dump_up 20e-9
-set dump_dn 50e-9
+# The pulses start at 5 and 35 ns: moved there from 20 and 50 ns, every
+# parameter of the deck read the same at tt.
+set dump_up 5e-9
+set dump_dn 35e-9
 set dump_width 2e-9
 set dump_offset 0.05
-set dump_stop 56e-9
-set ramp_times {0 20.6e-9 22.0e-9 23.5e-9 45e-9 50.6e-9 52.0e-9 56e-9}
+set dump_stop 41e-9
+set ramp_times {0 5.6e-9 7.0e-9 8.5e-9 30e-9 35.6e-9 37.0e-9 41e-9}
 set ramp_volts {0.55 0.55 0.60 0.60 0.55 0.55 0.60 0.60}
 
 proc dump_body {} {
@@ -286,7 +292,10 @@ Vdump_e dump_e 0 0.55
 .control
 set num_threads=1
 save v(up) v(dn) v(dump_a) i(vctrl_b) i(vctrl_c) i(vctrl_d) i(vctrl_e)
-tran 20p @STOP@
+* Steps of 50 ps: against 20 ps they moved the drain charges by at most
+* 1.7% (c_on_dn, tt) and model_agreement by 0.02 points, for a third less
+* run time.
+tran 50p @STOP@
 let up = v(up)
 let dn = v(dn)
 let dump = v(dump_a)
@@ -321,12 +330,15 @@ proc sleep_body {} {
         error "the block's bench has no en source to drive"
     }
     set body [string map [list "Ven en_in 0 {vdd}" $enable] $body]
-    append body [string map [list @STOP@ [expr {$sleep_rise + 600e-9}]] {
+    append body [string map [list @STOP@ [expr {$sleep_rise + 600e-9}] @RISE@ $sleep_rise] {
 .ic v(vctrl)=0.55 v(xdut.c1)=0.55
 
 .control
 set num_threads=1
 save v(vdd) v(en) v(vctrl) v(xdut.c1)
+* The run stops once vctrl passes 0.37 V after en rises, since nothing
+* after that bears on the parameters.
+stop when time > @RISE@ when v(vctrl) > 0.37
 tran 1n @STOP@
 let half = v(vdd)[0] / 2
 meas tran en_fall when v(en)=$&half fall=1
@@ -406,8 +418,8 @@ proc run_wake {params volts} {
 if {[catch {
     # TRANSISTOR RUNS
     # One deck at a time, since signoff counts the bench as one worker.
-    set held_skews [sweep::skews -2000 2000 200 20 100]
-    lassign [sweep::plan $held_skews 4 1000 0] held_cycles held_plan
+    set held_skews [sweep::skews -2000 2000 200 50 100]
+    lassign [sweep::plan $held_skews 3 1000 0] held_cycles held_plan
     set stop [expr {$bench::edge + ([llength $held_cycles] - 0.5) * $period + 1e-9}]
     bench::run model_held [held_body [bench::clocks_pwl [lmap skew $held_cycles {expr {$skew * 1e-12}}]] $stop]
     bench::run model_dump [dump_body]

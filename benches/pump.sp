@@ -41,7 +41,9 @@ Xcal cal cal_c1 0 loop_filter
 .control
 set num_threads=1
 save v(vctrl) v(xdut.c1) v(cal) v(cal_c1)
-tran 100p 905n
+* The charge is read from the filter's nodes, so steps of up to 500 ps serve
+* between the pulses.
+tran 100p 905n 0 500p
 let ctrl = v(vctrl)
 let ctrl_c1 = v(xdut.c1)
 let cal = v(cal)

@@ -20,13 +20,16 @@ switch -- [lindex $argv 0] {
     }
 }
 
-# In a schematic run of this bench at tt, the first cycle after a step read
-# up to 0.06 fC from the settled charge, against 0.4 fC for a 10 ps step, so
-# skews within 100 ps of zero are held two cycles and measured in the second.
-# A 50 ps step moves 2 fC, and one cycle is enough there.
-set lead 4  ;# cycles at the first skew of a run
-set reach 100
-set check 500  ;# further skews held two cycles, to show settling
+# Each skew is measured in the cycle after its step. Zero and every whole ns
+# are held one cycle more and measured in the second, and the first shows how
+# far one cycle is from settled. Skews within 100 ps were once all held two
+# cycles, because their first and second cycles differed by up to 0.18 fC
+# (clean-clone run of commit 42b6144). That was the scatter of the charge
+# integrated after the run: with the charge integrated in the circuit, the
+# skews held two cycles read at most 0.044 fC apart at tt (design notes).
+set lead 3  ;# cycles at the first skew of a run
+set reach 100  ;# 10 ps steps within it
+set check 1000  ;# skews held two cycles, to show settling
 
 if {[catch {
     set skews [sweep::skews -2000 2000 $coarse 10 $reach]
@@ -35,7 +38,7 @@ if {[catch {
     set run 0
     foreach segment [sweep::segments $skews $size] {
         incr run
-        lassign [sweep::plan $segment $lead $check $reach] cycles plan
+        lassign [sweep::plan $segment $lead $check 0] cycles plan
         set pattern [lmap skew $cycles {expr {$skew * 1e-12}}]
         # Stopping on a clock edge can end the run with a timestep too small.
         set stop [expr {$bench::edge + ([llength $cycles] - 0.5) * $bench::period + 1e-9}]

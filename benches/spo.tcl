@@ -54,17 +54,22 @@ print i(vhold_both) i(vhold_up) i(vhold_dn)
 }
 
 if {[catch {
-    set skew [bench::offset table]
+    set skew [bench::offset table details]
     puts [format "offset_ps = %.2f" [expr {$skew * 1e12}]]
+    puts [format "settling_fc = %.3f" [dict get $details settling]]
+    foreach point [dict get $details skews] charge [dict get $details charges] {
+        puts [format "charge_fc_at_%s = %.3f" [string map {- m} $point] $charge]
+    }
 
     # RESET PULSE
+    # The overlap of UP and DN in each measured cycle of the fine run.
     set times [charge::column $table time]
     set up [charge::column $table up]
     set dn [charge::column $table dn]
     set level [expr {$env(SIGNOFF_VDD) / 2}]
     set widths {}
-    for {set cycle $bench::settle} {$cycle < $bench::settle + $bench::measured} {incr cycle} {
-        set start [expr {$bench::edge + ($cycle - 1) * $bench::period + $bench::period / 2}]
+    foreach cycle [dict get $details cycles] {
+        set start [expr {$bench::edge + ($cycle - 0.5) * $bench::period}]
         set width [charge::overlap $times $up $dn $level $start [expr {$start + $bench::period}]]
         if {$width <= 0} {
             error "UP and DN are never both asserted in cycle $cycle"

@@ -38,6 +38,9 @@ Xw_vco vctrl 0 cparasitic c=20f
 .control
 set num_threads=1
 save v(vdd) v(en) v(vctrl)
+* The run stops once vctrl passes 0.37 V, since nothing after the crossing
+* bears on the row, and goes on to 650 ns at most.
+stop when v(vctrl) > 0.37
 tran 100p 650n
 let half = v(vdd)[0] / 2
 meas tran en_rise when v(en)=$&half rise=1

@@ -143,6 +143,53 @@ test sweep_measure_no_repeat {
     fails {sweep::measure [charge::column $table time] [charge::column $table charge] 1.0 1.0 {{-20 1 {}} {-10 3 {}}}} "no skew held*"
 }
 
+# NULL
+test sweep_null_between {
+    # -0.886 fC at -10 ps and 0.247 fC at +10 ps: zero at 5.64 ps
+    near [sweep::null {-20 -10 10 20} {-1.448 -0.886 0.247 0.832}] 5.6399 1e-3
+}
+
+test sweep_null_negative {
+    # the mirror image, so a swapped sign of the skew shows
+    near [sweep::null {-20 -10 10 20} {-0.832 -0.247 0.886 1.448}] -5.6399 1e-3
+}
+
+test sweep_null_uneven_slopes {
+    # the steeper side must not be taken for the crossing's pair
+    near [sweep::null {-20 -10 0 10 20} {-2.0 -1.0 -0.2 0.2 3.0}] 5.0 1e-9
+    near [sweep::null {-20 -10 0 10 20} {-3.0 -0.2 0.2 1.0 2.0}] -5.0 1e-9
+}
+
+test sweep_null_on_a_point {
+    near [sweep::null {-10 0 10} {-0.5 0 0.5}] 0 0
+}
+
+test sweep_null_outside {
+    fails {sweep::null {-20 -10 0 10 20} {0.1 0.5 0.9 1.3 1.7}} "*does not cross zero within skews -20 to 20"
+    fails {sweep::null {-20 -10 0 10 20} {-1.7 -1.3 -0.9 -0.5 -0.1}} "*does not cross zero*"
+}
+
+test sweep_null_reversal_away_from_zero {
+    # a reversal below zero leaves one clear crossing
+    near [sweep::null {-20 -10 0 10 20} {-1.0 -0.3 -0.4 0.4 1.0}] 5.0 1e-9
+}
+
+test sweep_null_unclear {
+    fails {sweep::null {-20 -10 0 10 20} {-1.0 0.1 -0.1 0.5 1.0}} "the charge crosses zero 3 times*"
+    fails {sweep::null {-20 -10 0 10 20} {1.0 0.5 -0.5 -1.0 -1.5}} "the charge falls through zero after skew -10"
+}
+
+test sweep_crossing_index {
+    near [sweep::crossing {-20 -10 0 10 20} {-1.5 -0.9 -0.3 0.2 0.8}] 2 0
+    near [sweep::crossing {-20 -10 0 10 20} {-1.5 -0.9 0.3 0.5 0.8}] 1 0
+}
+
+test sweep_null_garbled {
+    fails {sweep::null {-10 0 10} {-0.5 nan 0.5}} "'nan' is not a number"
+    fails {sweep::null {-10 0 10} {-0.5 0.5}} "3 skews and 2 charges*"
+    fails {sweep::null {10 0 -10} {-0.5 0 0.5}} "skews do not rise*"
+}
+
 # BENCH SCRIPT
 test qsweep_unknown_sweep {
     fails {exec tclsh $root/benches/qsweep.tcl coarse} "*unknown sweep 'coarse'*"

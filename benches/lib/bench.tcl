@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] charge.tcl]
+source [file join [file dirname [info script]] sweep.tcl]
 
 namespace eval bench {}
 
@@ -24,8 +25,6 @@ namespace eval bench {
     variable edge [expr {$first + $aligned * $period}]  ;# first skewed reference edge
     variable held [held_level]
     variable root [pwd]
-    variable settle 6  ;# cycles skipped by each search run
-    variable measured 2  ;# cycles measured by each search run
 }
 
 # RUNS
@@ -153,18 +152,34 @@ proc bench::clocks {skew cycles} {
 
 # HELD CONTROL NODE
 
+# The charge into a holding source Vhold, integrated in the circuit: 1 mV on
+# node q is 1 fC. The simulator integrates q by the method that it uses for
+# every capacitor of the circuit, so the charge is conserved cycle by cycle.
+# The trapezoid of the source's current taken after the run (integ) is not:
+# at tt, with vctrl held at 0.35 V and zero skew, its single cycles scattered
+# from -0.34 to -0.47 fC and moved by 0.1 fC when a node was added, where q
+# read -0.34 to -0.36 fC.
+proc bench::integrator {} {
+    return {
+* CHARGE INTO VCTRL
+Fq 0 q Vhold 1
+Cq q 0 1p
+.ic v(q)=0
+}
+}
+
 # Runs hibpump with vctrl held at the held level and returns a table of the charge
 # into vctrl, and of UP and DN.
 proc bench::held_run {name clocks stop} {
     variable held
     set body [hibpump $clocks]
-    append body [string map [list @HELD@ $held @STOP@ $stop @NAME@ $name] {
+    append body [string map [list @HELD@ $held @STOP@ $stop @NAME@ $name @INTEGRATOR@ [integrator]] {
 Vhold vctrl 0 @HELD@
-
+@INTEGRATOR@
 .control
-save i(vhold) v(xdut.up) v(xdut.dn)
+save v(q) v(xdut.up) v(xdut.dn)
 tran 100p @STOP@
-let charge = integ(i(vhold))
+let charge = v(q) * 1e-12
 let up = v(xdut.up)
 let dn = v(xdut.dn)
 set wr_singlescale
@@ -176,40 +191,59 @@ wrdata @NAME@.dat charge up dn
     charge::read_table [file join $::env(SIGNOFF_DIR) $name.dat]
 }
 
-# Net charge per cycle at one skew (positive when ref leads). Cycles before
-# settle are skipped, and the table of the run is left in the named variable
-# when one is given.
-proc bench::held_charge {name skew settle count {keep {}}} {
+# SKEW THAT NULLS THE CHARGE
+# Two runs hold vctrl and step the skew up through a grid, one cycle at each
+# skew, measured in the cycle after its step. The first run takes 10 ps steps
+# from -25 to +25 ps and finds the pair of skews whose charges
+# change sign. The second takes 2 ps steps between them, and the null is
+# interpolated between the fine pair. Near zero the charge bends within a
+# few ps as the two flops set close together (at tt with vctrl at 0.35 V it
+# rose 0.042 fC/ps from 6 to 7.6 ps and 0.093 fC/ps from 7.6 to 10 ps), so a
+# null interpolated over 10 ps was 1.5 ps off. After a 10 ps step the first
+# cycle was within 0.01 fC of the next at tt, and a few skews of each run are
+# held one cycle more to show it. Every skew is an odd number of ps, because
+# a run that began with ref and fb rising at the same instant stopped with a
+# timestep too small.
+namespace eval bench {
+    variable coarse {-25 -15 -5 5 15 25}  ;# ps, beyond the specification's limits
+    variable fine 2  ;# ps
+}
+
+# Net charge of each skew of a grid in fC, from one run, and the largest
+# change from a first cycle to the measured one. The first skew runs lead
+# cycles before it is measured, and skews that are multiples of check or
+# within reach of zero are held two cycles and measured in the second. The
+# run's table and measured cycles are left in keep and cycles.
+proc bench::stairs {name grid lead check reach keep cycles_var} {
     variable period
     variable edge
+    upvar 1 $keep table $cycles_var cycles
+    lassign [sweep::plan $grid $lead $check $reach] skews plan
     # Stopping on a clock edge can end the run with a timestep too small.
-    set stop [expr {$edge + ($settle + $count - 0.5) * $period + 1e-9}]
-    set table [held_run $name [clocks $skew [expr {$settle + $count + 1}]] $stop]
-    if {$keep ne ""} {
-        upvar 1 $keep kept
-        set kept $table
+    set stop [expr {$edge + ([llength $skews] - 0.5) * $period + 1e-9}]
+    set table [held_run $name [clocks_pwl [lmap skew $skews {expr {$skew * 1e-12}}]] $stop]
+    set cycles [lmap step $plan {lindex $step 1}]
+    sweep::measure [charge::column $table time] [charge::column $table charge] $edge $period $plan
+}
+
+# Skew in seconds that nulls the net charge per cycle. The fine run's table is
+# left in keep, and a dict in details when named: the fine run's skews in ps,
+# measured cycles and charges in fC, and the largest settling of both runs
+# in fC.
+proc bench::offset {keep {details {}}} {
+    variable coarse
+    variable fine
+    upvar 1 $keep table
+    lassign [stairs offset_coarse $coarse 2 1000 5 table cycles] charges settling
+    set low [lindex $coarse [sweep::crossing $coarse $charges]]
+    set grid {}
+    for {set skew $low} {$skew <= $low + 10} {incr skew $fine} {
+        lappend grid $skew
     }
-    set start [expr {$edge + ($settle - 1) * $period + $period / 2}]
-    charge::per_cycle [charge::column $table time] [charge::column $table charge] $start $period $count
-}
-
-proc bench::search_point {skew} {
-    variable runs
-    variable table
-    variable settle
-    variable measured
-    incr runs
-    held_charge search$runs $skew $settle $measured table
-}
-
-# Skew that nulls the net charge per cycle, by a secant search of at most
-# twelve runs from -25 and +25 ps, to 0.25 ps and within 1 ns. The last
-# run's table is left in keep.
-proc bench::offset {keep} {
-    upvar 1 $keep kept
-    variable runs 0
-    variable table
-    set skew [charge::secant bench::search_point -25e-12 25e-12 0.25e-12 12 1e-9]
-    set kept $table
-    return $skew
+    lassign [stairs offset_fine $grid 1 5 0 table cycles] charges worst
+    if {$details ne ""} {
+        upvar 1 $details kept
+        set kept [dict create skews $grid cycles $cycles charges $charges settling [expr {max($settling, $worst)}]]
+    }
+    expr {1e-12 * [sweep::null $grid $charges]}
 }

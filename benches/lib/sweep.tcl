@@ -96,3 +96,52 @@ proc sweep::cycle_charge {times charges edge period cycle} {
     set start [expr {$edge + ($cycle - 0.5) * $period}]
     expr {1e15 * [charge::per_cycle $times $charges $start $period 1]}
 }
+
+# NULL
+
+# Index of the skew after which the net charge crosses zero, rising: the
+# charge is at most zero there and above zero at the next skew. The skews
+# must rise, and the charge must change sign exactly once, so that a
+# crossing made unclear by a reversal near zero is refused.
+proc sweep::crossing {skews charges} {
+    if {[llength $skews] < 2 || [llength $skews] != [llength $charges]} {
+        error "[llength $skews] skews and [llength $charges] charges give no null"
+    }
+    foreach value [concat $skews $charges] {
+        if {![charge::number $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    set found {}
+    set changes 0
+    for {set i 1} {$i < [llength $skews]} {incr i} {
+        set q0 [lindex $charges [expr {$i - 1}]]
+        set q1 [lindex $charges $i]
+        if {[lindex $skews $i] <= [lindex $skews [expr {$i - 1}]]} {
+            error "skews do not rise at [lindex $skews $i]"
+        }
+        if {($q0 <= 0) != ($q1 <= 0)} {
+            incr changes
+            set found [expr {$i - 1}]
+        }
+    }
+    if {$changes == 0} {
+        error "the charge does not cross zero within skews [lindex $skews 0] to [lindex $skews end]"
+    }
+    if {$changes > 1} {
+        error "the charge crosses zero $changes times within skews [lindex $skews 0] to [lindex $skews end]"
+    }
+    if {[lindex $charges $found] > 0} {
+        error "the charge falls through zero after skew [lindex $skews $found]"
+    }
+    return $found
+}
+
+# Skew at which the net charge crosses zero, by linear interpolation between
+# the two neighbours of the crossing.
+proc sweep::null {skews charges} {
+    set i [crossing $skews $charges]
+    lassign [lrange $skews $i [expr {$i + 1}]] x0 x1
+    lassign [lrange $charges $i [expr {$i + 1}]] q0 q1
+    expr {$x0 - $q0 * ($x1 - $x0) / double($q1 - $q0)}
+}
