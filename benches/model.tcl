@@ -121,7 +121,8 @@ set wr_vecnames
 option numdgt=9
 op
 print v(xdut.up) v(xdut.dn) v(vdd) > model_op.txt
-dc Vsweep 0.3 0.8 0.01
+* The sweep takes the eleven points of the model's tables alone.
+dc Vsweep 0.3 0.8 0.05
 let iup = i(Vsense_up)
 let idn = -i(Vsense_dn)
 wrdata model_dc.dat iup idn

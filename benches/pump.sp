@@ -18,11 +18,11 @@ Cbias bench ibias 100f
 
 * CLOCKS
 * Three aligned cycles clear any power-up state of the flops, then fb trails
-* ref by 1 ns for 20 periods and leads it by 1 ns for 20.
+* ref by 1 ns for 12 periods and leads it by 1 ns for 12.
 Vref ref_in 0 pulse(0 {vdd} 5n 100p 100p {period/2 - 100p} {period})
 Vfb_aligned fb_aligned 0 pulse(0 {vdd} 5n 100p 100p {period/2 - 100p} {period} 3)
-Vfb_late fb_late fb_aligned pulse(0 {vdd} {6n + 3*period} 100p 100p {period/2 - 100p} {period} 20)
-Vfb_early fb_in fb_late pulse(0 {vdd} {4n + 23*period} 100p 100p {period/2 - 100p} {period} 20)
+Vfb_late fb_late fb_aligned pulse(0 {vdd} {6n + 3*period} 100p 100p {period/2 - 100p} {period} 12)
+Vfb_early fb_in fb_late pulse(0 {vdd} {4n + 15*period} 100p 100p {period/2 - 100p} {period} 12)
 Xbuf_ref ref ref_in bench 0 sg13g2_buf_2
 Xbuf_fb fb fb_in bench 0 sg13g2_buf_2
 
@@ -43,7 +43,7 @@ set num_threads=1
 save v(vctrl) v(xdut.c1) v(cal) v(cal_c1)
 * The charge is read from the filter's nodes, so steps of up to 500 ps serve
 * between the pulses.
-tran 100p 905n 0 500p
+tran 100p 572n 0 500p
 let ctrl = v(vctrl)
 let ctrl_c1 = v(xdut.c1)
 let cal = v(cal)

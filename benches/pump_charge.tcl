@@ -14,7 +14,7 @@ if {[catch {
     puts [format "c2_pf = %.4f" [expr {$c2 * 1e12}]]
 
     set charges [charge::stored $c1 $c2 [charge::column $table ctrl_c1] [charge::column $table ctrl]]
-    foreach current [charge::pump_current $times $charges $edge $period [expr {$period / 2}] 20 6 $width] {
+    foreach current [charge::pump_current $times $charges $edge $period [expr {$period / 2}] 12 4 $width] {
         puts [format "icp_ua = %.3f" [expr {$current * 1e6}]]
     }
 } message]} {

@@ -196,7 +196,7 @@ Plain ngspice decks of the signoff netlists at tt, with the pump core extracted,
 
 ## Benches
 
-**Static-offset search in a dead zone.** A plain secant search diverged where the net charge is flat or reversed near zero. The search now steps outward until two points bracket the null, and then takes secant steps or bisects.
+**Static-offset search in a dead zone.** A plain secant search diverged where the net charge is flat or reversed near zero. The search now steps outward until two points bracket the null, and then takes secant steps or bisects. That search has since given way to two stepped runs (Static-offset search over many runs, below).
 
 **Timestep too small.** A transient that stopped exactly on a clock edge ended with ngspice's "timestep too small". Runs now stop 1 ns after the last window.
 
@@ -212,13 +212,17 @@ Plain ngspice decks of the signoff netlists at tt, with the pump core extracted,
 
 **Tables in the wrong folder.** The command benches first ran ngspice from the project's root, so wrdata wrote its tables there and a later run could read an earlier run's file. ngspice now runs in the run's own folder.
 
-**Charge sweep read one cycle too early near zero.** The first 50 ps sweep measured one cycle at each skew. In runs that held one skew for many cycles (schematic, tt), the charge at -80 ps settled at -4.733 fC, but the first cycle after the step from -90 ps read -4.67 fC. That 0.06 fC error is large against the 0.4 fC of a 10 ps step, and it moved min_gain_pct from 87.1 to 101.1. Skews within 100 ps of zero, and every multiple of 500 ps, are now held two cycles and measured in the second, and settling_fc reports the largest change between the two.
+**Charge sweep read one cycle too early near zero.** The first 50 ps sweep measured one cycle at each skew. In runs that held one skew for many cycles (schematic, tt), the charge at -80 ps settled at -4.733 fC, but the first cycle after the step from -90 ps read -4.67 fC. That 0.06 fC error is large against the 0.4 fC of a 10 ps step, and it moved min_gain_pct from 87.1 to 101.1. Skews within 100 ps of zero, and every multiple of 500 ps, are now held two cycles and measured in the second, and settling_fc reports the largest change between the two. The 0.06 fC was within the scatter of the charge integrated after the run (Charge integrated after the run scattered, below). With the charge integrated in the circuit, only zero and the whole ns are held two cycles.
 
 **Plot script and the model's table.** doc/plots.tcl first rejected the model bench's table, whose header line reads "set skew_ps transistor_fc model_fc", as a garbled line, so `make plots` stopped. It now reads that header, and a test with such a table (plots_model_header) keeps it.
 
 **Edge windows that cut off returning charge.** The model bench first took each side's on and off delays from the charge in a window from 1 ns before the state pulse to 1.5 ns after it. The charge that the dump sag lends to the buffer's input comes back later than that, so every pulse looked 1.1 to 1.4 fC short against a held cycle, and the lagging pulse 28 ps long at tt. The windows now run from the start of the cycle to its end.
 
 **Windows outside the run.** The sixth deck of the model bench first looked for each state pulse over 10 ns after its start, past the 56 ns that the deck runs, and the 10 to 90% rise of the state was sought within half a period of the cycle's start, before the edge. Both stopped the bench with an error rather than a figure. The windows are now 5 ns and a whole cycle.
+
+**Charge integrated after the run scattered.** The held benches took the charge per cycle from the trapezoid of the holding source's current over the run's time points (ngspice's integ). The simulator integrates the circuit's capacitors by Gear's method, so the two disagree wherever the current moves fast, and differently from cycle to cycle. In hand runs of the spo bench's deck (tt, extracted core, vctrl held at 0.35 V, zero skew for 12 cycles), 8 cycles read -0.34 fC and the other 4 read -0.38 to -0.45 fC, and adding one node to the deck moved every cycle to about -0.45 fC. A current-controlled source that copies the holding source's current into 1 pF, which the simulator integrates with the rest of the circuit, read -0.34 to -0.36 fC in the same run. The spo, ripple and qsweep benches and the model bench's held sweep now read the charge from that capacitor. It costs no time: the same deck with and without it took 41 to 48 s in two pairs of runs, with the same number of time points. In the clean-clone run of commit 42b6144 the skews that qsweep held two cycles had read -0.14 to +0.18 fC between their two cycles, with signs that did not follow the steps. With the capacitor they read at most 0.044 fC apart at tt, and the least gain of a 10 ps step at tt rose from 89.9 to 95.1% (`signoff sim`). The model bench's edge and dump decks still take their charges with integ, which was not changed here.
+
+**Static-offset search over many runs.** The secant search took 4 to 12 runs of 11 cycles at each held level and corner, 3754 s of the 10950 s of simulation in the clean-clone spec check of commit 7262cd0, and it needed that many because the single cycles scattered (above). The offset now comes from two runs of held vctrl that step the skew up one cycle at a time: 10 ps steps from -25 to +25 ps find the pair whose charges change sign, and 2 ps steps between them give the null by interpolation between the fine pair (23 cycles in all). A first form took the null from the 10 ps steps alone, with each skew held two cycles. At tt with vctrl at 0.35 V it read 6.10 ps, where runs held at 6.10 and 7.59 ps read -0.072 and -0.010 fC a cycle, because the charge near zero bends within a few ps as the two flops set close together. A fine run that began at 0 ps, with ref and fb rising at the same instant, stopped with a timestep too small (tt, 0.75 V), so every skew of both runs is now an odd number of ps. With the charge integrated in the circuit, the first cycle after a step was within 0.04 fC of the next at the five held levels at tt, and within 0.003 fC at ss_hot. At tt the offsets read 6.04, 7.01, 6.84, 2.45 and 0.31 ps at 0.55, 0.35, 0.45, 0.65 and 0.75 V, against 5.97, 7.59, 6.98, 3.25 and 0.82 ps from the secant search on the charge integrated after the run (clean-clone run of 42b6144), and each run took 84 s against 145 s on average.
 
 ## Model
 
