@@ -2,16 +2,20 @@ source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib sweep.tcl]
 
 # GRID
-# The row sweep takes 50 ps steps, and 10 ps steps within 100 ps of zero.
-# The fine sweep takes 10 ps steps throughout, in runs of about 100 steps,
-# each of which stays under five minutes at the slow corners.
+# The row sweep takes 10 ps steps within 100 ps of zero, 50 ps steps within
+# 500 ps and 100 ps steps beyond. Beyond 500 ps the charge is a straight
+# line: in the clean-clone run of commit ddb9b17 every 50 ps step there rose
+# by 1.8 to 2.2 fC at every corner, and no two neighbouring steps differed by
+# more than 0.35 fC. The fine sweep takes 10 ps steps throughout, in runs of about 100
+# steps, each of which stays under five minutes at the slow corners.
+set reach 100  ;# 10 ps steps within it
 switch -- [lindex $argv 0] {
     "" {
-        set coarse 50
+        set skews [lsort -integer -unique [concat [sweep::skews -2000 2000 100 50 500] [sweep::skews -500 500 50 10 $reach]]]
         set size 1000
     }
     fine {
-        set coarse 10
+        set skews [sweep::skews -2000 2000 10 10 $reach]
         set size 101
     }
     default {
@@ -28,11 +32,9 @@ switch -- [lindex $argv 0] {
 # integrated after the run: with the charge integrated in the circuit, the
 # skews held two cycles read at most 0.044 fC apart at tt (design notes).
 set lead 3  ;# cycles at the first skew of a run
-set reach 100  ;# 10 ps steps within it
 set check 1000  ;# skews held two cycles, to show settling
 
 if {[catch {
-    set skews [sweep::skews -2000 2000 $coarse 10 $reach]
     set charges {}
     set settling 0.0
     set run 0

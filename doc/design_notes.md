@@ -224,6 +224,10 @@ Plain ngspice decks of the signoff netlists at tt, with the pump core extracted,
 
 **Static-offset search over many runs.** The secant search took 4 to 12 runs of 11 cycles at each held level and corner, 3754 s of the 10950 s of simulation in the clean-clone spec check of commit 7262cd0, and it needed that many because the single cycles scattered (above). The offset now comes from two runs of held vctrl that step the skew up one cycle at a time: 10 ps steps from -25 to +25 ps find the pair whose charges change sign, and 2 ps steps between them give the null by interpolation between the fine pair (23 cycles in all). A first form took the null from the 10 ps steps alone, with each skew held two cycles. At tt with vctrl at 0.35 V it read 6.10 ps, where runs held at 6.10 and 7.59 ps read -0.072 and -0.010 fC a cycle, because the charge near zero bends within a few ps as the two flops set close together. A fine run that began at 0 ps, with ref and fb rising at the same instant, stopped with a timestep too small (tt, 0.75 V), so every skew of both runs is now an odd number of ps. With the charge integrated in the circuit, the first cycle after a step was within 0.04 fC of the next at the five held levels at tt, and within 0.003 fC at ss_hot. At tt the offsets read 6.04, 7.01, 6.84, 2.45 and 0.31 ps at 0.55, 0.35, 0.45, 0.65 and 0.75 V, against 5.97, 7.59, 6.98, 3.25 and 0.82 ps from the secant search on the charge integrated after the run (clean-clone run of 42b6144), and each run took 84 s against 145 s on average.
 
+**Single cycles still scatter at ss_cold.** With the charge integrated in the circuit, a hand run at ss_cold (extracted core, vctrl held at 0.55 V) held each of -115, -105, -95, -85, -75 and -65 ps for three cycles. The three cycles of one skew spread by up to 0.09 fC (-5.893, -5.802 and -5.842 fC at -115 ps), with no decay from the first cycle to the third, so holding a skew longer does not settle it. In the clean-clone run of commit 97f7c00 the least gain of a 10 ps step at ss_cold read 69.5% (a step of 0.29 fC from -100 to -90 ps, against 0.42 fC at 1 ns), against 77.8% from the second of two cycles with the charge integrated after the run. The row's limit is 50%.
+
+**Clock edges that meet.** A hand run that held -100 ps for three cycles at ss_cold stopped with a timestep too small at the end of ref's rise, the instant at which fb's 100 ps rise ends and ref's begins. Skews of 0 and of plus or minus 100 ps put an edge of fb on an edge of ref. The qsweep bench and the model bench's held sweep take those skews, and they have run at every corner of every clean-clone run so far. The static-offset runs take odd skews only (above).
+
 ## Model
 
 **Icarus versions.** The model and its testbenches must run on Icarus 12 (the Debian package that CI installs) as well as 13. Icarus 12 has no break, continue or return in tasks and cannot read a line into a string with $fgets, so the parameter reader and the event loop avoid them.
