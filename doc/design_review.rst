@@ -26,7 +26,7 @@ Before any circuit was drawn, the plan went to reviewers who had no part in it a
      - high
      - With an exact replica at a fixed 0.55 V the kit's NMOS at L = 4 um moves by -3.9% and +3.2% at the ends of the control range, which gives about 4% of mismatch there. A fixed-reference NMOS-input amplifier cannot follow vctrl.
      - The replica ota compares R with vctrl and drives vbp. It has NMOS and PMOS input pairs in parallel for the 0.3 to 0.8 V range at ss_cold and 1.08 V.
-     - dc_mismatch (run): worst mismatch over 0.35 to 0.75 V is 0.027 to 0.048% at the five corners, and at most 0.054% over 0.3 to 0.8 V (ff_hot). stability (run): replica loop 54.1 to 59.9 degrees, dump loop 65.0 to 84.4 degrees.
+     - dc_mismatch (run): worst mismatch over 0.35 to 0.75 V is 0.010 to 0.039% at the five corners, and at most 0.045% over 0.3 to 0.8 V (ff_hot). stability (run): replica loop 53.9 to 59.5 degrees, dump loop 69.3 to 86.0 degrees.
    * - R4
      - medium
      - A copy of the whole 40 uA switch in a 10 uA branch drops a quarter of the voltage, so the output settles near 31.8 uA and the two sides differ by about 4.5%.
@@ -41,7 +41,7 @@ Before any circuit was drawn, the plan went to reviewers who had no part in it a
      - medium
      - The offset terms summed to the 20 ps limit itself, and they add linearly at a corner. The reset pulse varies more than two times over the corners.
      - A budget of 13 ps as a linear sum, and the reset pulse held inside a window.
-     - spo (run): +0.1 ps at tt, +5.0 (ss_cold), +2.8 (ss_hot), +1.3 (ff_cold) and +3.4 ps (ff_hot), inside the 16 ps budget (13 ps and the wiring term of C1). Mismatch at 0.55 V is at most 0.05%. pfd_reset (review): reset pulse 171 to 311 ps, longer than planned at the ss corners (design notes).
+     - spo (run): +6.0 ps at tt, +1.4 (ss_cold), +5.9 (ss_hot), +5.0 (ff_cold) and +5.6 ps (ff_hot), inside the 16 ps budget (13 ps and the wiring term of C1). Mismatch at 0.55 V is at most 0.032%. pfd_reset (review): reset pulse 171 to 311 ps, longer than planned at the ss corners (design notes).
    * - R7
      - medium
      - At ss_cold Vtn + Vtp is above the supply, so the driver inverter and the TG switch at different input levels and the UP window is 10 to 20 ps wider than DN.
@@ -76,32 +76,32 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - high
      - The replica loop slewed R at about 4 mV/ns while a pump pulse moves vctrl at 20 mV/ns. After a 15 ns UP pulse in the filter the next pulse carried 1.38 times its charge, the start-up device conducted after vctrl was returned from near vdd, and pulses in a free filter delivered up to 24.8 fC more than with vctrl held.
      - The replica ota compares R with the filter's C1 node, which equals vctrl at lock and moves slowly. R is tied to C1 through 25 kOhm and a 5 pF blocking capacitor, and vbp carries 2 pF as the dominant pole, so a move of C1 reaches R without moving vbp. With a Miller capacitor at R instead, vbp still moved about 10 mV after the long pulse (12.4% step error with the C1 reference alone, 6.2% with a cancelling capacitor from C1 to R).
-     - core_step (run): step_error_pct -3.7 to +3.5% (row step_recovery, 5%), free_gain_pct -2.8 to +0.7% (row free_gain, 5%), start-up device at most 3.3e-5 nA (row startup_quiet, 10 nA). stability: replica loop 54.1 to 60.0 degrees.
+     - core_step (run): step_error_pct -2.9 to +2.8% (row step_recovery, 5%), free_gain_pct -2.1 to +1.0% (row free_gain, 5%), start-up device at most 3.3e-5 nA (row startup_quiet, 10 nA). stability: replica loop 53.9 to 59.5 degrees.
    * - F2
      - high
      - The dump ota sourced about 17 uA, but the dump node must take the other side's full 40 uA while one side is steered to vctrl, so dump fell to 0.05 V with UP held. The two otas shared their bias lines.
      - A two-stage dump buffer in push-pull: the ota drives an NMOS sink, and a copy of the sink current is taken out of the PMOS source's mirror, so the source turns down as the sink turns up. Both halves rest at 61 uA, and the output transconductance is about 1.8 times that of the sink alone. A class-A version with an 80 uA source held dump as well but drew 315.6 uW at tt, and a floating class-AB stage was ruled out because two gate drops and headroom take about 1.0 V of 1.08 V at ss_cold. Each ota has a bias line of its own.
-     - dump_hold (run): dump within 25.4 to 42.6 mV of vctrl during one-sided 10 ns pulses at 0.35, 0.55 and 0.75 V (row dump_hold, 50 mV), and within 42.8 mV at the crossings. stability: dump loop 65.0 to 84.4 degrees. power 293.7 uW at tt (limit 300 uW).
+     - dump_hold (run): dump within 31.3 to 40.5 mV of vctrl during one-sided 10 ns pulses at 0.35, 0.55 and 0.75 V (row dump_hold, 50 mV). stability: dump loop 69.3 to 86.0 degrees. power 208.0 uW at tt (limit 300 uW).
    * - F3
      - medium
      - The ota inputs put about 0.45 pF on vctrl, so the shunt was 2.45 pF and the third pole about 18% low.
      - The replica ota moved to C1, and the shunt capacitor is 1.82 pF, because the pump still adds about 0.18 pF.
-     - vctrl_cap (run): 1.992 to 2.050 pF from 5 to 20 MHz at tt (row shunt_cap, 1.9 to 2.1 pF). The planted fault that draws C2 at the full 2 pF is caught by this row.
+     - vctrl_cap (run): 1.968 to 2.013 pF from 5 to 20 MHz at tt (row shunt_cap, 1.9 to 2.1 pF). The planted fault that draws C2 at the full 2 pF is caught by this row.
    * - F4
      - medium
      - qsweep stepped by 250 ps beyond 100 ps, so 100 to 250 ps, where the pulses pass the reset width, was never sampled.
-     - 50 ps steps over -2 to +2 ns and 10 ps steps within 100 ps, those held two cycles and measured in the second. ``make qsweep_fine`` takes 10 ps steps everywhere at tt and ss_cold.
-     - qsweep (run): no reversal at any corner, least gain of a 10 ps step 69.0% (ff_hot) to 97.7%. qsweep_fine (schematic, before the repairs): no reversal, least gain 84.4% (tt) and 108% (ss_cold) within 100 ps, 59.6% or more anywhere.
+     - 100 ps steps over -2 to +2 ns, 50 ps steps within 500 ps and 10 ps steps within 100 ps, each measured in the cycle after its step, with the charge integrated in the circuit (design notes). ``make qsweep_fine`` takes 10 ps steps everywhere at tt and ss_cold.
+     - qsweep (run): no reversal at any corner, least gain of a 10 ps step 76.7% (ss_cold) to 97.5%. qsweep_fine (schematic, before the repairs): no reversal, least gain 84.4% (tt) and 108% (ss_cold) within 100 ps, 59.6% or more anywhere.
    * - C1
      - high
      - A driver line that couples 1 fF more to a source drain than its complement leaves about 0.66 fC a cycle, about 16 ps of offset.
      - up_drain runs on Metal2 between vdd shields and dn_drain between the vss source lines. No driver line crosses a drain, and each true and bar pair runs side by side. The offset budget carries a wiring term of 3 ps (0.2 fF of imbalance a drain).
-     - Extraction: true minus bar coupling 0.016 fF on up_drain and 0.019 fF on dn_drain (design notes). spo on the extracted core (run): +0.1 to +5.0 ps.
+     - Extraction: true minus bar coupling 0.016 fF on up_drain and 0.019 fF on dn_drain (design notes). spo on the extracted core (run): +1.4 to +6.0 ps.
    * - C2
      - medium
      - Each fF from a driver line onto vctrl gives about 0.47 mV of ripple at 1.08 V, doubled by the mirrored half.
      - vctrl runs on Metal3 over a vss shield between the two groups. Inside each switch group, about 9 um a side, it is not over the shield, where the Metal2 strips join.
-     - Extraction: about 0.51 fF a side from every driver line. ripple on the extracted core (run): 0.99 to 1.49 mV.
+     - Extraction: about 0.51 fF a side from every driver line. ripple on the extracted core (run): 0.68 to 0.95 mV.
    * - C3
      - medium
      - The start-up sample row sampled tt alone on the false reason that the kit draws mismatch only there. ss_cold gives the weakest start.
@@ -116,7 +116,7 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - high
      - The static offset was held at vctrl 0.55 V only. With vctrl held elsewhere (extracted core) it read -17.1 ps at 0.65 V (ss_hot), -13.2 ps at 0.75 V (ss_cold) and +10.6 ps at 0.35 V (ff_cold), and jumped by up to 20 ps between neighbouring levels at the ss corners.
      - The transmission-gate switches handed over between their halves at different vctrl on the two sides (design notes). UP now steers with PMOS alone and DN with NMOS alone, and the split inverter trims the lag. This changes the plan's switch and wants the same review.
-     - spo and the own row spo_range (run, extracted core), vctrl held at 0.35, 0.45, 0.55, 0.65 and 0.75 V at every corner: -2.79 to +9.30 ps, within the 10 ps target at every point. Before the bias cell was merged, ``signoff sim`` read up to +12.75 ps at ff_hot 0.35 V (design notes).
+     - spo and the own row spo_range (run, extracted core), vctrl held at 0.35, 0.45, 0.55, 0.65 and 0.75 V at every corner: -2.93 to +9.98 ps, within the 10 ps target at every point. Before the bias cell was merged, ``signoff sim`` read up to +12.75 ps at ff_hot 0.35 V (design notes).
    * - V2
      - high
      - Power at lock was 293.7 uW against 300 uW, with the dump buffer taking about 105 of the 168 uA of the idle block.
@@ -125,8 +125,8 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
    * - V3
      - medium
      - The model bench ran three decks side by side, so ``-j 8`` put up to 18 simulations on 8 cores, single runs took up to 361 s and CI 22 min 45 s.
-     - Every command bench runs its decks one after another. The model bench takes a coarser held sweep, closer free pulses and a smaller edges deck (design notes).
-     - Clean-clone CI of commit 7262cd0: 36 min 55 s, longest single run qsweep at ff_cold (307 s), model bench at most 277 s. Both targets (25 min, 5 min) are missed and stand in signoff/pending.
+     - Every command bench runs its decks one after another. The held benches integrate the charge in the circuit, the static offset comes from two stepped runs instead of a secant search, qsweep takes 100 ps steps beyond 500 ps, and the wake, model and pump benches run shorter (design notes, CI over 25 minutes).
+     - Clean-clone CI of commit 109c415: 24 min 4 s, longest single run the model bench at ss_cold (217 s), qsweep at most 204 s. The run before, on nearly the same benches, took 28 min 8 s on a slower hour of the machine (design notes).
    * - N2
      - medium
      - The first budget left 40 uA for the dump buffer, both otas and their bias, less than the otas, bias lines and sense alone took.

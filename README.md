@@ -17,25 +17,25 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
 
 ## Results
 
-Every figure below is from `signoff run signoff/hibpump.toml` on commit 7262cd0 (clean clone, .ci/run), with the pump core extracted from its layout and every other block schematic with estimated wire loads, worst over the corners that the row names. signoff's own tables label these figures "schematic" because not every cell is drawn. The run ends SIGNOFF OPEN: every row of the specification is met, each of the four planted faults is refused by its row or check, and the one open item is the project's own power target of 200 uW (below).
+Every figure below is from `signoff run signoff/hibpump.toml` on commit 109c415 (clean clone, .ci/run), with the pump core extracted from its layout and every other block schematic with estimated wire loads, worst over the corners that the row names. signoff's own tables label these figures "schematic" because not every cell is drawn. The run ends SIGNOFF OPEN: every row of the specification is met, each of the four planted faults is refused by its row or check, and the one open item is the project's own power target of 200 uW (below).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
 | Current mismatch, vctrl 0.35 to 0.75 V | within 2.5% | 0.039% | ff_hot | extracted core |
 | Current mismatch, mean and 3 sigma of 40 samples at 1.08 V | within 6% | -2.87% | tt | extracted core |
 | Current mismatch, vctrl 0.3 to 0.8 V (stretch) | within 1.5% | 0.045% | ff_hot | extracted core |
-| Static phase offset, vctrl 0.55 V | within 20 ps | 6.3 ps | ss_hot | extracted core |
-| vctrl ripple at the offset skew | at most 3 mV | 0.93 mV | ss_cold | extracted core |
+| Static phase offset, vctrl 0.55 V | within 20 ps | 6.0 ps | tt | extracted core |
+| vctrl ripple at the offset skew | at most 3 mV | 0.95 mV | ss_cold | extracted core |
 | Reversals of charge from -2 to +2 ns | 0 | 0 | all | extracted core |
-| Least gain of a 10 ps step within 100 ps | at least 50% | 73.2% | ss_hot | extracted core |
+| Least gain of a 10 ps step within 100 ps | at least 50% | 76.7% | ss_cold | extracted core |
 | Power at lock, 1.2 V, 27 C | at most 300 uW | 208.0 uW | tt | extracted core |
-| Pump current at 1 ns either way, tt | 36 to 44 uA | 41.4 to 41.7 uA | tt | extracted core |
+| Pump current at 1 ns either way, tt | 36 to 44 uA | 41.3 to 41.7 uA | tt | extracted core |
 | Pump current at 1 ns either way | 34 to 46 uA | 40.8 to 42.0 uA | all | extracted core |
 | Replica loop phase margin | at least 45 degrees | 53.9 degrees | ff_cold | extracted core |
 | Dump buffer loop phase margin | at least 45 degrees | 69.3 degrees | ff_cold | extracted core |
 | Pump-up from 0 V to 0.35 V | at most 400 ns | 358.4 ns | ss_hot | extracted core |
 | Pump-up in 10 samples at tt and ss_cold | at most 400 ns | 375.3 ns | ss_cold | extracted core |
-| Model agreement with the transistors | within 5% | 2.57% | ss_hot | model against extracted core |
+| Model agreement with the transistors | within 5% | 2.78% | ss_hot | model against extracted core |
 
 The power figure counts the vdd supply alone, averaged over ten periods from 1 us, when the replica loop has settled. The 10 uA reference at ibias comes from the bench and draws another 12 uW at 1.2 V, which the figure leaves out.
 
@@ -43,7 +43,7 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Static phase offset, vctrl held at 0.35, 0.45, 0.65 and 0.75 V | within 20 ps (target 10 ps) | 9.3 ps | ff_hot, 0.35 V |
+| Static phase offset, vctrl held at 0.35, 0.45, 0.65 and 0.75 V | within 20 ps (target 10 ps) | 9.98 ps | ff_hot, 0.35 V |
 | Power at lock (design target) | at most 200 uW | 208.0 uW, open | tt |
 | Supply current with en low, clocks running | at most 2 uA | 0.87 uA | ff_hot |
 | vctrl and C1 2 us after en falls from 0.55 V | within 20 mV | 0.07 mV | ss_hot |
@@ -57,9 +57,9 @@ The project's own rows, from the same run:
 | Shunt capacitance at vctrl, tt | 1.9 to 2.1 pF | 1.968 to 2.013 pF | tt |
 | Known answer of the pump measurement, 40 uA | 39.6 to 40.4 uA | 39.86 to 39.90 uA | all |
 
-The power target of 200 uW at tt is missed after three recorded attempts on the dump buffer (design notes, Power at lock) and stands in signoff/pending with its figure. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the planted layout fault refused. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core, commit 7262cd0) gives a mean and 3 sigma of -2.61 to +2.42%. `make crossings` on the same commit met every row that it ran at the eight crossing corners (design notes).
+The power target of 200 uW at tt is missed after three recorded attempts on the dump buffer (design notes, Power at lock) and stands in signoff/pending with its figure. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the planted layout fault refused. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core, commit 7262cd0) gives a mean and 3 sigma of -2.61 to +2.42%. `make crossings` on the same commit met every row that it ran at the eight crossing corners (design notes). The circuits have not changed since that commit; the spo, ripple, qsweep, pump, wake and model benches have, and were not run again at the crossings.
 
-The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending holds the power target, the cells that are not drawn yet (pfd, pump_bias, loop_filter and the top level), and the run-time targets: .ci/run took 36 min 55 s on a clean clone of 7262cd0 against 25 min, and its longest single run (qsweep at ff_cold) 307 s against 5 min.
+The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending holds the power target and the cells that are not drawn yet (pfd, pump_bias, loop_filter and the top level). .ci/run took 24 min 4 s on a clean clone of 109c415, against the 25 min target, and its longest single run (the model bench at ss_cold) 217 s, against 5 min. The margin is thin: the run before, on nearly the same benches, took 28 min 8 s on a slower hour of the machine (design notes, CI over 25 minutes).
 
 ## Operation
 

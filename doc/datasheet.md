@@ -100,24 +100,24 @@ The dump output stage holds its source at a rest current of 49.6 uA, with I_B, t
 
 ## Results
 
-Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of commit 7262cd0 on a clean clone (.ci/run), which ends SIGNOFF OPEN with every row of the specification met and only the project's power target open. In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
+Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of commit 109c415 on a clean clone (.ci/run), which ends SIGNOFF OPEN with every row of the specification met and only the project's power target open. In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | mismatch | UP/DN current mismatch at DC, worst over vctrl 0.35 to 0.75 V (%) | -2.5 to 2.5 | 0.024 | 0.010 | 0.019 | 0.031 | 0.039 | extracted |
 | mismatch_wide | the same over vctrl 0.3 to 0.8 V, stretch (%) | -1.5 to 1.5 | 0.025 | 0.010 | 0.024 | 0.031 | 0.045 | extracted |
-| spo | static phase offset, vctrl held at 0.55 V (ps) | -20 to 20 | 5.97 | 2.57 | 6.33 | 5.13 | 5.33 | extracted |
-| spo_range | the same at vctrl 0.35 / 0.45 / 0.65 / 0.75 V (ps) | -20 to 20 | 7.59 / 6.98 / 3.25 / 0.82 | -1.97 / 0.67 / -0.50 / -2.79 | 5.16 / 7.01 / 0.17 / -2.06 | 7.53 / 6.43 / 2.02 / 0.83 | 9.30 / 7.51 / 2.90 / 0.99 | extracted |
-| ripple | peak vctrl ripple at the offset skew, in the loop filter (mV) | at most 3 | 0.761 | 0.929 | 0.874 | 0.723 | 0.678 | extracted |
+| spo | static phase offset, vctrl held at 0.55 V (ps) | -20 to 20 | 6.04 | 1.41 | 5.91 | 5.04 | 5.55 | extracted |
+| spo_range | the same at vctrl 0.35 / 0.45 / 0.65 / 0.75 V (ps) | -20 to 20 | 7.01 / 6.84 / 2.45 / 0.31 | -2.30 / -0.23 / -0.84 / -2.93 | 4.68 / 6.69 / 1.01 / -0.50 | 6.97 / 5.94 / 1.71 / 0.32 | 9.98 / 8.28 / 2.98 / 2.41 | extracted |
+| ripple | peak vctrl ripple at the offset skew, in the loop filter (mV) | at most 3 | 0.759 | 0.946 | 0.881 | 0.730 | 0.677 | extracted |
 | monotonic | steps of phase error from -2 to +2 ns where the net charge does not rise | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| dead_zone | least charge gain of a 10 ps step within 100 ps of zero, against the gain at 1 ns (%) | at least 50 | 89.9 | 77.8 | 73.2 | 91.9 | 89.2 | extracted |
+| dead_zone | least charge gain of a 10 ps step within 100 ps of zero, against the gain at 1 ns (%) | at least 50 | 93.8 | 76.7 | 93.3 | 93.9 | 97.5 | extracted |
 | power | supply power at lock (uW) | at most 300 | 208.00 | | | | | extracted |
 | power_margin | the same against the design target (uW) | at most 200 | 208.00, open | | | | | extracted |
-| function_typical | pump current at +1 ns / -1 ns of phase error, in the loop filter (uA) | 36 to 44 | 41.38 / 41.73 | | | | | extracted |
-| function | the same at every corner (uA) | 34 to 46 | 41.38 / 41.73 | 40.82 / 40.87 | 41.54 / 42.00 | 41.08 / 41.35 | 41.29 / 41.67 | extracted |
+| function_typical | pump current at +1 ns / -1 ns of phase error, in the loop filter (uA) | 36 to 44 | 41.32 / 41.67 | | | | | extracted |
+| function | the same at every corner (uA) | 34 to 46 | 41.32 / 41.67 | 40.82 / 40.84 | 41.46 / 41.98 | 41.02 / 41.34 | 41.21 / 41.64 | extracted |
 | stability_replica | phase margin of the replica loop, worst of vctrl 0.35, 0.55 and 0.75 V (degrees) | at least 45 | 58.17 | 57.46 | 59.45 | 53.85 | 55.71 | extracted |
 | stability_buffer | phase margin of the dump buffer loop, the same vctrl points (degrees) | at least 45 | 79.76 | 86.03 | 83.70 | 69.27 | 71.43 | extracted |
-| model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | 1.730 | 1.486 | 2.567 | 1.339 | 1.004 | model against extracted |
+| model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | 1.760 | 1.697 | 2.779 | 1.162 | 1.143 | model against extracted |
 | startup | pump-up from a discharged filter to vctrl 0.35 V (ns) | at most 400 | 292.5 | 341.3 | 358.4 | 230.2 | 250.9 | extracted |
 | startup_off | current of the start-up device over vctrl 0.3 to 0.8 V (pA) | at most 1000 | 1.7e-05 | 1.9e-12 | 0.012 | 1.9e-08 | 2.36 | extracted |
 | step_recovery | charge of 1 ns pulses after a 15 ns pulse, against 1 ns times the DC current (%) | -5 to 5 | -1.90 | -1.49 | 1.73 | -2.91 | 2.81 | extracted |
@@ -140,7 +140,7 @@ Three rows are judged on mismatch samples, with fixed seeds, in the same run:
 | startup_mc | pump-up to 0.35 V in each of 10 samples at tt and at ss_cold | at most 400 ns | 268.9 to 316.9 ns at tt, 307.9 to 375.3 ns at ss_cold | extracted |
 | wake_mc | wake from power-down to 0.35 V in each of 10 samples at tt and at ss_cold | at most 500 ns | 136.7 to 162.5 ns at tt, 360.3 to 444.1 ns at ss_cold | extracted |
 
-Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of commit 7262cd0, the circuit of the run under Results. At vctrl 0.55 V the samples spread from -2.36 to +2.58%, with a sample standard deviation of 0.84%. Mean and 3 sigma run from -2.61 to +2.42%, against the 6% limit of the 40-sample row.
+Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of commit 7262cd0, whose circuits are those of the run under Results (the commits since changed benches and records only). At vctrl 0.55 V the samples spread from -2.36 to +2.58%, with a sample standard deviation of 0.84%. Mean and 3 sigma run from -2.61 to +2.42%, against the 6% limit of the 40-sample row.
 
 ## Curves
 
@@ -148,11 +148,11 @@ Every curve below was drawn by `make plots` from the run named under Results and
 
 ![Net charge per cycle against phase error](charge_sweep.png)
 
-*Net charge into vctrl per reference cycle against phase error, vctrl held at 0.55 V, at the five corners (qsweep bench, extracted core). Steps are 50 ps, and 10 ps within 100 ps of zero. The model's charge at the same skews, from the model bench of the same run with the parameters that it measured at each corner, is drawn dashed, and its single pulses in a free filter as points.*
+*Net charge into vctrl per reference cycle against phase error, vctrl held at 0.55 V, at the five corners (qsweep bench, extracted core). Steps are 100 ps, 50 ps within 500 ps of zero and 10 ps within 100 ps. The model's charge, from the model bench of the same run with the parameters that it measured at each corner, is drawn dashed, and its single pulses in a free filter as points.*
 
 ![Net charge per cycle near zero phase error](charge_zoom.png)
 
-*The same sweep within 100 ps of zero phase error (qsweep bench, extracted core). The charge rises at every 10 ps step at every corner, and the least gain of a step is 73% of the gain at 1 ns (ss_hot). The model's charge from the model bench of the same run, at 20 ps steps, is drawn dashed.*
+*The same sweep within 100 ps of zero phase error (qsweep bench, extracted core). The charge rises at every 10 ps step at every corner, and the least gain of a step is 77% of the gain at 1 ns (ss_cold). The model's charge from the model bench of the same run, at 50 ps steps, is drawn dashed.*
 
 ![UP and DN currents against vctrl](pump_currents.png)
 
@@ -198,17 +198,17 @@ The model bench at each corner of the run named under Results gave these paramet
 | reset_ps | 208.1 | 299.1 | 278.7 | 163.8 | 162.4 |
 | up_on_ps / up_off_ps | 155.4 / 148.3 | 247.4 / 245.1 | 210.7 / 202.7 | 125.4 / 122.1 | 104.5 / 93.5 |
 | dn_on_ps / dn_off_ps | 157.7 / 155.5 | 254.7 / 255.3 | 216.0 / 212.6 | 124.2 / 119.0 | 104.1 / 100.9 |
-| residue_fc | -0.153 | 0.025 | -0.209 | -0.399 | 0.064 |
-| c_dump_pf / tau_dump_ps | 5.32 / 5814 | 6.01 / 4813 | 5.92 / 8620 | 5.11 / 4289 | 4.95 / 7583 |
-| c_on_up_ff / c_on_dn_ff | 15.0 / 30.4 | 7.4 / 5.3 | 15.4 / 11.9 | 15.0 / 39.4 | 31.6 / 39.8 |
-| c_drain_up_ff / c_drain_dn_ff | 29.2 / 25.1 | 11.4 / 3.1 | 26.8 / 7.1 | 33.7 / 39.6 | 46.2 / 40.5 |
-| c_off_up_ff / c_off_dn_ff | 0.78 / 1.71 | 0.40 / 0.31 | 0.80 / 0.64 | 0.82 / 2.26 | 1.62 / 2.03 |
+| residue_fc | -0.157 | -0.002 | -0.208 | -0.329 | 0.014 |
+| c_dump_pf / tau_dump_ps | 5.32 / 5818 | 6.01 / 4815 | 5.92 / 8630 | 5.11 / 4289 | 4.95 / 7585 |
+| c_on_up_ff / c_on_dn_ff | 14.9 / 29.9 | 7.1 / 5.2 | 15.1 / 11.7 | 14.7 / 39.0 | 30.9 / 39.3 |
+| c_drain_up_ff / c_drain_dn_ff | 29.3 / 25.0 | 11.4 / 3.1 | 26.9 / 7.2 | 33.7 / 39.6 | 46.3 / 40.6 |
+| c_off_up_ff / c_off_dn_ff | 0.77 / 1.68 | 0.39 / 0.31 | 0.80 / 0.64 | 0.81 / 2.24 | 1.61 / 2.01 |
 | r_ohm | 10000 | 10890 | 11160 | 8926 | 9142 |
 | c1_pf / c2_pf / cvco_pf | 20.05 / 1.992 / 0.067 | 22.06 / 2.182 / 0.067 | 22.06 / 2.190 / 0.066 | 18.06 / 1.795 / 0.068 | 18.06 / 1.810 / 0.067 |
 | pd_tau_vctrl_ps / pd_tau_c1_ps | 27428 / 100184 | 66010 / 164104 | 73663 / 174451 | 14182 / 64655 | 20670 / 78422 |
 | wake_ps | 106107 | 345109 | 252207 | 52196 | 59760 |
 
-The row model_agreement compares the model with the transistors over the held charge per cycle from -2 to +2 ns (200 ps steps, 20 ps within 100 ps of zero) and over single pulses of 0.5, 1 and 2 ns of either sign in a free filter. The gap is largest at ss_hot (2.57%, a free 0.5 ns UP pulse), where the model's charge is short on both signs by 0.4 to 1.1 fC. The lagging side's pulse, which lasts only the reset, delivers 7 ps (UP) and 3 ps (DN) of current less than the long-pulse delays give there, and the model has no term for it. Outside sign-off, `make model_linearity` (charge per cycle at 1 ps steps) and `make model_loop` (a closed loop with a behavioural VCO of 200 MHz/V and a divider of 10) run the model; the design notes give their results, which were not run again on this circuit.
+The row model_agreement compares the model with the transistors over the held charge per cycle from -2 to +2 ns (200 ps steps, 50 ps within 100 ps of zero, the charge integrated in the circuit) and over single pulses of 0.5, 1 and 2 ns of either sign in a free filter. The gap is largest at ss_hot (2.78%, the held charge at 800 ps), where the model's charge falls short of the transistors' in magnitude, by 0.5 to 1.2 fC with ref leading and by 0.4 to 0.8 fC with fb leading. The lagging side's pulse, which lasts only the reset, delivers 7 ps (UP) and 3 ps (DN) of current less than the long-pulse delays give there, and the model has no term for it. Outside sign-off, `make model_linearity` (charge per cycle at 1 ps steps) and `make model_loop` (a closed loop with a behavioural VCO of 200 MHz/V and a divider of 10) run the model; the design notes give their results, which were not run again on this circuit.
 
 ## Layout
 

@@ -210,6 +210,14 @@ Plain ngspice decks of the signoff netlists at tt, with the pump core extracted,
 
 **Model bench over five minutes.** The model bench ran its held sweep in the background beside its other decks, so a signoff run with `-j 8` put up to 18 simulations on 8 cores, and single runs took up to 322 s. Run one after another, its decks took 6 min 18 s at tt on a loaded machine (held sweep 158 s, edges 64 s, free pulses 58 s, dump 54 s, tables 9 s, power-down 3 s). A longer maximum step was tried first on the held sweep (hand runs of its deck at tt): 200, 300 and 500 ps moved single cycles by up to 0.23, 0.31 and 0.18 fC and saved only 16 to 25% of the run, so the step stays at 100 ps. We cut the decks in three ways instead. The held sweep takes 200 ps steps, and 20 ps steps within 100 ps of zero, with only zero and the whole ns held two cycles (39 cycles against 87). The free pulses come six periods apart instead of ten, because their charge is taken from both filter nodes: at tt the transistor charges of the six pulses moved by at most 0.03 fC. The edges deck drops the whole block and keeps the PFD with its two one-sided pumps, and the residue is taken from the held sweep at zero skew. The bench then took 4 min 32 s at tt and 4 min 27 s at ss_hot on the same machine, with model_agreement 2.64% and 3.56% (`signoff sim`, extracted core before the single-type steering). In the clean-clone CI run of commit 7262cd0 the model bench took at most 277 s (ff_cold), but the whole of .ci/run took 36 min 55 s against the 25 min target, and qsweep at ff_cold took 307 s against 5 min. The spo bench at 25 held levels and corners took 3754 s of the 10950 s of simulation in the spec check. Both targets stay open in signoff/pending.
 
+**CI over 25 minutes.** Each attempt was measured by .ci/run on a clean clone, on this machine, whose speed varied by about a sixth between runs (the same qsweep deck took 249 to 291 s in one run and 285 to 341 s in the next).
+
+1. The model bench's decks in sequence and cut (above): 36 min 55 s (commit 7262cd0), longest single run qsweep at ff_cold, 307 s.
+2. The charge integrated in the circuit and the static offset from two stepped runs (above); wake runs that stop once vctrl passes 0.37 V, and the model bench's power-down deck stopped the same way; the model's free pulses with steps of up to 500 ps, its dump deck at 50 ps steps with the pulses 15 ns earlier, and its held sweep at 50 ps within 100 ps; qsweep holding only zero and the whole ns two cycles. 28 min 23 s (commit 97f7c00): the spec check took 1049 s with 8225 s of simulation, against 11242 s in the clean-clone run of commit 42b6144, and the faults 616 s. qsweep at ff_cold took 291 s.
+3. The pump bench over 12 cycles a side instead of 20 (pump current at tt 41.32 and 41.67 uA, against 41.39 and 41.73 uA), and the model's current tables swept at their eleven points alone: 28 min 8 s (commit ddb9b17), but qsweep took 285 to 341 s on the grid of the second attempt. qsweep then took 100 ps steps beyond 500 ps, where the charge is a straight line (77 cycles against 107): 24 min 4 s (commit 109c415), with the spec check at 836 s (6549 s of simulation) and the faults at 568 s. The longest single run was the model bench at ss_cold, 217 s, and qsweep took 176 to 204 s.
+
+The last run meets both targets, with a margin of under a minute against the 25 minutes. Two things set what is left. The faults check gives each of the three faults 2 of the 8 cores, so the model's fault runs the model bench at five corners in three rounds of 183 to 210 s, 568 s, over a third of the run. The spec check is bound by simulation: spo (25 held levels and corners), the model bench, qsweep and core_step (six pump copies) make up two thirds of its 6549 s. The third attempt's first run took 28 min 8 s on the same benches but qsweep, on a slower hour of the machine, so a slow machine can still take CI past 25 minutes.
+
 **Tables in the wrong folder.** The command benches first ran ngspice from the project's root, so wrdata wrote its tables there and a later run could read an earlier run's file. ngspice now runs in the run's own folder.
 
 **Charge sweep read one cycle too early near zero.** The first 50 ps sweep measured one cycle at each skew. In runs that held one skew for many cycles (schematic, tt), the charge at -80 ps settled at -4.733 fC, but the first cycle after the step from -90 ps read -4.67 fC. That 0.06 fC error is large against the 0.4 fC of a 10 ps step, and it moved min_gain_pct from 87.1 to 101.1. Skews within 100 ps of zero, and every multiple of 500 ps, are now held two cycles and measured in the second, and settling_fc reports the largest change between the two. The 0.06 fC was within the scatter of the charge integrated after the run (Charge integrated after the run scattered, below). With the charge integrated in the circuit, only zero and the whole ns are held two cycles.
@@ -224,7 +232,7 @@ Plain ngspice decks of the signoff netlists at tt, with the pump core extracted,
 
 **Static-offset search over many runs.** The secant search took 4 to 12 runs of 11 cycles at each held level and corner, 3754 s of the 10950 s of simulation in the clean-clone spec check of commit 7262cd0, and it needed that many because the single cycles scattered (above). The offset now comes from two runs of held vctrl that step the skew up one cycle at a time: 10 ps steps from -25 to +25 ps find the pair whose charges change sign, and 2 ps steps between them give the null by interpolation between the fine pair (23 cycles in all). A first form took the null from the 10 ps steps alone, with each skew held two cycles. At tt with vctrl at 0.35 V it read 6.10 ps, where runs held at 6.10 and 7.59 ps read -0.072 and -0.010 fC a cycle, because the charge near zero bends within a few ps as the two flops set close together. A fine run that began at 0 ps, with ref and fb rising at the same instant, stopped with a timestep too small (tt, 0.75 V), so every skew of both runs is now an odd number of ps. With the charge integrated in the circuit, the first cycle after a step was within 0.04 fC of the next at the five held levels at tt, and within 0.003 fC at ss_hot. At tt the offsets read 6.04, 7.01, 6.84, 2.45 and 0.31 ps at 0.55, 0.35, 0.45, 0.65 and 0.75 V, against 5.97, 7.59, 6.98, 3.25 and 0.82 ps from the secant search on the charge integrated after the run (clean-clone run of 42b6144), and each run took 84 s against 145 s on average.
 
-**Single cycles still scatter at ss_cold.** With the charge integrated in the circuit, a hand run at ss_cold (extracted core, vctrl held at 0.55 V) held each of -115, -105, -95, -85, -75 and -65 ps for three cycles. The three cycles of one skew spread by up to 0.09 fC (-5.893, -5.802 and -5.842 fC at -115 ps), with no decay from the first cycle to the third, so holding a skew longer does not settle it. In the clean-clone run of commit 97f7c00 the least gain of a 10 ps step at ss_cold read 69.5% (a step of 0.29 fC from -100 to -90 ps, against 0.42 fC at 1 ns), against 77.8% from the second of two cycles with the charge integrated after the run. The row's limit is 50%.
+**Single cycles still scatter at ss_cold.** With the charge integrated in the circuit, a hand run at ss_cold (extracted core, vctrl held at 0.55 V) held each of -115, -105, -95, -85, -75 and -65 ps for three cycles. The three cycles of one skew spread by up to 0.09 fC (-5.893, -5.802 and -5.842 fC at -115 ps), with no decay from the first cycle to the third, so holding a skew longer does not settle it. In the clean-clone run of commit 97f7c00 the least gain of a 10 ps step at ss_cold read 69.5% (a step of 0.29 fC from -100 to -90 ps, against 0.42 fC at 1 ns), and in that of 109c415, whose fine steps follow a coarser grid beyond 500 ps, 76.7%, against 77.8% from the second of two cycles with the charge integrated after the run. The row's limit is 50%.
 
 **Clock edges that meet.** A hand run that held -100 ps for three cycles at ss_cold stopped with a timestep too small at the end of ref's rise, the instant at which fb's 100 ps rise ends and ref's begins. Skews of 0 and of plus or minus 100 ps put an edge of fb on an edge of ref. The qsweep bench and the model bench's held sweep take those skews, and they have run at every corner of every clean-clone run so far. The static-offset runs take odd skews only (above).
 
