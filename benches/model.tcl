@@ -10,8 +10,8 @@ set high $env(SIGNOFF_VDD)
 # HELD SWEEP
 # 200 ps steps, and 50 ps steps within 100 ps of zero. Only zero and the
 # whole ns are held two cycles, to show settling: the first cycle after a
-# step is within about 0.2 fC of the second, the scatter of single cycles,
-# against the 2 fC that the row allows. The qsweep bench takes the finer
+# step was within 0.1 fC of the second at every corner (clean-clone run of
+# commit 109c415, extracted core), against the 2 fC that the row allows. The qsweep bench takes the finer
 # steps that its rows need.
 proc held_body {clocks stop} {
     append body [bench::hibpump $clocks] [string map [list @STOP@ $stop @INTEGRATOR@ [bench::integrator]] {
@@ -47,7 +47,8 @@ set num_threads=1
 save v(vctrl) v(xdut.c1)
 * The charge is read from the filter's nodes, not integrated from a current,
 * so steps of up to 500 ps serve between the pulses: at tt they moved the
-* six pulses' charges by at most 0.05 fC against 100 ps.
+* six pulses' charges by at most 0.05 fC against 100 ps (hand run of this
+* deck, extracted core).
 tran 100p @STOP@ 0 500p
 let ctrl = v(vctrl)
 let ctrl_c1 = v(xdut.c1)
@@ -219,7 +220,7 @@ wrdata model_edges.dat up_current dn_current ref fb up_state dn_state
 # which gives the drain capacitance that follows vctrl. The buffers of B to
 # E drive nodes of their own.
 # The pulses start at 5 and 35 ns: moved there from 20 and 50 ns, every
-# parameter of the deck read the same at tt.
+# parameter of the deck read the same (signoff sim at tt, extracted core).
 set dump_up 5e-9
 set dump_dn 35e-9
 set dump_width 2e-9
@@ -294,8 +295,8 @@ Vdump_e dump_e 0 0.55
 set num_threads=1
 save v(up) v(dn) v(dump_a) i(vctrl_b) i(vctrl_c) i(vctrl_d) i(vctrl_e)
 * Steps of 50 ps: against 20 ps they moved the drain charges by at most
-* 1.7% (c_on_dn, tt) and model_agreement by 0.02 points, for a third less
-* run time.
+* 1.7% (c_on_dn) and model_agreement by 0.02 points, for a third less run
+* time (signoff sim at tt, extracted core).
 tran 50p @STOP@
 let up = v(up)
 let dn = v(dn)

@@ -4,10 +4,11 @@ source [file join [file dirname [info script]] lib sweep.tcl]
 # GRID
 # The row sweep takes 10 ps steps within 100 ps of zero, 50 ps steps within
 # 500 ps and 100 ps steps beyond. Beyond 500 ps the charge is a straight
-# line: in the clean-clone run of commit ddb9b17 every 50 ps step there rose
-# by 1.8 to 2.2 fC at every corner, and no two neighbouring steps differed by
-# more than 0.35 fC. The fine sweep takes 10 ps steps throughout, in runs of about 100
-# steps, each of which stays under five minutes at the slow corners.
+# line: in the clean-clone run of commit ddb9b17 (extracted core) every
+# 50 ps step there rose by 1.8 to 2.2 fC at every corner, and no two
+# neighbouring steps differed by more than 0.35 fC. The fine sweep takes
+# 10 ps steps throughout, in runs of about 100 steps, each of which stays
+# under five minutes at the slow corners.
 set reach 100  ;# 10 ps steps within it
 switch -- [lindex $argv 0] {
     "" {
@@ -28,9 +29,10 @@ switch -- [lindex $argv 0] {
 # are held one cycle more and measured in the second, and the first shows how
 # far one cycle is from settled. Skews within 100 ps were once all held two
 # cycles, because their first and second cycles differed by up to 0.18 fC
-# (clean-clone run of commit 42b6144). That was the scatter of the charge
-# integrated after the run: with the charge integrated in the circuit, the
-# skews held two cycles read at most 0.044 fC apart at tt (design notes).
+# (clean-clone run of commit 42b6144, extracted core). That was the scatter
+# of the charge integrated after the run: with the charge integrated in the
+# circuit, the skews held two cycles read at most 0.1 fC apart at every
+# corner (clean-clone run of commit 109c415; design notes).
 set lead 3  ;# cycles at the first skew of a run
 set check 1000  ;# skews held two cycles, to show settling
 

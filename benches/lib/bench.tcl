@@ -197,13 +197,13 @@ wrdata @NAME@.dat charge up dn
 # from -25 to +25 ps and finds the pair of skews whose charges
 # change sign. The second takes 2 ps steps between them, and the null is
 # interpolated between the fine pair. Near zero the charge bends within a
-# few ps as the two flops set close together (at tt with vctrl at 0.35 V it
-# rose 0.042 fC/ps from 6 to 7.6 ps and 0.093 fC/ps from 7.6 to 10 ps), so a
-# null interpolated over 10 ps was 1.5 ps off. After a 10 ps step the first
-# cycle was within 0.01 fC of the next at tt, and a few skews of each run are
-# held one cycle more to show it. Every skew is an odd number of ps, because
-# a run that began with ref and fb rising at the same instant stopped with a
-# timestep too small.
+# few ps as the two flops set close together, so a null interpolated over
+# 10 ps was 1.5 ps off at tt with vctrl at 0.35 V (hand runs, extracted core;
+# design notes). A few skews of each run are held one cycle more to show how
+# far one cycle is from settled: at most 0.04 fC at tt and 0.036 fC at
+# ss_cold in the clean-clone run of commit 109c415. Every skew is an odd
+# number of ps, because a run that began with ref and fb rising at the same
+# instant stopped with a timestep too small.
 namespace eval bench {
     variable coarse {-25 -15 -5 5 15 25}  ;# ps, beyond the specification's limits
     variable fine 2  ;# ps

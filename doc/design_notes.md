@@ -214,7 +214,7 @@ Plain ngspice decks of the signoff netlists at tt, with the pump core extracted,
 
 1. The model bench's decks in sequence and cut (above): 36 min 55 s (commit 7262cd0), longest single run qsweep at ff_cold, 307 s.
 2. The charge integrated in the circuit and the static offset from two stepped runs (above); wake runs that stop once vctrl passes 0.37 V, and the model bench's power-down deck stopped the same way; the model's free pulses with steps of up to 500 ps, its dump deck at 50 ps steps with the pulses 15 ns earlier, and its held sweep at 50 ps within 100 ps; qsweep holding only zero and the whole ns two cycles. 28 min 23 s (commit 97f7c00): the spec check took 1049 s with 8225 s of simulation, against 11242 s in the clean-clone run of commit 42b6144, and the faults 616 s. qsweep at ff_cold took 291 s.
-3. The pump bench over 12 cycles a side instead of 20 (pump current at tt 41.32 and 41.67 uA, against 41.39 and 41.73 uA), and the model's current tables swept at their eleven points alone: 28 min 8 s (commit ddb9b17), but qsweep took 285 to 341 s on the grid of the second attempt. qsweep then took 100 ps steps beyond 500 ps, where the charge is a straight line (77 cycles against 107): 24 min 4 s (commit 109c415), with the spec check at 836 s (6549 s of simulation) and the faults at 568 s. The longest single run was the model bench at ss_cold, 217 s, and qsweep took 176 to 204 s.
+3. The pump bench over 12 cycles a side instead of 20 (pump current at tt 41.32 and 41.67 uA, against 41.39 and 41.73 uA in the run of the second attempt, extracted core), and the model's current tables swept at their eleven points alone: 28 min 8 s (commit ddb9b17), but qsweep took 285 to 341 s on the grid of the second attempt. qsweep then took 100 ps steps beyond 500 ps, where the charge is a straight line (77 cycles against 107): 24 min 4 s (commit 109c415), with the spec check at 836 s (6549 s of simulation) and the faults at 568 s. The longest single run was the model bench at ss_cold, 217 s, and qsweep took 176 to 204 s.
 
 The last run meets both targets, with a margin of under a minute against the 25 minutes. Two things set what is left. The faults check gives each of the three faults 2 of the 8 cores, so the model's fault runs the model bench at five corners in three rounds of 183 to 210 s, 568 s, over a third of the run. The spec check is bound by simulation: spo (25 held levels and corners), the model bench, qsweep and core_step (six pump copies) make up two thirds of its 6549 s. The third attempt's first run took 28 min 8 s on the same benches but qsweep, on a slower hour of the machine, so a slow machine can still take CI past 25 minutes.
 
@@ -228,13 +228,13 @@ The last run meets both targets, with a margin of under a minute against the 25 
 
 **Windows outside the run.** The sixth deck of the model bench first looked for each state pulse over 10 ns after its start, past the 56 ns that the deck runs, and the 10 to 90% rise of the state was sought within half a period of the cycle's start, before the edge. Both stopped the bench with an error rather than a figure. The windows are now 5 ns and a whole cycle.
 
-**Charge integrated after the run scattered.** The held benches took the charge per cycle from the trapezoid of the holding source's current over the run's time points (ngspice's integ). The simulator integrates the circuit's capacitors by Gear's method, so the two disagree wherever the current moves fast, and differently from cycle to cycle. In hand runs of the spo bench's deck (tt, extracted core, vctrl held at 0.35 V, zero skew for 12 cycles), 8 cycles read -0.34 fC and the other 4 read -0.38 to -0.45 fC, and adding one node to the deck moved every cycle to about -0.45 fC. A current-controlled source that copies the holding source's current into 1 pF, which the simulator integrates with the rest of the circuit, read -0.34 to -0.36 fC in the same run. The spo, ripple and qsweep benches and the model bench's held sweep now read the charge from that capacitor. It costs no time: the same deck with and without it took 41 to 48 s in two pairs of runs, with the same number of time points. In the clean-clone run of commit 42b6144 the skews that qsweep held two cycles had read -0.14 to +0.18 fC between their two cycles, with signs that did not follow the steps. With the capacitor they read at most 0.044 fC apart at tt, and the least gain of a 10 ps step at tt rose from 89.9 to 95.1% (`signoff sim`). The model bench's edge and dump decks still take their charges with integ, which was not changed here.
+**Charge integrated after the run scattered.** The held benches took the charge per cycle from the trapezoid of the holding source's current over the run's time points (ngspice's integ). The simulator integrates the circuit's capacitors by Gear's method, so the two disagree wherever the current moves fast, and differently from cycle to cycle. In hand runs of the spo bench's deck (tt, extracted core, vctrl held at 0.35 V, zero skew for 12 cycles), 8 cycles read -0.34 fC and the other 4 read -0.38 to -0.45 fC, and adding one node to the deck moved every cycle to about -0.45 fC. A current-controlled source that copies the holding source's current into 1 pF, which the simulator integrates with the rest of the circuit, read -0.34 to -0.36 fC in the same run. The spo, ripple and qsweep benches and the model bench's held sweep now read the charge from that capacitor. It costs no time: 300 ns of the qsweep deck at tt (extracted core) with and without it took 41 to 48 s in two pairs of hand runs, with the same number of time points. In the clean-clone run of commit 42b6144 (extracted core) the skews that qsweep held two cycles had read -0.14 to +0.18 fC between their two cycles, with signs that did not follow the steps. With the capacitor they read at most 0.044 fC apart at tt, and the least gain of a 10 ps step at tt rose from 89.9 to 95.1% (clean-clone run of commit 97f7c00, extracted core). The model bench's edge and dump decks still take their charges with integ, which was not changed here.
 
-**Static-offset search over many runs.** The secant search took 4 to 12 runs of 11 cycles at each held level and corner, 3754 s of the 10950 s of simulation in the clean-clone spec check of commit 7262cd0, and it needed that many because the single cycles scattered (above). The offset now comes from two runs of held vctrl that step the skew up one cycle at a time: 10 ps steps from -25 to +25 ps find the pair whose charges change sign, and 2 ps steps between them give the null by interpolation between the fine pair (23 cycles in all). A first form took the null from the 10 ps steps alone, with each skew held two cycles. At tt with vctrl at 0.35 V it read 6.10 ps, where runs held at 6.10 and 7.59 ps read -0.072 and -0.010 fC a cycle, because the charge near zero bends within a few ps as the two flops set close together. A fine run that began at 0 ps, with ref and fb rising at the same instant, stopped with a timestep too small (tt, 0.75 V), so every skew of both runs is now an odd number of ps. With the charge integrated in the circuit, the first cycle after a step was within 0.04 fC of the next at the five held levels at tt, and within 0.003 fC at ss_hot. At tt the offsets read 6.04, 7.01, 6.84, 2.45 and 0.31 ps at 0.55, 0.35, 0.45, 0.65 and 0.75 V, against 5.97, 7.59, 6.98, 3.25 and 0.82 ps from the secant search on the charge integrated after the run (clean-clone run of 42b6144), and each run took 84 s against 145 s on average.
+**Static-offset search over many runs.** The secant search took 4 to 12 runs of 11 cycles at each held level and corner, 3754 s of the 10950 s of simulation in the clean-clone spec check of commit 7262cd0, and it needed that many because the single cycles scattered (above). The offset now comes from two runs of held vctrl that step the skew up one cycle at a time: 10 ps steps from -25 to +25 ps find the pair whose charges change sign, and 2 ps steps between them give the null by interpolation between the fine pair (23 cycles in all). A first form took the null from the 10 ps steps alone, with each skew held two cycles. At tt with vctrl at 0.35 V it read 6.10 ps (`signoff sim`, extracted core, charge integrated after the run), where hand runs held at 6.10 and 7.59 ps read -0.072 and -0.010 fC a cycle, because the charge near zero bends within a few ps as the two flops set close together. A fine run that began at 0 ps, with ref and fb rising at the same instant, stopped with a timestep too small (tt, 0.75 V), so every skew of both runs is now an odd number of ps. With the charge integrated in the circuit, the first cycle after a step was within 0.04 fC of the next at the five held levels at tt, and within 0.003 fC at ss_hot. At tt the offsets read 6.04, 7.01, 6.84, 2.45 and 0.31 ps at 0.55, 0.35, 0.45, 0.65 and 0.75 V (clean-clone run of commit 97f7c00, extracted core), against 5.97, 7.59, 6.98, 3.25 and 0.82 ps from the secant search on the charge integrated after the run (clean-clone run of 42b6144, extracted core). A run took 61 s on average in the first, against 156 s in the second.
 
-**Single cycles still scatter at ss_cold.** With the charge integrated in the circuit, a hand run at ss_cold (extracted core, vctrl held at 0.55 V) held each of -115, -105, -95, -85, -75 and -65 ps for three cycles. The three cycles of one skew spread by up to 0.09 fC (-5.893, -5.802 and -5.842 fC at -115 ps), with no decay from the first cycle to the third, so holding a skew longer does not settle it. In the clean-clone run of commit 97f7c00 the least gain of a 10 ps step at ss_cold read 69.5% (a step of 0.29 fC from -100 to -90 ps, against 0.42 fC at 1 ns), and in that of 109c415, whose fine steps follow a coarser grid beyond 500 ps, 76.7%, against 77.8% from the second of two cycles with the charge integrated after the run. The row's limit is 50%.
+**Single cycles still scatter at ss_cold.** With the charge integrated in the circuit, a hand run at ss_cold (extracted core, vctrl held at 0.55 V) held each of -115, -105, -95, -85, -75 and -65 ps for three cycles. The three cycles of one skew spread by up to 0.09 fC (-5.893, -5.802 and -5.842 fC at -115 ps), with no decay from the first cycle to the third, so holding a skew longer does not settle it. In the clean-clone run of commit 97f7c00 (extracted core) the least gain of a 10 ps step at ss_cold read 69.5% (a step of 0.29 fC from -100 to -90 ps, against 0.42 fC at 1 ns), and in that of 109c415, whose fine steps follow a coarser grid beyond 500 ps, 76.7%, against 77.8% from the second of two cycles with the charge integrated after the run. The row's limit is 50%.
 
-**Clock edges that meet.** A hand run that held -100 ps for three cycles at ss_cold stopped with a timestep too small at the end of ref's rise, the instant at which fb's 100 ps rise ends and ref's begins. Skews of 0 and of plus or minus 100 ps put an edge of fb on an edge of ref. The qsweep bench and the model bench's held sweep take those skews, and they have run at every corner of every clean-clone run so far. The static-offset runs take odd skews only (above).
+**Clock edges that meet.** A hand run that held -100 ps for three cycles at ss_cold (extracted core) stopped with a timestep too small at the end of ref's rise, the instant at which fb's 100 ps rise ends and ref's begins. Skews of 0 and of plus or minus 100 ps put an edge of fb on an edge of ref. The qsweep bench and the model bench's held sweep take those skews, and they have run at every corner of every clean-clone run so far. The static-offset runs take odd skews only (above).
 
 ## Model
 
