@@ -29,12 +29,16 @@ tools:
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
 
 # LAYOUT
-# The script runs in a couple of seconds, so it always runs.
+# Each script runs in a few seconds, so every cell is always drawn.
+LAYOUTS := $(wildcard layout/*.py)
+
 layout:
-	$(KLAYOUT) -r layout/pump_core.py
+	@for script in $(LAYOUTS); do $(KLAYOUT) -r $$script || exit 1; done
 
 picture:
-	$(KLAYOUT) -r layout/pump_core.py -rd png=doc/pump_core.png
+	@for script in $(LAYOUTS); do \
+	  $(KLAYOUT) -r $$script -rd png=doc/$$(basename $$script .py).png || exit 1; \
+	done
 
 # DATASHEET PLOTS
 # MODEL = yes adds the model bench's charge, which the run must then hold.
