@@ -9,6 +9,8 @@ CROSSINGS := ff_low_hot,ss_high_cold,ss_cold_bcs,ff_hot_wcs,sf_typical,fs_typica
 SHORTEST  := dc_mismatch pfd_reset lf_measure stability core_startup core_step dump_hold power_down wake
 # Slowest switches against a bcs reset pulse, and the slowest dump buffer
 WEAKEST   := ss_cold_bcs,fs_low_cold
+# Each drawn leaf cell's own bench
+CELL_BENCHES := pfd:pfd_edges pump_bias:bias_dc loop_filter:filter_ac
 
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -99,6 +101,11 @@ crossings: tools layout
 	done; \
 	$(SIGNOFF) sim long/crossings.toml spo --corner $(WEAKEST) --samples 0 -j $(LONG_JOBS) --out build/crossings/spo \
 	  || { status=1; failed="$$failed spo"; }; \
+	for pair in $(CELL_BENCHES); do \
+	  cell=$${pair%%:*}; bench=$${pair#*:}; \
+	  $(SIGNOFF) sim long/$${cell}_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(LONG_JOBS) --out build/crossings/$$bench \
+	    || { status=1; failed="$$failed $$bench"; }; \
+	done; \
 	for table in build/crossings/*/spec/table.md; do echo "$$table"; cat "$$table"; done; \
 	test $$status -eq 0 || echo "crossings failed:$$failed"; \
 	exit $$status
