@@ -10,8 +10,4 @@ XC1d c1 vss cap_cmim w=57.68u l=57.68u $ 5 pF
 
 * SHUNT
 XC2 vctrl vss cap_cmim w=34.85u l=34.85u $ 1.82 pF, the pump adds about 0.18 pF at vctrl
-
-* WIRE LOADS
-Xw_c1 c1 vss cparasitic c=10f
-Xw_vctrl vctrl vss cparasitic c=5f
 .ends
