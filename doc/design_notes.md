@@ -246,6 +246,58 @@ The last run meets both targets, with a margin of under a minute against the 25 
 
 **An edge during reset is lost.** One hand run of hibpump (tt, extracted core, vctrl held at 0.55 V) showed that a ref edge 150 ps after fb, arriving while UP had stayed set for a period, gave no UP after the reset, and the next period carried a DN pulse of -9.5 fC. The model's PFD loses such an edge too. The same run gave 258.6 ps from clock to state for the leading flop and 277.1 ps for the trailing one, which the first parameter set of the model did not separate.
 
+## Drawn loop filter
+
+The filter is drawn by layout/loop_filter.py as a cell of 155.4 x 120.2 um (18,674 um2), of which the MIM covers 78%. C1 is four 57.68 um plates in a 2 x 2 array. Their Metal5 bottom plates abut, so the MIM edges stand 1.2 um apart, and the TopMetal1 top plates are joined by a 12 um bridge across each of the four gaps. C2 (34.85 um) and the resistor (rppd 1 x 38.65 um, one straight bar) fill a column on the west side of the array. Each resistor end rises through a via stack to TopMetal1, which runs to the top plate of C2 (vctrl) and of the north-west C1 plate (c1). The bottom plates reach down over a Metal1 rail with substrate ties along the south edge and are tied to it by a via stack every 10 um.
+
+| Port | Layer | Place |
+|---|---|---|
+| vctrl | Metal3 | west edge, 41.4 um from the south edge |
+| c1 | Metal3 | west edge, 89.25 um from the south edge |
+| vss | Metal1 | south rail over the whole width |
+
+The west edge faces the pump, so vctrl and c1 leave the cell from the ends of their via stacks with about 12 um of Metal3 each. The schematic lost its two wire loads (10 fF on c1, 5 fF on vctrl) and is otherwise unchanged, since every MIM already had its top plate first.
+
+The script reads the sizes of R1, C1 and C2 from spice/loop_filter.sp. The benches of the whole circuit simulate the filter from its extraction, which Magic writes from the layout even where LVS fails, so a fault planted in the schematic alone would never reach them. The uncounted_shunt fault in signoff/hibpump.toml therefore rebuilds the layout (build = "make layout"). On a patched copy, vctrl_cap read 2.147 to 2.192 pF at tt, so shunt_cap refuses it (`signoff sim`, extracted core and filter).
+
+**DRC and LVS.** Both passed at the first run, so no failure was met. TopMetal1 that crosses a MIM edge into its own top plate is not flagged by MIM.e, so the bridges and the plate straps are legal. The kit's density rules run only on finished tiles and were not run here. This cell alone has Metal5 over 83% and TopMetal1 over 76% of its area, against global maxima of 60% (M5.k) and 70% (TM1.d), so the fill of the chip must bring both down. Its 14,522 um2 of MIM is well within the recommended chip total of 174,800 um2 (MIM.gR).
+
+**Time constant bench.** benches/filter_ac.sp drives a 1 A AC current into vctrl, with c1 left to the filter, and reads the admittance Y = 1/v(vctrl). For the ideal network Y = jwC2 + jwC1 / (1 + jw tau). C2 is taken from the susceptance at 1 GHz, where the series branch adds C1 / (w tau)^2, about 13 aF. At 100 kHz, an eighth of the zero at 796 kHz, tau = G / (w (B - w C2)) holds exactly, and an error in C2 moves tau by only that error over C1. A first version took C2 at 100 MHz, where the branch still adds 1.2 fF, and read a known 180 ns network as 180.014 ns. The same run holds an ideal network of 12 kOhm, 15 pF and 2.5 pF, and the deck prints tau_ns only if that network reads 180 ns within 0.5%. It reads 180.0002 ns. tests/test_filter_ac.tcl runs the deck on ideal filters (200, 150 and 15 ns, C2 doubled) and checks that a wrong known network withholds the figure.
+
+Parasitics do not bias the reading. Hand runs of the extracted deck at 10 kHz, 100 kHz and 1 MHz read 200.456, 200.454 and 200.454 ns. Each MIM model has 55 mOhm in series, about 0.3 fs on tau. rppd's own capacitance is lumped at its two ends in the model, so the half at c1 counts in C1: the schematic reads C1 as 20.0016 pF against 19.9988 pF for the four plates alone. R alone reads 9.9999 kOhm at DC, which gives 199.985 ns for the bare parts against 200.013 ns from the bench on the schematic. The extracted filter reads 200.454 ns, because the wiring on c1 adds to C1 (0.2%).
+
+| Figure at tt | Schematic | Extracted |
+|---|---|---|
+| filter_tau (ns) | 200.013 | 200.454 |
+| R (kOhm) | 9.9999 | 10.0021 |
+| C1 (pF) | 20.0016 | 20.0411 |
+| C2 (pF) | 1.8301 | 1.8424 |
+
+The extracted figures come from `signoff run signoff/loop_filter.toml` at commit 9e32f2c, which ended SIGNOFF PASS. The row is held at tt only.
+
+**Wiring capacitance.** `signoff extract signoff/loop_filter.toml` gives loop_filter.wiring_fF = 60.8 fF:
+
+| Nets | fF |
+|---|---|
+| c1 to vss | 41.70 |
+| vctrl to vss | 9.89 |
+| c1 to vctrl | 2.25 |
+| resistor body to vss | 6.82 |
+| resistor body to c1, and to vctrl | 0.075 each |
+
+Most of the capacitance on c1 is fringe from the edges of the C1 top plates to the margin of Metal5 around them. Magic extracts the body of the rppd as a node of its own, which the netlist leaves floating through 1e15 Ohm, while the model already carries the body's capacitance.
+
+**Whole circuit with the drawn filter.** Runs of `signoff sim signoff/hibpump.toml BENCH --corner tt --samples 0`, with the pump core and the filter extracted and the other cells schematic with wire loads, against the last clean CI run with the filter's schematic:
+
+| Row (bench) | Before | After |
+|---|---|---|
+| shunt_cap (vctrl_cap), pF | 1.968 to 2.013 | 1.973 to 2.018 |
+| pump_measure (lf_measure), uA | 39.876 to 39.879 | 39.876 to 39.879 |
+| step_recovery (core_step), % | -1.9 | -1.944 |
+| free_gain (core_step), % | -1.08 | -1.073 |
+
+shunt_cap rises by 5 fF, the 12 fF of extracted wiring at vctrl less the 5 fF wire load that was removed, so C2 keeps its size.
+
 ## Records
 
 ### Split of the pump
