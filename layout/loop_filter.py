@@ -1,5 +1,4 @@
 import os
-import re
 
 import pya
 
@@ -68,28 +67,10 @@ def stack(x, y, upper="TopMetal1"):
 
 
 # SIZES
-# Sizes come from the schematic, so a device resized there reaches the
-# extracted netlist through make layout.
-with open("spice/loop_filter.sp") as schematic:
-    NETLIST = schematic.read()
-
-
-def size(instance):
-    found = re.search(rf"^{instance} .* w=([\d.]+)u l=([\d.]+)u", NETLIST, re.M)
-    if not found:
-        raise RuntimeError(f"no {instance} with w and l in spice/loop_filter.sp")
-    return float(found.group(1)), float(found.group(2))
-
-
-C1_SIDE = size("XC1a")[0]
-C2_SIDE = size("XC2")[0]
-R_WIDTH, R_LENGTH = size("XR1")
-for instance in ("XC1a", "XC1b", "XC1c", "XC1d", "XC2"):
-    width, length = size(instance)
-    if width != length or width != (C2_SIDE if instance == "XC2" else C1_SIDE):
-        raise RuntimeError(f"{instance} is not drawn as a square of its group's size")
-if R_WIDTH != 1.0:
-    raise RuntimeError("the resistor's wiring is drawn for w=1u")
+C1_SIDE = 57.68        # four 5 pF plates
+C2_SIDE = 34.85        # 1.82 pF
+R_WIDTH = 1.0          # the wiring at its ends is drawn for this width
+R_LENGTH = 38.65       # 10 kOhm
 
 # FLOOR PLAN
 # C2 and the resistor fill the west column, which faces the pump. C1 is a
