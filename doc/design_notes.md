@@ -258,7 +258,7 @@ The filter is drawn by layout/loop_filter.py as a cell of 155.4 x 120.2 um (18,6
 
 The west edge faces the pump, so vctrl and c1 leave the cell from the ends of their via stacks with about 12 um of Metal3 each. The schematic lost its two wire loads (10 fF on c1, 5 fF on vctrl) and is otherwise unchanged, since every MIM already had its top plate first.
 
-The script reads the sizes of R1, C1 and C2 from spice/loop_filter.sp. The benches of the whole circuit simulate the filter from its extraction, which Magic writes from the layout even where LVS fails, so a fault planted in the schematic alone would never reach them. The uncounted_shunt fault in signoff/hibpump.toml therefore rebuilds the layout (build = "make layout"). On a patched copy, vctrl_cap read 2.147 to 2.192 pF at tt, so shunt_cap refuses it (`signoff sim`, extracted core and filter).
+The benches of the whole circuit simulate the filter from its extraction, which Magic writes from the layout even where LVS fails, so a fault planted in the schematic alone would never reach them. The uncounted_shunt fault therefore resizes C2 in both the schematic and layout/loop_filter.py, and its entry in signoff/hibpump.toml rebuilds the layout (build = "make layout"). On a patched copy, vctrl_cap read 2.147 to 2.192 pF at tt, so shunt_cap refuses it (`signoff sim`, extracted core and filter).
 
 **DRC and LVS.** Both passed at the first run, so no failure was met. TopMetal1 that crosses a MIM edge into its own top plate is not flagged by MIM.e, so the bridges and the plate straps are legal. The kit's density rules run only on finished tiles and were not run here. This cell alone has Metal5 over 83% and TopMetal1 over 76% of its area, against global maxima of 60% (M5.k) and 70% (TM1.d), so the fill of the chip must bring both down. Its 14,522 um2 of MIM is well within the recommended chip total of 174,800 um2 (MIM.gR).
 
