@@ -112,35 +112,4 @@ XMen_delay4_p en_hold    en_delay3 vdd      vdd sg13_lv_pmos w=0.6u l=0.13u
 XMrst_hold_n  rst_s      en_hold  vss       vss sg13_lv_nmos w=6.0u l=0.13u $ wide, so the stack ends the reset pulse as the lone driver did
 XMrst_hold_p  rst        en_hold  vdd       vdd sg13_lv_pmos w=0.5u l=0.13u   $ holds rst high while en is low, small so the normal reset edge is not slowed
 
-* WIRE LOADS
-Xw_arm_ref    arm_ref   vss cparasitic c=2f
-Xw_armb_ref   armb_ref  vss cparasitic c=1f
-Xw_arm_ref_n  arm_ref_n vss cparasitic c=0.5f
-Xw_arm_ref_p  arm_ref_p vss cparasitic c=0.5f
-Xw_set_ref    set_ref   vss cparasitic c=2f
-Xw_set_ref_n  set_ref_n vss cparasitic c=0.5f
-Xw_q_ref      q_ref     vss cparasitic c=3f
-Xw_q_ref_n    q_ref_n   vss cparasitic c=0.5f
-Xw_q_ref_p    q_ref_p   vss cparasitic c=0.5f
-Xw_qb_ref     qb_ref    vss cparasitic c=2f
-Xw_arm_fb     arm_fb    vss cparasitic c=2f
-Xw_armb_fb    armb_fb   vss cparasitic c=1f
-Xw_arm_fb_n   arm_fb_n  vss cparasitic c=0.5f
-Xw_arm_fb_p   arm_fb_p  vss cparasitic c=0.5f
-Xw_set_fb     set_fb    vss cparasitic c=2f
-Xw_set_fb_n   set_fb_n  vss cparasitic c=0.5f
-Xw_q_fb       q_fb      vss cparasitic c=3f
-Xw_q_fb_n     q_fb_n    vss cparasitic c=0.5f
-Xw_q_fb_p     q_fb_p    vss cparasitic c=0.5f
-Xw_qb_fb      qb_fb     vss cparasitic c=2f
-Xw_both_b     both_b    vss cparasitic c=1f
-Xw_both_d     both_d    vss cparasitic c=1f
-Xw_and_s1     and_s1    vss cparasitic c=0.5f
-Xw_and_s2     and_s2    vss cparasitic c=0.5f
-Xw_rst        rst       vss cparasitic c=4f
-Xw_ref_gate_b ref_gate_b vss cparasitic c=0.5f
-Xw_ref_gated  ref_gated vss cparasitic c=2f
-Xw_fb_gate_b  fb_gate_b vss cparasitic c=0.5f
-Xw_fb_gated   fb_gated  vss cparasitic c=2f
-Xw_en_hold    en_hold   vss cparasitic c=1f
 .ends
