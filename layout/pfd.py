@@ -117,8 +117,8 @@ TRACKS.update({
     "en": (None, 0, None), "both_d": (None, 2, None),
 })
 LINES.update({
-    "both_b": -4.42, "en_delay1": -3.1, "en_delay2": -1.95, "en_delay3": -0.8,
-    "rst": 0.0, "both_d": 0.65, "en": 1.3, "en_hold": 2.6,
+    "both_b": 0.0, "en_delay1": -3.1, "en_delay2": -1.95, "en_delay3": -1.4,
+    "rst": -0.7, "both_d": 0.65, "en": 1.3, "en_hold": 2.6,
 })
 BASE = {"lower": LOWER, "middle": MIDDLE, "upper": UPPER}
 GAP = 0.36
