@@ -79,7 +79,6 @@ MIDDLE = N_ROW + ROW_HEIGHT + 0.5
 P_ROW = MIDDLE + (MIDDLE_TRACKS - 1) * TRACK + 0.5
 UPPER = P_ROW + ROW_HEIGHT + 0.45
 VDD_RAIL = (UPPER + (UPPER_TRACKS - 1) * TRACK + 0.45, UPPER + (UPPER_TRACKS - 1) * TRACK + 1.65)
-HEIGHT = VDD_RAIL[1]
 
 # TRACKS
 # Track of each net in the lower, middle and upper channel, counted from the
@@ -116,6 +115,8 @@ TRACKS.update({
     "rst": (3, 1, 1), "rst_s": (4, None, None), "en_hold": (3, 2, 1),
     "en": (None, 0, None), "both_d": (None, 2, None),
 })
+# both_b falls as up and dn rise, so its line stands on the axis, where it
+# couples to both alike.
 LINES.update({
     "both_b": 0.0, "en_delay1": -3.1, "en_delay2": -1.95, "en_delay3": -1.4,
     "rst": -0.7, "both_d": 0.65, "en": 1.3, "en_hold": 2.6,
