@@ -45,14 +45,14 @@ meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
 * The first two edges clear the power-up state of the flops. The worst of
-* the next four is printed, because the row bounds every cycle.
+* the next four is printed, because the row bounds every cycle. The skew is
+* one measure from dn to up, since meas keeps 7 digits of a crossing time.
 let skew_ps = 0
 let edge = 2
 repeat 4
   let start = 2n + edge / 48e6 - 1n
-  meas tran up_rise when v(up)=$&half rise=1 td=$&start
-  meas tran dn_rise when v(dn)=$&half rise=1 td=$&start
-  let skew = 1e12 * (up_rise - dn_rise)
+  meas tran delay trig v(dn) val=$&half rise=1 td=$&start targ v(up) val=$&half rise=1 td=$&start
+  let skew = 1e12 * delay
   echo edge $&edge skew $&skew ps
   if abs(skew) > abs(skew_ps)
     let skew_ps = skew
