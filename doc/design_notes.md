@@ -113,6 +113,60 @@ startup_mc reads 267.6 to 310.2 ns in 10 samples at tt and 307.1 to 379.7 ns at 
 
 **Bias loop of core_dc found a false solution.** With an unbounded behavioural loop setting vbp, the bench settled at vbp of 3.5 kV, where gate current fed R. The bench now clamps vbp to the rails.
 
+## Drawn PFD
+
+The PFD is drawn by layout/pfd.py in one row, 46.72 x 15.99 um (747 um2). From the bottom it holds the rppd of the reset delay, the vss rail, a channel for the NMOS drains, the NMOS row, a channel for the gates, the PMOS row, a channel for the PMOS drains and the vdd rail. Each gate is one column with its NMOS below and its PMOS above on one poly line. Nets run on Metal2 tracks in the channels and are joined across the rows by Metal3 lines.
+
+- The ref half lies left of the axis and the fb half is its mirror image, with the same tracks and Metal3 positions, so up and dn see the same wiring.
+- Each half of the reset AND holds the three devices that its own flop drives: the PMOS and the top NMOS of one stack and the bottom NMOS of the other.
+- The reset driver sits on the axis, with the en delay chain beside it. The rppd lies across the axis under the vss rail, and its ends run on Metal2 under the rail to Metal3 lines near the axis.
+- ref and fb enter on Metal2 at the left and right edges. up, dn and en leave on Metal3 at the top edge, up and dn at the same distance from the axis.
+
+**PCell width of fingered devices.** The first LVS run found XMrst_n, XMrst_p and XMrst_hold_n at a half, a half and a third of their widths. The PCell's w is the total over its fingers, and the script had given the finger width. It now gives the total.
+
+**Metal2 and Metal3 area.** DRC found 13 Metal2 tracks under the 0.144 um2 minimum area (tracks with one pin) and 2 lone via pads on Metal3 at the resistor ends. Every track is now at least 0.5 um long, and the resistor ends run on Metal2 with no Metal3 pad.
+
+**Notches at the via pads.** DRC found 32 Metal2 notches (M2.b), 5 nm steps where 0.31 um via pads stood on 0.3 um tracks. Tracks and Metal3 lines are now 0.31 um wide.
+
+**Skew from the reset AND's line.** The first clean layout read +0.41 ps at tt (pfd_edges, extracted, first form of the bench below). The Metal3 line of both_b stood 2.7 um from up's line and 11.5 um from dn's, and the extraction gave 0.183 fF from both_b to up against 0.015 fF to dn. both_b falls as up and dn rise, so it slowed up alone. The line now stands on the axis (0.029 and 0.015 fF), and the skew reads 0.003 ps at tt.
+
+The bench benches/pfd_edges.sp drives ref and fb from one pulse source through two sg13g2_buf_2 on the bench supply, with 5 fF of wire on each input. Each output carries 4 fF and a copy of the pump core's input inverter (3/0.13 and 6/0.13 um), which drives a copy of the core's second stage (6/0.13 and 12/0.13 um) with its output open, so the inverter's gate sees the core's Miller charge. The first two edges clear the power-up state. The bench prints the worst of the next four edges, because the row bounds every cycle, and the four agree within 0.0001 ps. A run takes about 10 s.
+
+**Skew rounded to 0.01 ps.** The first bench took the skew as the difference of two crossing times, which meas keeps to 7 digits, so at 40 to 110 ns the skew came in steps of 0.01 ps (0.10 ps at ss_hot against 0.023 ps now). The skew is now one trig and targ measure from dn to up.
+
+`signoff run signoff/pfd.toml -j 2` at commit f88bbc4 ends SIGNOFF PASS (extracted PFD):
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| skew_ps | 0.0028 | 0.0272 | 0.0225 | -0.0046 | -0.0037 |
+| skew_ps, fault pfd_long_up | 5.54 | 8.68 | 9.07 | 3.65 | 4.06 |
+
+The planted fault takes up out at the ref edge along a lower track across the whole ref half, which adds 1.8 fF to up (4.03 fF against 2.21 fF on dn). LVS sees the same circuit, and the row refuses it at every corner.
+
+Wiring capacitance from `signoff extract signoff/pfd.toml pfd`, each net's sum over all its neighbours:
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| up | 2.22 | dn | 2.21 |
+| q_ref | 5.83 | q_fb | 5.83 |
+| qb_ref | 4.30 | qb_fb | 4.30 |
+| rst | 20.05 | both_b | 10.77 |
+| pfd.wiring_fF | 118.43 | | |
+
+The schematic's wire loads came to 38 fF. rst is the largest switching net, because its gate track runs across both halves to the arming latches. At 1.2 V and 48 MHz the 80 fF of extra wiring can cost at most about 5.5 uW if every net switched every cycle.
+
+The whole-circuit benches ran on commit 552afa0 (the same layout) with `signoff sim signoff/hibpump.toml BENCH --corner tt --samples 0 -j 1`, the pump core extracted, and pfd_reset also at ss_hot and ff_cold. "Before" is the last clean CI run with the PFD schematic and its wire loads, or for pfd_reset the run in Normal operation with the power-down devices.
+
+| Bench | Before | PFD extracted |
+|---|---|---|
+| spo, offset_ps | 6.04 | 4.24 (4.18, 4.24, 2.06, 0.32 at 0.35, 0.45, 0.65, 0.75 V) |
+| ripple, ripple_mv | 0.759 | 0.808 |
+| power, power_uw | 208.00 | 210.75 |
+| pump, icp_ua | 41.32, 41.674 | 40.94, 41.17 |
+| pfd_reset, reset_ps (tt, ss_hot, ff_cold) | 219.66, 295.84, 171.1 | 244.21, 338.82, 183.3 |
+
+The reset pulse is 11 to 15% longer, because rst and both_b carry more wire than the schematic's estimate (4 and 1 fF). The power at lock rose by 2.75 uW and stays over the 200 uW design target (signoff/pending). core_pulse drives the core directly and holds no PFD, so its figures do not move.
+
 ## Power-down
 
 With en low the PFD holds its reset and stops both clocks at its input gates, and pump_bias turns off every bias leg except the input diode, so vbn keeps its level from the bench current. Every power-down device has a name that starts with its role (gate, en_delay, rst_hold in the PFD; sleep, cut, off and discharge in pump_bias) and sits in its own section of the netlist.
