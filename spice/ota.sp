@@ -28,15 +28,4 @@ XNda_cas na vcn da_low vss sg13_lv_nmos w=1u l=0.5u
 XPout out na vdd vdd sg13_lv_pmos w=4u l=1u ng=2   ; twice XPa
 XNout sink pc vss vss sg13_lv_nmos w=2u l=1u ng=2   ; twice XNc
 XNout_cas out vcn sink vss sg13_lv_nmos w=4u l=0.5u   ; raises the output resistance for gain
-
-* WIRE LOADS
-Xw_na na vss cparasitic c=2f
-Xw_nb nb vss cparasitic c=2f
-Xw_pc pc vss cparasitic c=2f
-Xw_pd pd vss cparasitic c=2f
-Xw_sink sink vss cparasitic c=2f
-Xw_pc_low pc_low vss cparasitic c=2f
-Xw_pd_low pd_low vss cparasitic c=2f
-Xw_da_low da_low vss cparasitic c=2f
-Xw_out out vss cparasitic c=2f
 .ends

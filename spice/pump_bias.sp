@@ -53,7 +53,7 @@ XPcopy_diode dump_copy dump_copy vdd vdd sg13_lv_pmos w=1u l=0.5u   ; same size 
 XPcopy_mirror dump_src dump_copy vdd vdd sg13_lv_pmos w=1u l=0.5u
 XPdump_diode dump_src dump_src vdd vdd sg13_lv_pmos w=0.15u l=0.25u   ; 0.5 uA at rest
 XPdump_source dump dump_src vdd vdd sg13_lv_pmos w=16u l=0.25u ng=8   ; k = 107, short for a small gate
-XCdump_comp dump dump_comp cap_cmim w=26u l=26u   ; 1 pF Miller capacitor
+XCdump_comp dump_comp dump cap_cmim w=26u l=26u   ; 1 pF Miller capacitor, bottom plate on dump, the low-impedance side
 XRdump_comp dump_comp dump_out vss rppd w=0.5u l=10u b=0   ; 5 kOhm
 XCdump dump vss cap_cmim w=61u l=61u   ; 5.5 pF holds dump at the switching edges and through the first ns of a long pulse
 
@@ -124,33 +124,4 @@ XNdischarge_vctrl_top vctrl sleep discharge_vctrl vss sg13_lv_nmos w=0.3u l=0.13
 XNdischarge_vctrl_bottom discharge_vctrl sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
 XNdischarge_c1_top c1 sleep discharge_c1 vss sg13_lv_nmos w=0.3u l=0.13u
 XNdischarge_c1_bottom discharge_c1 sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* WIRE LOADS
-Xw_rep_out rep_out vss cparasitic c=2f
-Xw_dump_out dump_out vss cparasitic c=2f
-Xw_dump_sense dump_sense vss cparasitic c=2f
-Xw_dump_src dump_src vss cparasitic c=2f
-Xw_dump_copy dump_copy vss cparasitic c=2f
-Xw_follow follow vss cparasitic c=2f
-Xw_dump_comp dump_comp vss cparasitic c=2f
-Xw_rep_vbp rep_vbp vss cparasitic c=2f
-Xw_rep_vbn rep_vbn vss cparasitic c=2f
-Xw_rep_vcn rep_vcn vss cparasitic c=2f
-Xw_dump_vbp dump_vbp vss cparasitic c=2f
-Xw_dump_vbn dump_vbn vss cparasitic c=2f
-Xw_dump_vcn dump_vcn vss cparasitic c=2f
-Xw_rep_ntail rep_ntail vss cparasitic c=2f
-Xw_rep_ptail rep_ptail vss cparasitic c=2f
-Xw_dump_ntail dump_ntail vss cparasitic c=2f
-Xw_dump_ptail dump_ptail vss cparasitic c=2f
-Xw_start start vss cparasitic c=2f
-Xw_sleep sleep vss cparasitic c=5f
-Xw_rep_bp_leg rep_bp_leg vss cparasitic c=1f
-Xw_dump_bp_leg dump_bp_leg vss cparasitic c=1f
-Xw_dump_ref_leg dump_ref_leg vss cparasitic c=1f
-Xw_discharge_vctrl discharge_vctrl vss cparasitic c=0.5f
-Xw_discharge_c1 discharge_c1 vss cparasitic c=0.5f
-Xw_clamp_a clamp_a vss cparasitic c=2f
-Xw_clamp_g clamp_g vss cparasitic c=2f
-Xw_clamp_leg clamp_leg vss cparasitic c=1f
 .ends
