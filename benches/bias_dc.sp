@@ -24,8 +24,8 @@ XNsrc4 vctrl vbn vss vss sg13_lv_nmos w=10u l=5u ng=2
 .ends
 
 * SUPPLIES
-* The supply ramps from 0 V in the transient, so the loop there starts from
-* power-up and not from the operating point of the sweep.
+* The transients start with every node at 0 V (uic) and the supply ramping,
+* so the loop there settles from power-up and not from the sweep's point.
 Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 Vbench bench 0 {vdd}
 
@@ -68,12 +68,12 @@ let sweep_high_mv = error[length(error) - 1]
 * Settling at both ends from a supply ramp. A DC sweep can land on a false
 * operating point, so the ends of these runs count in the worst error too.
 alter Vhold dc=0.35
-tran 10n 6u
+tran 10n 6u uic
 let error = 1000 * (v(r) - v(c1))
 meas tran low_end_mv avg error from=5.5u to=6u
 meas tran low_drift_mv avg error from=4.5u to=5u
 alter Vhold dc=0.75
-tran 10n 6u
+tran 10n 6u uic
 let error = 1000 * (v(r) - v(c1))
 meas tran high_end_mv avg error from=5.5u to=6u
 meas tran high_drift_mv avg error from=4.5u to=5u

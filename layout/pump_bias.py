@@ -194,8 +194,11 @@ def dummy(width, length, rail):
 
 
 def ota(prefix, inp, inn, out, ntail, ptail, vcn):
-    # Input pairs and mirrors interdigitated between dummies, as unit
-    # devices that LVS merges back into the schematic's sizes.
+    # Input pairs interdigitated between dummies, as halves that LVS merges
+    # back into the schematic's sizes. Each mirror keeps its one finger, so
+    # the diode of two currents sits between its two copies. Mirrors split
+    # into unit fingers moved the ota offset by 5.6 mV at ss_cold, because
+    # the narrow-width effect of the single fingers is part of its balance.
     na, nb, pc, pd = (f"{prefix}_{name}" for name in ("na", "nb", "pc", "pd"))
     sink, pc_low, pd_low, da_low = (f"{prefix}_{name}" for name in ("sink", "pc_low", "pd_low", "da_low"))
     nmos_row = [
@@ -204,8 +207,7 @@ def ota(prefix, inp, inn, out, ntail, ptail, vcn):
         mos(1.5, 2, inn, ntail, nb), mos(1.5, 2, inp, ntail, na),
         dummy(1.5, 2, "vss"),
         dummy(0.5, 1, "vss"),
-        mos(0.5, 1, pc, pc_low, "vss"), mos(0.5, 1, pd, pd_low, "vss"),
-        mos(0.5, 1, pd, "vss", da_low), mos(0.5, 1, pc, "vss", pc_low),
+        mos(0.5, 1, pd, pd_low, "vss"), mos(1, 1, pc, "vss", pc_low), mos(0.5, 1, pd, da_low, "vss"),
         dummy(0.5, 1, "vss"),
         mos(2, 1, pc, "vss", sink, "vss", fingers=2),
     ]
@@ -219,8 +221,7 @@ def ota(prefix, inp, inn, out, ntail, ptail, vcn):
         mos(8, 2, inn, ptail, pd), mos(8, 2, inp, ptail, pc),
         dummy(8, 2, "vdd"),
         dummy(1, 1, "vdd"),
-        mos(1, 1, na, na, "vdd"), mos(1, 1, nb, nb, "vdd"),
-        mos(1, 1, nb, "vdd", pc), mos(1, 1, na, "vdd", na),
+        mos(1, 1, nb, nb, "vdd"), mos(2, 1, na, "vdd", na), mos(1, 1, nb, pc, "vdd"),
         dummy(1, 1, "vdd"),
         mos(4, 1, na, "vdd", out, "vdd", fingers=2),
     ]
