@@ -70,7 +70,7 @@ STRAP_VSS = 0.5
 STRAP_VDD = WIDTH - 0.5
 X_START = 2.0
 RAIL = 1.2
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.8
 COLUMN_PITCH = 0.8
 
 
@@ -132,10 +132,17 @@ def draw_row(y, kind, items):
     base = y + RAIL + 0.8
     x = X_START
     pins = []
+    bounds = [0.0]
     device_top = base
     for item in items:
         if item[0] == "gap":
             x += item[1]
+            continue
+        if item[0] == "at":
+            if x > item[1]:
+                raise RuntimeError(f"row reaches {x:.2f} um, past {item[1]} um")
+            x = item[1]
+            bounds.append(x)
             continue
         if item[0] == "res":
             _, length, nets = item
@@ -150,11 +157,11 @@ def draw_row(y, kind, items):
             if net == rail_net:
                 vline("Metal1", strip, rail_top - 0.1, device.strip_bottom + 0.1, 0.16)
             else:
-                pins.append((net, strip, device.strip_top - 0.1))
+                pins.append((net, strip, device.strip_top - 0.1, len(bounds) - 1))
         if gate == rail_net:
             vline("Metal1", device.gate_x, rail_top - 0.1, device.gate_y, 0.16)
         elif gate is not None:
-            pins.append((gate, device.gate_x, device.gate_y))
+            pins.append((gate, device.gate_x, device.gate_y, len(bounds) - 1))
         device_top = max(device_top, device.top)
         x = device.right
 
@@ -171,18 +178,31 @@ def draw_row(y, kind, items):
     for offset in (-0.3, 0.3):
         vias(strap, y + 0.6 + offset, 1, 2, size=0.31)
 
-    nets = []
-    for net, _, _ in pins:
-        if net not in nets:
-            nets.append(net)
+    # Tracks: a net with pins in one part of the row (between two "at"
+    # marks) shares its lane with nets of the other parts. A net across parts
+    # or on a supply strap has a lane of its own.
+    parts = {}
+    for net, _, _, part in pins:
+        parts.setdefault(net, []).append(part)
+    shared = [net for net in parts if len(set(parts[net])) > 1 or net in ("vss", "vdd")]
+    lanes = {net: index for index, net in enumerate(shared)}
+    counts = {}
+    local = {}
+    for net in parts:
+        if net in lanes:
+            continue
+        part = parts[net][0]
+        counts[part] = counts.get(part, 0) + 1
+        lanes[net] = len(shared) + counts[part] - 1
+        local[net] = (bounds[part], bounds[part + 1] if part + 1 < len(bounds) else WIDTH)
     channel = device_top + 0.6
-    tracks = {net: channel + index * TRACK_PITCH for index, net in enumerate(nets)}
-    for net, px, py in pins:
+    tracks = {net: channel + lane * TRACK_PITCH for net, lane in lanes.items()}
+    for net, px, py, _ in pins:
         vline("Metal1", px, py, tracks[net], 0.16)
         vias(px, tracks[net], 1, 2, size=0.3)
-    row = {"kind": kind, "y": y, "well_top": device_top + 0.3, "tracks": tracks, "pins": pins}
+    row = {"kind": kind, "y": y, "well_top": device_top + 0.3, "tracks": tracks, "pins": pins, "local": local}
     rows.append(row)
-    return channel + len(nets) * TRACK_PITCH + 0.5
+    return channel + (len(shared) + max(counts.values(), default=0)) * TRACK_PITCH + 0.5
 
 
 def mos(width, length, gate, *nets, fingers=1):
@@ -206,118 +226,125 @@ def ota(prefix, inp, inn, out, ntail, ptail, vcn):
         mos(1.5, 2, inp, na, ntail), mos(1.5, 2, inn, nb, ntail),
         mos(1.5, 2, inn, ntail, nb), mos(1.5, 2, inp, ntail, na),
         dummy(1.5, 2, "vss"),
+        mos(1, 0.5, vcn, na, da_low), mos(2, 0.5, vcn, pc, pc_low),
+        mos(1, 0.5, vcn, pd, pd_low), mos(4, 0.5, vcn, out, sink),
         dummy(0.5, 1, "vss"),
-        mos(0.5, 1, pd, pd_low, "vss"), mos(1, 1, pc, "vss", pc_low), mos(0.5, 1, pd, da_low, "vss"),
+        mos(0.5, 1, pd, da_low, "vss"), mos(1, 1, pc, "vss", pc_low), mos(0.5, 1, pd, pd_low, "vss"),
         dummy(0.5, 1, "vss"),
         mos(2, 1, pc, "vss", sink, "vss", fingers=2),
-    ]
-    cascodes = [
-        mos(2, 0.5, vcn, pc, pc_low), mos(1, 0.5, vcn, pd, pd_low),
-        mos(1, 0.5, vcn, na, da_low), mos(4, 0.5, vcn, out, sink),
     ]
     pmos_row = [
         dummy(8, 2, "vdd"),
         mos(8, 2, inp, pc, ptail), mos(8, 2, inn, pd, ptail),
         mos(8, 2, inn, ptail, pd), mos(8, 2, inp, ptail, pc),
         dummy(8, 2, "vdd"),
+        ("gap", 3.0),
         dummy(1, 1, "vdd"),
-        mos(1, 1, nb, nb, "vdd"), mos(2, 1, na, "vdd", na), mos(1, 1, nb, pc, "vdd"),
+        mos(2, 1, na, na, "vdd"), mos(1, 1, nb, "vdd", nb), mos(1, 1, nb, pc, "vdd"),
         dummy(1, 1, "vdd"),
         mos(4, 1, na, "vdd", out, "vdd", fingers=2),
     ]
-    return nmos_row, cascodes, pmos_row
+    return nmos_row, pmos_row
 
 
-rep_n, rep_cascodes, rep_p = ota("rep_ota", "r", "c1", "rep_out", "rep_ntail", "rep_ptail", "rep_vcn")
-dump_n, dump_cascodes, dump_p = ota("dump_ota", "dump_sense", "vctrl", "dump_out", "dump_ntail", "dump_ptail", "dump_vcn")
-
-# Long NMOS: ota tails and bias legs on vbn
-ROW_LEGS = [
-    mos(1, 5, "rep_vbn", "rep_ntail", "vss"),
-    mos(2, 5, "vbn", "rep_bp_leg", "vss"),
-    mos(2, 5, "rep_vbn", "rep_vbn", "vss"),
-    mos(1, 4, "rep_vcn", "rep_vcn", "vss"),
-    mos(1, 6.5, "rep_vbn", "start", "vss"),
-    ("gap", 2.0),
-    mos(2, 5, "dump_vbn", "dump_ntail", "vss"),
-    mos(3, 5, "vbn", "dump_ref_leg", "vss"),
-    mos(0.25, 5, "vbn", "clamp_leg", "vss"),
-    mos(0.5, 5, "vbn", "dump_bp_leg", "vss"),
-    mos(0.5, 5, "dump_vbn", "dump_vbn", "vss"),
-    mos(0.25, 4, "dump_vcn", "dump_vcn", "vss"),
-]
-
-# Short NMOS: power-down switches, dump sink and copy
-sink_strips = ["vss", "dump"] * 5 + ["vss"]
-ROW_SWITCHES = [
-    mos(2, 0.13, "en", "rep_vbp", "rep_bp_leg"),
-    mos(1, 0.13, "en", "dump_vbp", "dump_bp_leg"),
-    mos(1, 0.13, "en", "dump_src", "dump_ref_leg"),
-    mos(0.5, 0.13, "en", "clamp_g", "clamp_leg"),
-    mos(0.3, 0.13, "en", "sleep", "vss"),
-    mos(0.3, 0.13, "sleep", "dump_out", "vss"),
-    mos(0.3, 0.13, "sleep", "rep_vbn", "vss"),
-    mos(0.3, 0.13, "sleep", "rep_vcn", "vss"),
-    mos(0.3, 0.13, "sleep", "dump_vbn", "vss"),
-    mos(0.3, 0.13, "sleep", "dump_vcn", "vss"),
-    mos(0.3, 0.13, "sleep", "vctrl", "discharge_vctrl"),
-    mos(0.3, 0.13, "sleep", "discharge_vctrl", "vss"),
-    mos(0.3, 0.13, "sleep", "c1", "discharge_c1"),
-    mos(0.3, 0.13, "sleep", "discharge_c1", "vss"),
-    ("gap", 1.0),
-    mos(1, 0.5, "dump_out", "dump_copy", "vss"),
-    mos(20, 0.5, "dump_out", *sink_strips, fingers=10),
-
-]
-
-ROW_OTA_N = rep_n + [("gap", 1.0)] + rep_cascodes + [("gap", 3.0)] + dump_n + [("gap", 1.0)] + dump_cascodes
-ROW_OTA_P = rep_p + [("gap", 3.0)] + dump_p
+# The dump half of the cell is on the left and the replica half on the
+# right, under XCbp and XCfollow. Each ota sits under its own bias lines.
+REP_X = 63.0
+dump_n, dump_p = ota("dump_ota", "dump_sense", "vctrl", "dump_out", "dump_ntail", "dump_ptail", "dump_vcn")
+rep_n, rep_p = ota("rep_ota", "r", "c1", "rep_out", "rep_ntail", "rep_ptail", "rep_vcn")
+ROW_OTA_N = dump_n + [("at", REP_X)] + rep_n
+ROW_OTA_P = dump_p + [("at", REP_X)] + rep_p
 
 # PMOS: bias lines, dump source and copy, clamp, start-up, power-down
 source_strips = ["vdd", "dump"] * 4 + ["vdd"]
 ROW_BIAS_P = [
-    mos(2, 2, "rep_vbp", "rep_ptail", "vdd"),
-    mos(4, 2, "rep_vbp", "rep_vbp", "vdd"),
-    mos(4, 2, "rep_vbp", "rep_vbn", "vdd"),
-    mos(4, 2, "rep_vbp", "rep_vcn", "vdd"),
-    mos(4, 2, "vbp", "start", "vdd"),
-    mos(10, 0.5, "start", "vbp", "vss"),
-    ("gap", 1.0),
     mos(4, 2, "dump_vbp", "dump_ptail", "vdd"),
     mos(1, 2, "dump_vbp", "dump_vbp", "vdd"),
     mos(1, 2, "dump_vbp", "dump_vbn", "vdd"),
     mos(1, 2, "dump_vbp", "dump_vcn", "vdd"),
+    mos(0.5, 0.13, "en", "dump_vbp", "vdd"),
     ("gap", 1.0),
     mos(1, 0.5, "dump_copy", "dump_copy", "vdd"),
     mos(1, 0.5, "dump_copy", "dump_src", "vdd"),
     mos(0.15, 0.25, "dump_src", "dump_src", "vdd"),
     mos(16, 0.25, "dump_src", *source_strips, fingers=8),
+    mos(0.5, 0.13, "en", "dump_src", "vdd"),
     mos(1, 0.25, "clamp_a", "clamp_a", "vdd"),
     mos(0.5, 0.25, "clamp_g", "clamp_g", "clamp_a"),
     mos(2, 0.25, "clamp_g", "dump_src", "vss"),
+    mos(0.5, 0.13, "en", "clamp_g", "vdd"),
     ("gap", 1.0),
     mos(0.6, 0.13, "en", "sleep", "vdd"),
-    mos(1, 0.13, "en", "vbp", "vdd"),
+    ("at", REP_X),
+    mos(2, 2, "rep_vbp", "rep_ptail", "vdd"),
+    mos(4, 2, "rep_vbp", "rep_vbp", "vdd"),
     mos(0.5, 0.13, "en", "rep_vbp", "vdd"),
-    mos(0.5, 0.13, "en", "dump_vbp", "vdd"),
-    mos(0.5, 0.13, "en", "dump_src", "vdd"),
-    mos(0.5, 0.13, "en", "clamp_g", "vdd"),
+    mos(4, 2, "rep_vbp", "rep_vbn", "vdd"),
+    mos(4, 2, "rep_vbp", "rep_vcn", "vdd"),
+    ("gap", 1.0),
+    mos(4, 2, "vbp", "start", "vdd"),
+    mos(10, 0.5, "start", "vbp", "vss"),
     mos(0.5, 0.13, "en", "start", "vdd"),
+    mos(1, 0.13, "en", "vbp", "vdd"),
+]
+
+# Long NMOS: ota tails, bias legs on vbn, the dump sink and its copy
+sink_strips = ["vss", "dump"] * 5 + ["vss"]
+ROW_LEGS = [
+    mos(2, 5, "dump_vbn", "dump_ntail", "vss"),
+    mos(0.5, 5, "dump_vbn", "dump_vbn", "vss"),
+    mos(0.25, 4, "dump_vcn", "dump_vcn", "vss"),
+    mos(0.5, 5, "vbn", "dump_bp_leg", "vss"),
+    mos(3, 5, "vbn", "dump_ref_leg", "vss"),
+    mos(0.25, 5, "vbn", "clamp_leg", "vss"),
+    ("gap", 1.0),
+    mos(1, 0.5, "dump_out", "dump_copy", "vss"),
+    mos(20, 0.5, "dump_out", *sink_strips, fingers=10),
+    ("at", REP_X),
+    mos(1, 5, "rep_vbn", "rep_ntail", "vss"),
+    mos(2, 5, "vbn", "rep_bp_leg", "vss"),
+    mos(2, 5, "rep_vbn", "rep_vbn", "vss"),
+    mos(1, 6.5, "rep_vbn", "start", "vss"),
+    mos(1, 4, "rep_vcn", "rep_vcn", "vss"),
+]
+
+# Short NMOS: power-down switches
+ROW_SWITCHES = [
+    mos(0.3, 0.13, "sleep", "dump_vbn", "vss"),
+    mos(0.3, 0.13, "sleep", "dump_vcn", "vss"),
+    mos(1, 0.13, "en", "dump_vbp", "dump_bp_leg"),
+    mos(1, 0.13, "en", "dump_src", "dump_ref_leg"),
+    mos(0.5, 0.13, "en", "clamp_g", "clamp_leg"),
+    mos(0.3, 0.13, "sleep", "dump_out", "vss"),
+    ("gap", 1.0),
+    mos(0.3, 0.13, "en", "sleep", "vss"),
+    mos(0.3, 0.13, "sleep", "vctrl", "discharge_vctrl"),
+    mos(0.3, 0.13, "sleep", "discharge_vctrl", "vss"),
+    ("at", REP_X),
+    mos(2, 0.13, "en", "rep_vbp", "rep_bp_leg"),
+    mos(0.3, 0.13, "sleep", "rep_vbn", "vss"),
+    mos(0.3, 0.13, "sleep", "rep_vcn", "vss"),
+    ("gap", 1.0),
+    mos(0.3, 0.13, "sleep", "c1", "discharge_c1"),
+    mos(0.3, 0.13, "sleep", "discharge_c1", "vss"),
 ]
 
 ROW_RESISTORS = [
     ("res", 10, ["ibias", "vbn"]),
-    ("res", 4, ["rep_out", "vbp"]),
     ("res", 4, ["dump", "dump_sense"]),
     ("res", 10, ["dump_comp", "dump_out"]),
+    ("at", REP_X),
     ("res", 50, ["r", "follow"]),
+    ("res", 4, ["rep_out", "vbp"]),
 ]
 
+# Otas at the bottom, then the bias rows, so that the ports at the top
+# edge cross no ota.
 y = 0.0
-for kind, items in (("nmos", ROW_LEGS), ("nmos", ROW_SWITCHES), ("nmos", ROW_OTA_N),
-                    ("pmos", ROW_OTA_P), ("pmos", ROW_BIAS_P), ("nmos", ROW_RESISTORS)):
+for kind, items in (("nmos", ROW_OTA_N), ("pmos", ROW_OTA_P), ("pmos", ROW_BIAS_P),
+                    ("nmos", ROW_LEGS), ("nmos", ROW_SWITCHES), ("nmos", ROW_RESISTORS)):
     y = draw_row(y, kind, items)
-HEIGHT = max(107.0, y + 0.5)
+HEIGHT = max(106.0, y + 0.5)
 
 # Wells over the PMOS rows, joined where two PMOS rows meet
 for index, row in enumerate(rows):
@@ -353,33 +380,35 @@ def top_plate(cap, x, y, drop=True):
         vias(x, y, 3, 5)
 
 
-C_BN = mim(30, 1.5, 1.5)
-C_DUMP_COMP = mim(26, 34.0, 1.5)
-C_BP = mim(37, 86.5, 1.5)
-C_DUMP = mim(61, 1.5, HEIGHT - 62.5)
-C_FOLLOW = mim(58, 65.5, HEIGHT - 59.5)
-
-top_plate(C_BN, 16.0, 35.0)
-top_plate(C_DUMP_COMP, 50.0, 31.5)
-top_plate(C_BP, 105.0, 42.0)
-top_plate(C_FOLLOW, 75.0, 43.0)
-# dump: XCdump's top plate lands on a Metal5 tab of XCdump_comp's bottom plate
-top_plate(C_DUMP, 40.0, 41.0, drop=False)
-box("Metal5", 39.0, 27.0, 41.0, 41.6)
-
-# Bottom plates on the supply straps, through Metal5 tabs
-for cap, strap, y in ((C_BN, STRAP_VSS, 15.0), (C_DUMP, STRAP_VSS, HEIGHT - 30.0), (C_BP, STRAP_VDD, 20.0)):
-    vias(strap, y, 2, 5)
-    cx = cap[0] if strap < WIDTH / 2 else cap[0] + cap[2]
-    box("Metal5", strap, y - 0.5, cx, y + 0.5)
+# XCdump and XCfollow along the bottom, the three small ones along the top.
+# The top plates land on Metal5 in the gap between the two rows.
+C_DUMP = mim(61, 1.5, 1.5)
+C_FOLLOW = mim(58, 65.5, 1.5)
+C_BN = mim(30, 1.5, HEIGHT - 31.5)
+C_DUMP_COMP = mim(26, 34.0, HEIGHT - 27.5)
+C_BP = mim(37, 86.5, HEIGHT - 38.5)
 
 # Net ends that fix a column's x: plates and top-plate landings
 FIXED = {
-    "vbn": (16.0, 35.0), "dump_comp": (50.0, 31.5), "vbp": (105.0, 42.0),
-    "follow": (75.0, 43.0), "dump": (45.0, 14.0), "c1": (120.0, HEIGHT - 30.0),
+    "follow": (75.0, 63.0), "vbn": (16.0, HEIGHT - 37.0), "dump_comp": (50.0, HEIGHT - 33.0),
+    "vbp": (105.0, HEIGHT - 42.5), "dump": (45.0, HEIGHT - 14.0), "c1": (120.0, 30.0),
 }
+top_plate(C_FOLLOW, *FIXED["follow"])
+top_plate(C_BN, *FIXED["vbn"])
+top_plate(C_DUMP_COMP, *FIXED["dump_comp"])
+top_plate(C_BP, *FIXED["vbp"])
 vias(*FIXED["dump"], 3, 5)
 vias(*FIXED["c1"], 3, 5)
+
+# dump: XCdump's top plate lands on a Metal5 tab of XCdump_comp's bottom plate
+top_plate(C_DUMP, 40.0, 66.0, drop=False)
+box("Metal5", 39.0, 65.4, 41.0, HEIGHT - 27.5)
+
+# Bottom plates on the supply straps, through Metal5 tabs
+for cap, strap, y in ((C_DUMP, STRAP_VSS, 30.0), (C_BN, STRAP_VSS, HEIGHT - 15.0), (C_BP, STRAP_VDD, HEIGHT - 20.0)):
+    vias(strap, y, 2, 5)
+    cx = cap[0] if strap < WIDTH / 2 else cap[0] + cap[2]
+    box("Metal5", strap, y - 0.5, cx, y + 0.5)
 
 
 # COLUMNS
@@ -397,7 +426,7 @@ columns = []
 
 
 def free(x, y0, y1):
-    return all(abs(x - cx) >= COLUMN_PITCH or y1 + 0.5 < cy0 or y0 - 0.5 > cy1 for cx, cy0, cy1 in columns)
+    return all(abs(x - cx) >= COLUMN_PITCH or y1 + 1.0 < cy0 or y0 - 1.0 > cy1 for cx, cy0, cy1 in columns)
 
 
 column_x = {}
@@ -412,14 +441,22 @@ for net in sorted(net_rows, key=lambda net: net not in FIXED):
     if len(ys) < 2:
         continue
     y0, y1 = min(ys), max(ys)
+    # A track in a shared lane must stay within its own part of the row.
+    low, high = X_START, WIDTH - X_START
+    for row in net_rows[net]:
+        if net in row["local"]:
+            low = max(low, row["local"][net][0] + 0.5)
+            high = min(high, row["local"][net][1] - 0.5)
     if net in FIXED:
         x = FIXED[net][0]
+        if not low <= x <= high:
+            raise RuntimeError(f"{net}: column at {x} um outside {low} to {high} um")
     else:
-        xs = [px for row in net_rows[net] for name, px, _ in row["pins"] if name == net]
+        xs = [px for row in net_rows[net] for name, px, _, _ in row["pins"] if name == net]
         centre = round(sum(xs) / len(xs) / COLUMN_PITCH) * COLUMN_PITCH
         candidates = sorted((centre + step * COLUMN_PITCH for step in range(-150, 151)),
                             key=lambda x: abs(x - centre))
-        x = next(x for x in candidates if X_START <= x <= WIDTH - X_START and free(x, y0, y1))
+        x = next(x for x in candidates if low <= x <= high and free(x, y0, y1))
     columns.append((x, y0, y1))
     column_x[net] = x
     vline("Metal3", x, y0 - 0.2, y1 if net in PORTS else y1 + 0.2, 0.3)
@@ -430,8 +467,9 @@ for net in sorted(net_rows, key=lambda net: net not in FIXED):
 
 # Tracks, from the column or the supply strap to the farthest pin
 for row in rows:
+    spans = []
     for net, y in row["tracks"].items():
-        xs = [px for name, px, _ in row["pins"] if name == net]
+        xs = [px for name, px, _, _ in row["pins"] if name == net]
         if net == "vss":
             xs.append(STRAP_VSS)
         elif net == "vdd":
@@ -439,7 +477,12 @@ for row in rows:
         elif net in column_x:
             xs.append(column_x[net])
         x0, x1 = min(xs) - 0.155, max(xs) + 0.155
-        hline("Metal2", y, x0, max(x1, x0 + 0.5), 0.3)
+        x1 = max(x1, x0 + 0.5)
+        for other, other_y, other_x0, other_x1 in spans:
+            if abs(other_y - y) < 0.01 and x0 < other_x1 + 0.3 and other_x0 < x1 + 0.3:
+                raise RuntimeError(f"tracks of {net} and {other} meet at y {y:.2f} um")
+        spans.append((net, y, x0, x1))
+        hline("Metal2", y, x0, x1, 0.3)
 
 
 # SUPPLY STRAPS
