@@ -125,6 +125,12 @@ class Resistor:
 
 rows = []
 
+# Nets that take the lanes nearest their devices, for the shortest Metal1:
+# the start node and the replica bias line set the wake from power-down.
+# XPstart is drawn as two halves of 5 um, so that it does not set the
+# height of its row and lengthen every strip of the row.
+QUIET = ("start", "rep_vbn", "rep_vbp", "rep_vcn")
+
 
 def draw_row(y, kind, items):
     rail_net = "vdd" if kind == "pmos" else "vss"
@@ -184,11 +190,12 @@ def draw_row(y, kind, items):
     parts = {}
     for net, _, _, part in pins:
         parts.setdefault(net, []).append(part)
-    shared = [net for net in parts if len(set(parts[net])) > 1 or net in ("vss", "vdd")]
+    order = sorted(parts, key=lambda net: net not in QUIET)
+    shared = [net for net in order if len(set(parts[net])) > 1 or net in ("vss", "vdd") or net in QUIET]
     lanes = {net: index for index, net in enumerate(shared)}
     counts = {}
     local = {}
-    for net in parts:
+    for net in order:
         if net in lanes:
             continue
         part = parts[net][0]
@@ -283,12 +290,14 @@ ROW_BIAS_P = [
     mos(4, 2, "rep_vbp", "rep_vcn", "vdd"),
     ("gap", 1.0),
     mos(4, 2, "vbp", "start", "vdd"),
-    mos(10, 0.5, "start", "vbp", "vss"),
+    mos(5, 0.5, "start", "vbp", "vss"),
+    mos(5, 0.5, "start", "vss", "vbp"),
     mos(0.5, 0.13, "en", "start", "vdd"),
     mos(1, 0.13, "en", "vbp", "vdd"),
 ]
 
-# Long NMOS: ota tails, bias legs on vbn, the dump sink and its copy
+# Long NMOS: ota tails, bias legs on vbn, the dump sink and its copy, and
+# the power-down switches of both bias lines
 sink_strips = ["vss", "dump"] * 5 + ["vss"]
 ROW_LEGS = [
     mos(2, 5, "dump_vbn", "dump_ntail", "vss"),
@@ -297,42 +306,35 @@ ROW_LEGS = [
     mos(0.5, 5, "vbn", "dump_bp_leg", "vss"),
     mos(3, 5, "vbn", "dump_ref_leg", "vss"),
     mos(0.25, 5, "vbn", "clamp_leg", "vss"),
-    ("gap", 1.0),
-    mos(1, 0.5, "dump_out", "dump_copy", "vss"),
-    mos(20, 0.5, "dump_out", *sink_strips, fingers=10),
-    ("at", REP_X),
-    mos(1, 5, "rep_vbn", "rep_ntail", "vss"),
-    mos(2, 5, "vbn", "rep_bp_leg", "vss"),
-    mos(2, 5, "rep_vbn", "rep_vbn", "vss"),
-    mos(1, 6.5, "rep_vbn", "start", "vss"),
-    mos(1, 4, "rep_vcn", "rep_vcn", "vss"),
-]
-
-# Short NMOS: power-down switches
-ROW_SWITCHES = [
     mos(0.3, 0.13, "sleep", "dump_vbn", "vss"),
     mos(0.3, 0.13, "sleep", "dump_vcn", "vss"),
     mos(1, 0.13, "en", "dump_vbp", "dump_bp_leg"),
     mos(1, 0.13, "en", "dump_src", "dump_ref_leg"),
     mos(0.5, 0.13, "en", "clamp_g", "clamp_leg"),
     mos(0.3, 0.13, "sleep", "dump_out", "vss"),
-    ("gap", 1.0),
-    mos(0.3, 0.13, "en", "sleep", "vss"),
-    mos(0.3, 0.13, "sleep", "vctrl", "discharge_vctrl"),
-    mos(0.3, 0.13, "sleep", "discharge_vctrl", "vss"),
-    ("at", REP_X),
+    mos(1, 0.5, "dump_out", "dump_copy", "vss"),
+    mos(20, 0.5, "dump_out", *sink_strips, fingers=10),
+    ("at", REP_X + 4.0),
     mos(2, 0.13, "en", "rep_vbp", "rep_bp_leg"),
+    mos(2, 5, "vbn", "rep_bp_leg", "vss"),
+    mos(2, 5, "rep_vbn", "rep_vbn", "vss"),
     mos(0.3, 0.13, "sleep", "rep_vbn", "vss"),
+    mos(1, 6.5, "rep_vbn", "start", "vss"),
+    mos(1, 5, "rep_vbn", "rep_ntail", "vss"),
+    mos(1, 4, "rep_vcn", "rep_vcn", "vss"),
     mos(0.3, 0.13, "sleep", "rep_vcn", "vss"),
-    ("gap", 1.0),
     mos(0.3, 0.13, "sleep", "c1", "discharge_c1"),
     mos(0.3, 0.13, "sleep", "discharge_c1", "vss"),
 ]
 
+# Resistors, with the sleep inverter's NMOS and the vctrl discharge
 ROW_RESISTORS = [
     ("res", 10, ["ibias", "vbn"]),
     ("res", 4, ["dump", "dump_sense"]),
     ("res", 10, ["dump_comp", "dump_out"]),
+    mos(0.3, 0.13, "en", "sleep", "vss"),
+    mos(0.3, 0.13, "sleep", "vctrl", "discharge_vctrl"),
+    mos(0.3, 0.13, "sleep", "discharge_vctrl", "vss"),
     ("at", REP_X),
     ("res", 50, ["r", "follow"]),
     ("res", 4, ["rep_out", "vbp"]),
@@ -342,7 +344,7 @@ ROW_RESISTORS = [
 # edge cross no ota.
 y = 0.0
 for kind, items in (("nmos", ROW_OTA_N), ("pmos", ROW_OTA_P), ("pmos", ROW_BIAS_P),
-                    ("nmos", ROW_LEGS), ("nmos", ROW_SWITCHES), ("nmos", ROW_RESISTORS)):
+                    ("nmos", ROW_LEGS), ("nmos", ROW_RESISTORS)):
     y = draw_row(y, kind, items)
 HEIGHT = max(106.0, y + 0.5)
 
