@@ -120,15 +120,14 @@ class Resistor:
 # ROWS
 # Each row has its rail at the bottom (vss under NMOS and resistors, vdd
 # under PMOS), the devices above it and a channel of Metal2 tracks above
-# them, a track for each net that the row's strips and gates need. A strip
-# or gate on the rail's own net drops to the rail on Metal1.
+# them for the nets of the row's strips and gates. A strip or gate on the
+# rail's own net drops to the rail on Metal1.
 
 rows = []
 
-# Nets that take the lanes nearest their devices, for the shortest Metal1:
-# the start node and the replica bias line set the wake from power-down.
-# XPstart is drawn as two halves of 5 um, so that it does not set the
-# height of its row and lengthen every strip of the row.
+# Nets that take the lanes nearest their devices, for the shortest Metal1.
+# Wiring on the start node and the replica bias line slows the wake from
+# power-down (about 3.5 ns per fF on start at tt).
 QUIET = ("start", "rep_vbn", "rep_vbp", "rep_vcn")
 
 
@@ -262,7 +261,9 @@ rep_n, rep_p = ota("rep_ota", "r", "c1", "rep_out", "rep_ntail", "rep_ptail", "r
 ROW_OTA_N = dump_n + [("at", REP_X)] + rep_n
 ROW_OTA_P = dump_p + [("at", REP_X)] + rep_p
 
-# PMOS: bias lines, dump source and copy, clamp, start-up, power-down
+# PMOS: bias lines, dump source and copy, clamp, start-up, power-down.
+# XPstart is drawn as two halves of 5 um, so that it does not set the
+# height of the row and lengthen every strip in it.
 source_strips = ["vdd", "dump"] * 4 + ["vdd"]
 ROW_BIAS_P = [
     mos(4, 2, "dump_vbp", "dump_ptail", "vdd"),

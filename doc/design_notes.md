@@ -194,6 +194,64 @@ Plain ngspice decks of the signoff netlists at tt, with the pump core extracted,
 - en rises with both clocks running, fb 15 ns behind ref, while fb is high and ref is low. The reset is released 261 ps after en, and the first edge counted is the next ref edge (UP 4.1 ns after en). UP is 15.22 ns wide, DN lasts only the 204 ps reset pulse, and the next UP is 15.22 ns again. The high level of fb at wake is not taken as an edge.
 - en rises at the moment the bench current into ibias steps from 0 to 10 uA, ref running and fb absent. vbn reaches 90% of its level 107 ns after en, and vctrl reaches 0.35 V 302 ns after en, against 147 ns with vbn held through power-down (wake bench, tt). The start-up device acts as it does at power-up.
 
+## Drawn bias cell
+
+pump_bias is drawn by layout/pump_bias.py in 125.0 x 106.0 um (13,250 um², pump_bias.area_um2). The five MIM capacitors set the size, and every device and wire of the cell sits under them on Metal1 to Metal3. XCdump and XCfollow lie along the bottom edge, XCbn, XCdump_comp and XCbp along the top, and the top plates land on Metal5 in the gap between the two rows. Each bottom plate is on its low-impedance net: vss (XCbn, XCdump), vdd (XCbp), c1 (XCfollow) and dump (XCdump_comp). The top plate of XCdump lands on a Metal5 tab of XCdump_comp's bottom plate, which is dump too.
+
+The devices stand in five rows, each with its rail and taps below it and a channel of Metal2 tracks above it. Nets that leave a row go on Metal3 columns, and every port runs on its column to the top edge (en, ibias, vbn, vbp, r, dump, vctrl and c1, with vss and vdd on the side straps). The dump half of the cell is on the left and the replica half on the right, so each ota sits under its own bias line:
+
+| Row, from the bottom | Dump half | Replica half |
+|---|---|---|
+| ota NMOS | dump ota | replica ota |
+| ota PMOS | dump ota | replica ota |
+| PMOS bias | bias legs, output source, copy mirror, clamp, pull-ups, sleep inverter PMOS | bias legs, XPsense, XPstart, pull-ups |
+| NMOS bias | tail, legs on vbn, sink and copy, power-down switches | tail, legs on vbn, XNsense, power-down switches, c1 discharge |
+| resistors | XRbias, XRdump, XRdump_comp, sleep inverter NMOS, vctrl discharge | XRfollow, XRrep |
+
+In each ota the NMOS and PMOS input pairs are drawn as halves in the order ABBA between dummies, and LVS merges the halves back into the schematic's devices. Each mirror keeps its single finger, with the diode of two currents between its two copies and a dummy at each end. XPstart is drawn as two halves of 5 um, so that it does not set the height of its row. The cell holds 16 shorted dummies, which LVS drops.
+
+Two schematic changes came with the layout. XCdump_comp now has dump as its second terminal, so its bottom plate is on the low-impedance side. The cparasitic wire loads are gone from spice/pump_bias.sp and spice/ota.sp, because LVS refuses ideal elements. Both planted faults on spice/pump_bias.sp still apply unchanged.
+
+**Mirrors split into unit fingers.** The first layout drew each ota mirror as unit devices (XNc as two 0.5 um fingers, XPa as two 1 um fingers). The bias_offset row then read 6.16 mV at ss_cold and 5.64 mV at ss_hot against 5 mV (`signoff run signoff/pump_bias.toml`, commit b443f08, extracted). Hand runs of the schematic deck at ss_cold put the cause in the mirrors: split XNc moved the offset from 0.56 to 4.76 mV and split XPa to 1.89 mV, while split input pairs moved it by under 0.01 mV. The ota's systematic offset is balanced with the narrow-width effect of its single fingers, so each mirror is now drawn as the schematic has it.
+
+**DRC.** LVS matched from the first run. The DRC errors met were:
+
+- M2.b (4): Via1 pads of 0.31 um on 0.3 um tracks left 5 nm notches between neighbouring pins of one net. Pads on a track or column are now the line's width.
+- M2.d (1): a track from a single pin to its port column was 0.38 um long. Tracks are now at least 0.5 um.
+- M3.b (2): two columns on one x ended 0.1 um apart. Columns on one x now keep 1 um between their ends.
+- TM1.b (1): the TopMetal1 of the vbp landing came within 1.64 um of XCfollow's top plate. The landing moved up by 1.5 um.
+
+**Wiring of the first floor plan.** The first floor plan put the bias rows at the bottom and the otas above them, with one lane for each net in every channel at 0.6 um pitch. Its extraction (commit 7532e2a) moved three whole-circuit figures at tt: wake read 235.5 ns, the replica margin 53.96 degrees and the buffer margin 70.42 degrees (150.9 ns, 58.17 and 79.76 degrees before). Hand runs of the same decks with the cell's extracted capacitors removed net by net gave the causes. Without the 29.9 fF on start, wake read 153.7 ns, and without those on the replica bias line (rep_vbn, rep_vbp, rep_vcn) 190.6 ns. Without those on the otas' internal nodes (16 to 29 fF each), the replica margin read 58.59 degrees and the buffer margin 77.86 degrees. The fixes were the floor plan above, lanes shared between the two halves of a row at 0.8 um pitch, the power-down switches beside their bias legs and the lanes nearest the devices for start and the replica bias line. The cell's wiring fell from 950 to 707 fF, start from 29.9 to 9.1 fF and the otas' internal nodes to 14 to 19 fF.
+
+The row's figure on the extracted cell, `signoff run signoff/pump_bias.toml -j 1` at commit 0cfed69 (SIGNOFF PASS), with the schematic before the layout (`signoff sim --schematic`, commit b50fcfc):
+
+| bias_offset (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| extracted | 0.999 | 0.559 | 0.886 | 1.120 | 1.723 |
+| schematic | 1.001 | 0.562 | 0.889 | 1.120 | 1.726 |
+
+The worst point is at 0.75 V at the ff corners and inside the range at the others. The bench's transients from a supply ramp read within 0.001 mV of the sweep at both ends.
+
+Wiring capacitance from `signoff extract signoff/pump_bias.toml pump_bias` at commit 0cfed69, each net's capacitance to ground and to every other net:
+
+| Net | vbp | r | dump | dump_out | dump_src | rep_out | start | whole cell (pump_bias.wiring_fF) |
+|---|---|---|---|---|---|---|---|---|
+| fF | 26.3 | 24.6 | 56.2 | 30.5 | 20.9 | 16.5 | 9.1 | 707.1 |
+
+Whole-circuit benches with the cell extracted (`signoff sim signoff/hibpump.toml BENCH --corner C --samples 0 -j 1`, commit 0cfed69, pump core extracted, the other cells schematic). The figures before are from the last clean CI run, with pump_bias a schematic with wire loads.
+
+| Figure (bench), tt | Before | Extracted |
+|---|---|---|
+| mismatch_pct (dc_mismatch) | 0.02421 | 0.02401 |
+| replica_pm_deg (stability) | 58.17 | 54.21 |
+| buffer_pm_deg (stability) | 79.76 | 72.61 |
+| dump_error_mv (dump_hold) | 39.26 | 39.99 |
+| wake_ns (wake) | 150.9 | 174.07 |
+| pd_current_ua (power_down) | 0.0195 | 0.01939 |
+| power_uw (power) | 208.00 | 207.98 |
+
+At the other corners we ran the rows that the wiring moved most. Stability at ff_cold reads 49.38 degrees for the replica loop and 59.73 for the buffer (54.21 and 64.84 in the last recorded run with pump_bias a schematic, under Normal operation with the power-down devices), so the replica loop keeps 4.4 degrees over the 45-degree limit there, and the 60-degree design target is missed by more than before. dump_hold at ff_hot reads 40.02 mV. Wake at ss_cold reads 418.95 ns (399.7 ns recorded under Power-down), and wake_mc 390.1 to 448.1 ns in the 10 ss_cold samples, within the 500 ns limit. Most of the rest of the wake increase is the start node, whose 9.1 fF is over four times the schematic's estimate. On the layout of commit b1c0561 (start also 9.1 fF), a hand run of the wake deck at tt read 173.7 ns, and 142.9 ns with the capacitors of start removed.
+
 ## Benches
 
 **Static-offset search in a dead zone.** A plain secant search diverged where the net charge is flat or reversed near zero. The search now steps outward until two points bracket the null, and then takes secant steps or bisects. That search has since given way to two stepped runs (Static-offset search over many runs, below).
