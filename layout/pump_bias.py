@@ -125,19 +125,13 @@ class Resistor:
 
 rows = []
 
-# Nets that take the lanes nearest their devices, for the shortest Metal1.
-# Wiring on the start node and the replica bias line slows the wake from
-# power-down (about 3.5 ns per fF on start at tt).
-QUIET = ("start", "rep_vbn", "rep_vbp", "rep_vcn")
 
-
-def draw_row(y, kind, items):
+def draw_row(y, kind, items, lanes):
     rail_net = "vdd" if kind == "pmos" else "vss"
     rail_top = y + RAIL
     base = y + RAIL + 0.8
     x = X_START
     pins = []
-    bounds = [0.0]
     device_top = base
     for item in items:
         if item[0] == "gap":
@@ -147,7 +141,6 @@ def draw_row(y, kind, items):
             if x > item[1]:
                 raise RuntimeError(f"row reaches {x:.2f} um, past {item[1]} um")
             x = item[1]
-            bounds.append(x)
             continue
         if item[0] == "res":
             _, length, nets = item
@@ -162,11 +155,11 @@ def draw_row(y, kind, items):
             if net == rail_net:
                 vline("Metal1", strip, rail_top - 0.1, device.strip_bottom + 0.1, 0.16)
             else:
-                pins.append((net, strip, device.strip_top - 0.1, len(bounds) - 1))
+                pins.append((net, strip, device.strip_top - 0.1))
         if gate == rail_net:
             vline("Metal1", device.gate_x, rail_top - 0.1, device.gate_y, 0.16)
         elif gate is not None:
-            pins.append((gate, device.gate_x, device.gate_y, len(bounds) - 1))
+            pins.append((gate, device.gate_x, device.gate_y))
         device_top = max(device_top, device.top)
         x = device.right
 
@@ -183,32 +176,19 @@ def draw_row(y, kind, items):
     for offset in (-0.3, 0.3):
         vias(strap, y + 0.6 + offset, 1, 2, size=0.31)
 
-    # Tracks: a net with pins in one part of the row (between two "at"
-    # marks) shares its lane with nets of the other parts. A net across parts
-    # or on a supply strap has a lane of its own.
-    parts = {}
-    for net, _, _, part in pins:
-        parts.setdefault(net, []).append(part)
-    order = sorted(parts, key=lambda net: net not in QUIET)
-    shared = [net for net in order if len(set(parts[net])) > 1 or net in ("vss", "vdd") or net in QUIET]
-    lanes = {net: index for index, net in enumerate(shared)}
-    counts = {}
-    local = {}
-    for net in order:
-        if net in lanes:
-            continue
-        part = parts[net][0]
-        counts[part] = counts.get(part, 0) + 1
-        lanes[net] = len(shared) + counts[part] - 1
-        local[net] = (bounds[part], bounds[part + 1] if part + 1 < len(bounds) else WIDTH)
+    # Tracks, one lane a net, or shared by nets in separate parts of the row
+    pin_nets = {net for net, _, _ in pins}
+    lane_nets = {net for lane in lanes for net in lane}
+    if pin_nets != lane_nets:
+        raise RuntimeError(f"row at {y:.2f} um: lanes differ from pins in {sorted(pin_nets ^ lane_nets)}")
     channel = device_top + 0.6
-    tracks = {net: channel + lane * TRACK_PITCH for net, lane in lanes.items()}
-    for net, px, py, _ in pins:
+    tracks = {net: channel + index * TRACK_PITCH for index, lane in enumerate(lanes) for net in lane}
+    for net, px, py in pins:
         vline("Metal1", px, py, tracks[net], 0.16)
         vias(px, tracks[net], 1, 2, size=0.3)
-    row = {"kind": kind, "y": y, "well_top": device_top + 0.3, "tracks": tracks, "pins": pins, "local": local}
+    row = {"kind": kind, "y": y, "well_top": device_top + 0.3, "tracks": tracks, "pins": pins}
     rows.append(row)
-    return channel + (len(shared) + max(counts.values(), default=0)) * TRACK_PITCH + 0.5
+    return channel + len(lanes) * TRACK_PITCH + 0.5
 
 
 def mos(width, length, gate, *nets, fingers=1):
@@ -341,12 +321,100 @@ ROW_RESISTORS = [
     ("res", 4, ["rep_out", "vbp"]),
 ]
 
+# LANES
+# Channel tracks from the devices up, one list a lane. Nets of the two halves
+# share a lane where their tracks stay apart. start and the replica bias
+# lines take the lanes nearest their devices, because wiring on them slows
+# the wake from power-down (about 3.5 ns per fF on start at tt).
+LANES_OTA_N = [
+    ["rep_vcn"],
+    ["dump_ota_na", "rep_ota_na"],
+    ["dump_ntail", "rep_ntail"],
+    ["dump_sense", "r"],
+    ["dump_ota_nb", "rep_ota_nb"],
+    ["vctrl", "c1"],
+    ["dump_ota_da_low", "rep_ota_da_low"],
+    ["dump_vcn", "rep_ota_pc"],
+    ["dump_ota_pc", "rep_ota_pc_low"],
+    ["dump_ota_pc_low", "rep_ota_pd"],
+    ["dump_ota_pd", "rep_ota_pd_low"],
+    ["dump_ota_pd_low", "rep_out"],
+    ["dump_out", "rep_ota_sink"],
+    ["dump_ota_sink"],
+]
+
+LANES_OTA_P = [
+    ["dump_ota_pc", "rep_ota_pc"],
+    ["dump_ptail", "rep_ptail"],
+    ["dump_sense", "r"],
+    ["dump_ota_pd", "rep_ota_pd"],
+    ["vctrl", "c1"],
+    ["dump_ota_na", "rep_ota_na"],
+    ["dump_ota_nb", "rep_ota_nb"],
+    ["dump_out", "rep_out"],
+]
+
+LANES_BIAS_P = [
+    ["rep_vbp"],
+    ["rep_vbn"],
+    ["rep_vcn"],
+    ["start"],
+    ["en"],
+    ["vss"],
+    ["dump_ptail", "rep_ptail"],
+    ["dump_vbp", "vbp"],
+    ["dump_vbn"],
+    ["dump_vcn"],
+    ["dump_copy"],
+    ["dump_src"],
+    ["dump"],
+    ["clamp_a"],
+    ["clamp_g"],
+    ["sleep"],
+]
+
+LANES_LEGS = [
+    ["rep_vbp"],
+    ["rep_vbn"],
+    ["start"],
+    ["rep_vcn"],
+    ["vbn"],
+    ["sleep"],
+    ["en"],
+    ["dump_ntail", "rep_bp_leg"],
+    ["dump_vbn", "rep_ntail"],
+    ["dump_vcn", "c1"],
+    ["dump_bp_leg", "discharge_c1"],
+    ["dump_ref_leg"],
+    ["clamp_leg"],
+    ["dump_vbp"],
+    ["dump_src"],
+    ["clamp_g"],
+    ["dump_out"],
+    ["dump_copy"],
+    ["dump"],
+]
+
+LANES_RESISTORS = [
+    ["ibias", "r"],
+    ["vbn", "follow"],
+    ["dump", "rep_out"],
+    ["dump_sense", "vbp"],
+    ["dump_comp"],
+    ["dump_out"],
+    ["sleep"],
+    ["en"],
+    ["vctrl"],
+    ["discharge_vctrl"],
+]
+
 # Otas at the bottom, then the bias rows, so that the ports at the top
 # edge cross no ota.
 y = 0.0
-for kind, items in (("nmos", ROW_OTA_N), ("pmos", ROW_OTA_P), ("pmos", ROW_BIAS_P),
-                    ("nmos", ROW_LEGS), ("nmos", ROW_RESISTORS)):
-    y = draw_row(y, kind, items)
+for kind, items, lanes in (("nmos", ROW_OTA_N, LANES_OTA_N), ("pmos", ROW_OTA_P, LANES_OTA_P),
+                           ("pmos", ROW_BIAS_P, LANES_BIAS_P), ("nmos", ROW_LEGS, LANES_LEGS),
+                           ("nmos", ROW_RESISTORS, LANES_RESISTORS)):
+    y = draw_row(y, kind, items, lanes)
 HEIGHT = max(106.0, y + 0.5)
 
 # Wells over the PMOS rows, joined where two PMOS rows meet
@@ -425,42 +493,25 @@ for row in rows:
     for net in row["tracks"]:
         net_rows.setdefault(net, []).append(row)
 
-columns = []
-
-
-def free(x, y0, y1):
-    return all(abs(x - cx) >= COLUMN_PITCH or y1 + 1.0 < cy0 or y0 - 1.0 > cy1 for cx, cy0, cy1 in columns)
-
+# Metal3 column of each net that is not fixed by a plate
+COLUMNS = {
+    "ibias": 2.4, "dump_ptail": 9.6, "dump_ntail": 10.4, "dump_vbn": 13.6, "dump_sense": 14.4,
+    "dump_vbp": 16.8, "vctrl": 17.6, "dump_ota_nb": 24.8, "dump_ota_na": 25.6, "dump_vcn": 26.4,
+    "dump_ota_pd": 27.2, "dump_ota_pc": 28.8, "dump_copy": 28.8, "dump_src": 31.2, "clamp_g": 40,
+    "dump_out": 44, "en": 52, "sleep": 62.4, "rep_vbp": 69.6, "rep_ptail": 71.2, "r": 72.8,
+    "rep_ntail": 76.8, "rep_vbn": 83.2, "rep_ota_pd": 84.8, "start": 84.8, "rep_ota_na": 86.4,
+    "rep_ota_nb": 88, "rep_ota_pc": 90.4, "rep_vcn": 92.8, "rep_out": 103.2,
+}
+COLUMNS.update({net: place[0] for net, place in FIXED.items()})
 
 column_x = {}
-for net in sorted(net_rows, key=lambda net: net not in FIXED):
-    if net in ("vss", "vdd"):
-        continue
+for net, x in COLUMNS.items():
     ys = [row["tracks"][net] for row in net_rows[net]]
     if net in FIXED:
         ys.append(FIXED[net][1])
     if net in PORTS:
         ys.append(HEIGHT)
-    if len(ys) < 2:
-        continue
     y0, y1 = min(ys), max(ys)
-    # A track in a shared lane must stay within its own part of the row.
-    low, high = X_START, WIDTH - X_START
-    for row in net_rows[net]:
-        if net in row["local"]:
-            low = max(low, row["local"][net][0] + 0.5)
-            high = min(high, row["local"][net][1] - 0.5)
-    if net in FIXED:
-        x = FIXED[net][0]
-        if not low <= x <= high:
-            raise RuntimeError(f"{net}: column at {x} um outside {low} to {high} um")
-    else:
-        xs = [px for row in net_rows[net] for name, px, _, _ in row["pins"] if name == net]
-        centre = round(sum(xs) / len(xs) / COLUMN_PITCH) * COLUMN_PITCH
-        candidates = sorted((centre + step * COLUMN_PITCH for step in range(-150, 151)),
-                            key=lambda x: abs(x - centre))
-        x = next(x for x in candidates if low <= x <= high and free(x, y0, y1))
-    columns.append((x, y0, y1))
     column_x[net] = x
     vline("Metal3", x, y0 - 0.2, y1 if net in PORTS else y1 + 0.2, 0.3)
     for row in net_rows[net]:
@@ -472,7 +523,7 @@ for net in sorted(net_rows, key=lambda net: net not in FIXED):
 for row in rows:
     spans = []
     for net, y in row["tracks"].items():
-        xs = [px for name, px, _, _ in row["pins"] if name == net]
+        xs = [px for name, px, _ in row["pins"] if name == net]
         if net == "vss":
             xs.append(STRAP_VSS)
         elif net == "vdd":
