@@ -31,6 +31,19 @@ Xw_vctrl vctrl 0 cparasitic c=20f
 
 Xdut up dn en ibias vctrl c1 vdd 0 charge_pump
 
+* START-UP DEVICE COPY
+* The drawn bias cell's devices are renumbered in its extraction, so the
+* start-up device's channel current is read from a copy of XPstart held at
+* the voltages of its gate, drain and bulk. A current taken at a terminal
+* would add the displacement current of the moving nodes.
+.subckt startup_copy vbp start vdd
+Egate gate 0 start 0 1
+Edrain drain 0 vbp 0 1
+Ebulk bulk 0 vdd 0 1
+XMcopy drain gate 0 bulk sg13_lv_pmos w=10u l=0.5u
+.ends
+Xstart_copy xdut.vbp xdut.xbias.start vdd startup_copy
+
 * discharged filter
 .ic v(vctrl)=0
 
@@ -38,10 +51,10 @@ Xdut up dn en ibias vctrl c1 vdd 0 charge_pump
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vctrl) v(xdut.r) v(xdut.vbp) @n.xdut.xbias.xpstart.nsg13_lv_pmos[ids]
+save v(vctrl) v(xdut.r) v(xdut.vbp) @n.xstart_copy.xmcopy.nsg13_lv_pmos[ids]
 tran 0.1n 400n
 let r_offset = v(xdut.r) - v(vctrl)
-let startup_current = abs(@n.xdut.xbias.xpstart.nsg13_lv_pmos[ids])
+let startup_current = abs(@n.xstart_copy.xmcopy.nsg13_lv_pmos[ids])
 wrdata core_startup.dat v(vctrl) r_offset startup_current v(xdut.vbp)
 .endc
 .end

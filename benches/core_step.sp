@@ -123,6 +123,21 @@ Xheld single_up single_dn en ibias_held ctrl_held c1_held vdd 0 charge_pump
 Vhold ctrl_held 0 dc 0.55 ac 1
 Ehold_c1 c1_held 0 ctrl_held 0 1
 
+* START-UP DEVICE COPIES
+* The drawn bias cell's devices are renumbered in its extraction, so each
+* start-up device's channel current is read from a copy of XPstart held at
+* the voltages of its gate, drain and bulk.
+.subckt startup_copy vbp start vdd
+Egate gate 0 start 0 1
+Edrain drain 0 vbp 0 1
+Ebulk bulk 0 vdd 0 1
+XMcopy drain gate 0 bulk sg13_lv_pmos w=10u l=0.5u
+.ends
+Xstart_step_up xstep_up.vbp xstep_up.xbias.start vdd startup_copy
+Xstart_step_dn xstep_dn.vbp xstep_dn.xbias.start vdd startup_copy
+Xstart_free xfree.vbp xfree.xbias.start vdd startup_copy
+Xstart_held xheld.vbp xheld.xbias.start vdd startup_copy
+
 * DC TIES
 * The filter nodes float at DC, where the sweeps failed to converge. They
 * are tied to 0.55 V for the sweeps and cut loose for the transient.
@@ -170,8 +185,8 @@ alter Rtie_twin_up 1e15
 alter Rtie_twin_dn 1e15
 save v(step) v(single_up) v(single_dn) v(ctrl_up) v(ctrl_dn) v(ctrl_free) v(ctrl_twin_up) v(ctrl_twin_dn)
 save i(Vsense_up) i(Vsense_dn) i(Vsense_free) i(Vhold) i(Vsense_twin_up) i(Vsense_twin_dn)
-save @n.xstep_up.xbias.xpstart.nsg13_lv_pmos[ids] @n.xstep_dn.xbias.xpstart.nsg13_lv_pmos[ids]
-save @n.xfree.xbias.xpstart.nsg13_lv_pmos[ids] @n.xheld.xbias.xpstart.nsg13_lv_pmos[ids]
+save @n.xstart_step_up.xmcopy.nsg13_lv_pmos[ids] @n.xstart_step_dn.xmcopy.nsg13_lv_pmos[ids]
+save @n.xstart_free.xmcopy.nsg13_lv_pmos[ids] @n.xstart_held.xmcopy.nsg13_lv_pmos[ids]
 tran 100p 295n
 let step = v(step)
 let single_up = v(single_up)
@@ -187,10 +202,10 @@ let current_free = i(Vsense_free)
 let current_held = i(Vhold)
 let current_twin_up = i(Vsense_twin_up)
 let current_twin_dn = i(Vsense_twin_dn)
-let start_step_up = abs(@n.xstep_up.xbias.xpstart.nsg13_lv_pmos[ids])
-let start_step_dn = abs(@n.xstep_dn.xbias.xpstart.nsg13_lv_pmos[ids])
-let start_free = abs(@n.xfree.xbias.xpstart.nsg13_lv_pmos[ids])
-let start_held = abs(@n.xheld.xbias.xpstart.nsg13_lv_pmos[ids])
+let start_step_up = abs(@n.xstart_step_up.xmcopy.nsg13_lv_pmos[ids])
+let start_step_dn = abs(@n.xstart_step_dn.xmcopy.nsg13_lv_pmos[ids])
+let start_free = abs(@n.xstart_free.xmcopy.nsg13_lv_pmos[ids])
+let start_held = abs(@n.xstart_held.xmcopy.nsg13_lv_pmos[ids])
 wrdata core_step.dat step single_up single_dn ctrl_up ctrl_dn ctrl_free ctrl_twin_up ctrl_twin_dn current_up current_dn current_free current_held current_twin_up current_twin_dn start_step_up start_step_dn start_free start_held
 .endc
 .end

@@ -420,8 +420,11 @@ proc run_wake {params volts} {
 if {[catch {
     # TRANSISTOR RUNS
     # One deck at a time, since signoff counts the bench as one worker.
-    set held_skews [sweep::skews -2000 2000 200 50 100]
-    lassign [sweep::plan $held_skews 3 1000 0] held_cycles held_plan
+    # Every held skew lies 1 ps off the grid. With all four cells extracted,
+    # the run stopped at ff_hot with a timestep too small where an fb edge met
+    # a ref edge exactly (skew 0).
+    set held_skews [lmap skew [sweep::skews -2000 2000 200 50 100] {expr {$skew + 1}}]
+    lassign [sweep::plan $held_skews 3 1000 1] held_cycles held_plan
     set stop [expr {$bench::edge + ([llength $held_cycles] - 0.5) * $period + 1e-9}]
     bench::run model_held [held_body [bench::clocks_pwl [lmap skew $held_cycles {expr {$skew * 1e-12}}]] $stop]
     bench::run model_dump [dump_body]
@@ -468,7 +471,7 @@ if {[catch {
     # HELD CHARGES
     set table [read_dat model_held.dat]
     lassign [sweep::measure [charge::column $table time] [charge::column $table charge] $bench::edge $period $held_plan] held settling
-    set reference [model::charge_at $held_skews $held 1000]
+    set reference [model::charge_at $held_skews $held 1001]
 
     # EDGES AND RESET
     set table [read_dat model_edges.dat]
@@ -521,7 +524,7 @@ if {[catch {
     foreach name {up_on up_off dn_on dn_off} {
         set $name [expr {[set $name] * 1e12}]
     }
-    set residue [expr {[model::charge_at $held_skews $held 0] - [model::predicted $iup $idn $reset $up_on $up_off $dn_on $dn_off $clk_q $clk_q_trail $clk_q_ramp 0]}]
+    set residue [expr {[model::charge_at $held_skews $held 1] - [model::predicted $iup $idn $reset $up_on $up_off $dn_on $dn_off $clk_q $clk_q_trail $clk_q_ramp 1]}]
     foreach name {clk_q reset up_on up_off dn_on dn_off} {
         dict set params ${name}_ps [set $name]
     }

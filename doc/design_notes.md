@@ -264,7 +264,9 @@ The devices stand in five rows, each with its rail and taps below it and a chann
 
 In each ota the NMOS and PMOS input pairs are drawn as halves in the order ABBA between dummies, and LVS merges the halves back into the schematic's devices. Each mirror keeps its single finger, with the diode of two currents between its two copies and a dummy at each end. XPstart is drawn as two halves of 5 um, so that it does not set the height of its row. The cell holds 16 shorted dummies, which LVS drops.
 
-Two schematic changes came with the layout. XCdump_comp now has dump as its second terminal, so its bottom plate is on the low-impedance side. The cparasitic wire loads are gone from spice/pump_bias.sp and spice/ota.sp, because LVS refuses ideal elements. Both planted faults on spice/pump_bias.sp still apply unchanged.
+Two schematic changes came with the layout. XCdump_comp now has dump as its second terminal, so its bottom plate is on the low-impedance side. The cparasitic wire loads are gone from spice/pump_bias.sp and spice/ota.sp, because LVS refuses ideal elements.
+
+The lanes of each channel and the Metal3 column of each net are tables in the script. The whole-circuit benches simulate the cell from its extraction, so the two planted circuit faults in pump_bias (replica_on_vctrl and start_held_on) change the layout tables with the schematic, and their entries rebuild the layout. Each patched copy passes LVS. With start_held_on, power_down read 139.4 uA at tt (`signoff sim`, all four cells extracted).
 
 **Mirrors split into unit fingers.** The first layout drew each ota mirror as unit devices (XNc as two 0.5 um fingers, XPa as two 1 um fingers). The bias_offset row then read 6.16 mV at ss_cold and 5.64 mV at ss_hot against 5 mV (`signoff run signoff/pump_bias.toml`, commit b443f08, extracted). Hand runs of the schematic deck at ss_cold put the cause in the mirrors: split XNc moved the offset from 0.56 to 4.76 mV and split XPa to 1.89 mV, while split input pairs moved it by under 0.01 mV. The ota's systematic offset is balanced with the narrow-width effect of its single fingers, so each mirror is now drawn as the schematic has it.
 
