@@ -5,11 +5,11 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
 ```
           +-----+ up  +------------------------------------------+ vctrl +---------------+
   ref --->|     |---->| charge_pump                              |------>| loop_filter   |--> VCO
-          | pfd |     |  pump_core (drawn)                       |  c1   | 10k + 20p     |
+          | pfd |     |  pump_core                               |  c1   | 10k + 20p     |
   fb  --->|     |---->|   drivers: inverter + matched TG         |<------| 1.82p shunt   |
           +-----+ dn  |   steering switches + half compensation  |       +---------------+
                       |   always-on sources, replica units       |
-                      |  pump_bias (schematic)                   |
+                      |  pump_bias                               |
                       |   replica ota on c1 (vbp), dump buffer   |
                       |   start-up  <- ibias 10 uA               |
                       +------------------------------------------+
@@ -97,26 +97,26 @@ The loop filter is an rppd of 10 kOhm in series with 20 pF of cap_cmim (four pla
 | spice/pump_core.sp | the drawn core: drivers, switches, compensating devices, source and replica units, input diode |
 | spice/pump_bias.sp, spice/ota.sp | replica loop, dump buffer, bias, start-up, power-down and their transconductance amplifier |
 | spice/loop_filter.sp | second-order loop filter |
-| layout/pump_core.py | KLayout script that draws pump_core from the kit's PCells |
+| layout/pfd.py, layout/pump_core.py, layout/pump_bias.py, layout/loop_filter.py | KLayout scripts, one a cell, that draw the leaf cells from the kit's PCells |
 | model/ | real-number SystemVerilog model of the block, its self-checking testbench, the charge driver that the model bench runs, and the closed-loop testbench |
 | benches/ | ngspice testbenches and the Tcl that measures their figures |
 | signoff/ | sign-off configurations, the specification's locked limits and the pending list |
 | long/ | configurations of the runs outside CI (crossing corners, fine charge sweep) |
 | tests/ | tests of the measurement code with their cases, and the planted faults |
-| doc/ | datasheet and its plots (doc/plots.tcl), design review, design notes and the layout picture |
+| doc/ | datasheet and its plots (doc/plots.tcl), design review, design notes and a layout picture of each cell |
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, KLayout, Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under PDK_ROOT and tclsh. `make plots` also needs gnuplot. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 - `make` runs the benches of every row at the typical corner and prints the table of figures.
-- `make layout` draws the pump core into build/gds/pump_core.gds, and `make picture` writes doc/pump_core.png from it.
+- `make layout` draws every leaf cell into build/gds/CELL.gds, and `make picture` writes doc/CELL.png for each.
 - `make review` runs the review benches at every corner (core_op on the schematic, since it reads device operating points).
 - `make model_test` runs the model's own testbench in Icarus. `make unit` runs it and the tests of the measurement code.
 - `make plots RUN=<signoff run folder> MC=<mc300 folder> MODEL=yes` draws the datasheet's curves into doc/ from a `signoff run` and `make mc300`.
-- `make test` runs the unit tests, draws the core, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
-- Outside CI: `make mc300` (300 mismatch samples at 1.08 V), `make qsweep_fine` (10 ps steps over -2 to +2 ns at tt and ss_cold) `make crossings` (the shortest bench of each block at the crossing corners), and on the model `make model_linearity` (charge per cycle at 1 ps steps, MODEL_PARAMS names the parameter files of the corners) and `make model_loop` (a closed loop with a behavioural VCO).
+- `make test` runs the unit tests, draws the cells, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+- Outside CI: `make mc300` (300 mismatch samples at 1.08 V), `make qsweep_fine` (10 ps steps over -2 to +2 ns at tt and ss_cold) `make crossings` (the shortest bench of each block, and each drawn cell's own bench, at the crossing corners), and on the model `make model_linearity` (charge per cycle at 1 ps steps, MODEL_PARAMS names the parameter files of the corners) and `make model_loop` (a closed loop with a behavioural VCO).
 
-Every script is Tcl except layout/pump_core.py, which is Python because KLayout runs no Tcl.
+Every script is Tcl except the layout scripts under layout/, which are Python because KLayout runs no Tcl.
 
 CI calls `make test` through .ci/run, which installs the Debian packages that the tests use.

@@ -5,11 +5,11 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
 ```
           +-----+ up  +------------------------------------------+ vctrl +---------------+
   ref --->|     |---->| charge_pump                              |------>| loop_filter   |--> VCO
-          | pfd |     |  pump_core (drawn)                       |  c1   | 10k + 4 x 5p  |
+          | pfd |     |  pump_core                               |  c1   | 10k + 4 x 5p  |
   fb  --->|     |---->|   drivers: inverter + small TG           |<------| 1.82p shunt   |
           +-----+ dn  |   steering switches + half compensation  |       +---------------+
                       |   always-on sources, replica units       |
-                      |  pump_bias (schematic)                   |
+                      |  pump_bias                               |
                       |   replica ota on c1 (vbp)                |
                       |   push-pull dump buffer, start-up        |
                       |   <- ibias 10 uA                         |
@@ -212,8 +212,38 @@ The row model_agreement compares the model with the transistors over the held ch
 
 ## Layout
 
-The pump core is drawn by layout/pump_core.py from the kit's PCells. The PMOS source units and the PMOS replica form one common-centroid row, with the replica in the middle and a dummy at each end. The DN units, the NMOS replica and the input diode form a common-centroid group of two rows below it. The UP drivers and switches sit on the left and the DN ones on the right, mirrored about the vertical axis of both groups, so the two sides see the same wiring. `make layout` reports a bounding box of 125.38 x 33.20 um (0.0042 mm2). The PFD, pump_bias and the loop filter are not drawn yet.
+Each leaf cell is drawn by its own KLayout script under layout/ from the kit's PCells, and `signoff run` on its configuration (signoff/CELL.toml) checks its DRC and LVS and simulates its own row on the extraction. The rows of the whole block simulate all four cells from their extractions (capacitance only). The sizes are the bounding boxes that `make layout` reports, and the areas are signoff's CELL.area_um2.
+
+| Cell | Size (um) | Area (um2) | Own row |
+|---|---|---|---|
+| pump_core | 125.38 x 33.20 | 4,163 | core_mismatch |
+| pfd | 46.72 x 15.99 | 747 | pfd_skew |
+| pump_bias | 125.00 x 106.00 | 13,250 | bias_offset |
+| loop_filter | 155.41 x 120.16 | 18,674 | filter_tau |
+| total | | 36,834 | |
+
+The top level, which places the cells and joins them, is not drawn yet, so the wiring between the cells is still the schematic's estimate in spice/hibpump.sp and spice/charge_pump.sp.
+
+The pump core's PMOS source units and the PMOS replica form one common-centroid row, with the replica in the middle and a dummy at each end. The DN units, the NMOS replica and the input diode form a common-centroid group of two rows below it. The UP drivers and switches sit on the left and the DN ones on the right, mirrored about the vertical axis of both groups, so the two sides see the same wiring.
 
 ![Layout of the pump core](pump_core.png)
 
 *Layout of pump_core (`make picture`).*
+
+The PFD is one row with the ref half on the left and the fb half as its mirror image, so up and dn see the same wiring. Each half of the reset AND holds the devices that its own flop drives. The reset driver, the rppd of the reset delay and the en delay chain sit on the axis.
+
+![Layout of the PFD](pfd.png)
+
+*Layout of pfd (`make picture`).*
+
+In pump_bias every device and wire lies on Metal1 to Metal3 under the five MIM capacitors, each with its bottom plate on its low-impedance net (vss, vdd, c1, or dump for the Miller capacitor). The dump half is on the left and the replica half on the right. Each ota's input pairs are interdigitated in ABBA order between dummies, and each mirror sits between dummies.
+
+![Layout of pump_bias](pump_bias.png)
+
+*Layout of pump_bias (`make picture`).*
+
+The loop filter's C1 is four plates in a 2 x 2 array, with C2 and one straight rppd beside it on the side that faces the pump, where vctrl and c1 leave the cell.
+
+![Layout of the loop filter](loop_filter.png)
+
+*Layout of loop_filter (`make picture`).*

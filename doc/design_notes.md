@@ -350,6 +350,10 @@ The last run meets both targets, with a margin of under a minute against the 25 
 
 **Clock edges that meet.** A hand run that held -100 ps for three cycles at ss_cold (extracted core) stopped with a timestep too small at the end of ref's rise, the instant at which fb's 100 ps rise ends and ref's begins. Skews of 0 and of plus or minus 100 ps put an edge of fb on an edge of ref. The qsweep bench and the model bench's held sweep take those skews, and they have run at every corner of every clean-clone run so far. The static-offset runs take odd skews only (above).
 
+With all four cells extracted, the model bench's held sweep stopped with a timestep too small at ff_hot, at the instant where an fb edge met a ref edge at zero skew (`signoff run signoff/hibpump.toml` on commit 253f01c). Every skew of that sweep now lies 1 ps off its grid (-1999 to 2001 ps), which the model takes too, so the comparison is unchanged. The residue is fitted at 1 ps and the charge of reference at 1001 ps. A hand run of the bench then read 1.653% at ff_hot (`signoff sim`, all four cells extracted). qsweep still takes zero and plus or minus 100 ps. It ran at every corner in the same run, and its decks did not change afterwards.
+
+**Start-up current in the drawn bias cell.** core_startup and core_step read the start-up device's drain current as @n.xdut.xbias.xpstart.nsg13_lv_pmos[ids]. The extraction renumbers the devices of the drawn bias cell, so the vector was missing and the rows startup, startup_mc, startup_off, step_recovery, startup_quiet and free_gain gave no value (same run). Each bench now holds a copy of XPstart (10/0.5 um) at the voltages of the drawn device's gate, drain and bulk through voltage-controlled sources, which load no node, and reads the copy's channel current. A first copy took its current through an ammeter at its drain, which added the displacement current of the moving nodes and read 8734 pA at tt on the schematic, where the device's own channel current had read 1.7e-5 pA. The copy's channel current read 1.55e-5 pA on the schematic and 1.79e-5 pA with the cells extracted (`signoff sim`, tt).
+
 ## Model
 
 **Icarus versions.** The model and its testbenches must run on Icarus 12 (the Debian package that CI installs) as well as 13. Icarus 12 has no break, continue or return in tasks and cannot read a line into a string with $fgets, so the parameter reader and the event loop avoid them.
