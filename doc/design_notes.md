@@ -352,6 +352,8 @@ The last run meets both targets, with a margin of under a minute against the 25 
 
 With all four cells extracted, the model bench's held sweep stopped with a timestep too small at ff_hot, at the instant where an fb edge met a ref edge at zero skew (`signoff run signoff/hibpump.toml` on commit 253f01c). Every skew of that sweep now lies 1 ps off its grid (-1999 to 2001 ps), which the model takes too, so the comparison is unchanged. The residue is fitted at 1 ps and the charge of reference at 1001 ps. A hand run of the bench then read 1.653% at ff_hot (`signoff sim`, all four cells extracted). qsweep still takes zero and plus or minus 100 ps. It ran at every corner in the same run, and its decks did not change afterwards.
 
+**Step recovery with the bias cell extracted.** With all four cells extracted, the row step_recovery read 6.168% at ff_hot against its 5% limit, in the DN pulse of the second period after the 15 ns pulse (+3.34% for UP), and 1.46 to 2.84% at the other corners (`signoff run signoff/hibpump.toml` on commit f8ff845). With pump_bias a schematic it had read 2.81% at ff_hot (clean-clone run of commit 109c415). The extracted bias cell also lowered the buffer loop's phase margin at tt from 79.76 to 72.61 degrees, so we suspect the dump buffer's recovery from the long pulse, whose internal nodes and dump_src now carry the drawn wiring. No attempt on the row is recorded yet, and it stands in signoff/pending with its figure. Variants with XRdump_comp at 4 and 6 kOhm and with a clamp leg of 0.5 uA were drawn and passed DRC and LVS, but were not simulated.
+
 **Start-up current in the drawn bias cell.** core_startup and core_step read the start-up device's drain current as @n.xdut.xbias.xpstart.nsg13_lv_pmos[ids]. The extraction renumbers the devices of the drawn bias cell, so the vector was missing and the rows startup, startup_mc, startup_off, step_recovery, startup_quiet and free_gain gave no value (same run). Each bench now holds a copy of XPstart (10/0.5 um) at the voltages of the drawn device's gate, drain and bulk through voltage-controlled sources, which load no node, and reads the copy's channel current. A first copy took its current through an ammeter at its drain, which added the displacement current of the moving nodes and read 8734 pA at tt on the schematic, where the device's own channel current had read 1.7e-5 pA. The copy's channel current read 1.55e-5 pA on the schematic and 1.79e-5 pA with the cells extracted (`signoff sim`, tt).
 
 ## Model
