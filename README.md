@@ -17,6 +17,8 @@ hibpump is the phase-frequency detector, charge pump and loop filter of a microc
 
 ## Results
 
+The PFD, pump_bias and the loop filter are now drawn too, and every row simulates all four leaf cells from their extractions. That circuit has not had a clean-clone run with records yet. In `signoff run signoff/hibpump.toml` on commit f8ff845 (all four cells extracted), step_recovery read 6.168% at ff_hot against its 5% limit and stands in signoff/pending, power_margin read 210.77 uW, the three planted faults were refused, and every other row was met (design notes, Benches). The tables below come from the run before the three cells were drawn.
+
 Every figure below is from `signoff run signoff/hibpump.toml` on commit 109c415 (clean clone, .ci/run), with the pump core extracted from its layout and every other block schematic with estimated wire loads, worst over the corners that the row names. signoff's own tables label these figures "schematic" because not every cell is drawn. The run ends SIGNOFF OPEN: every row of the specification is met, each of the four planted faults is refused by its row or check, and the one open item is the project's own power target of 200 uW (below).
 
 | Row | Limit | Worst | Corner | Netlist |
@@ -59,7 +61,7 @@ The project's own rows, from the same run:
 
 The power target of 200 uW at tt is missed after three recorded attempts on the dump buffer (design notes, Power at lock) and stands in signoff/pending with its figure. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the planted layout fault refused. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core, commit 7262cd0) gives a mean and 3 sigma of -2.61 to +2.42%. `make crossings` on the same commit met every row that it ran at the eight crossing corners (design notes). The circuits have not changed since that commit; the spo, ripple, qsweep, pump, wake and model benches have, and were not run again at the crossings.
 
-The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending holds the power target and the cells that are not drawn yet (pfd, pump_bias, loop_filter and the top level). .ci/run took 24 min 4 s on a clean clone of 109c415, against the 25 min target, and its longest single run (the model bench at ss_cold) 217 s, against 5 min. The margin is thin: the run before, on nearly the same benches, took 28 min 8 s on a slower hour of the machine (design notes, CI over 25 minutes).
+The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending now holds the power target, the row step_recovery, the top level, which is not drawn yet, and the run time. .ci/run on a clean clone of commit 839005d passed (SIGNOFF OPEN for the whole circuit, SIGNOFF PASS for each of the four cells) but took 35 min 46 s against 30 min, and the model bench at ss_cold took about 317 s against 5 min. .ci/run took 24 min 4 s on a clean clone of 109c415, against the 25 min target, and its longest single run (the model bench at ss_cold) 217 s, against 5 min. The margin is thin: the run before, on nearly the same benches, took 28 min 8 s on a slower hour of the machine (design notes, CI over 25 minutes).
 
 ## Operation
 

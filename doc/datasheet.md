@@ -100,6 +100,8 @@ The dump output stage holds its source at a rest current of 49.6 uA, with I_B, t
 
 ## Results
 
+The PFD, pump_bias and the loop filter are now drawn too (Layout, below), and every row simulates all four leaf cells from their extractions. In `signoff run signoff/hibpump.toml` on commit f8ff845, step_recovery read 6.168% at ff_hot against its 5% limit, which stands in signoff/pending, power_margin read 210.77 uW, and every other row was met. The table below is from the run before the three cells were drawn.
+
 Every figure in this table comes from one run of `signoff run signoff/hibpump.toml`, the sign-off run of commit 109c415 on a clean clone (.ci/run), which ends SIGNOFF OPEN with every row of the specification met and only the project's power target open. In that run the pump core was extracted from its layout (capacitance only), and the PFD, pump_bias and the loop filter were schematic with their estimated wire loads. Rows marked extracted simulate the extracted core. The row marked schematic (pump_measure) simulates the loop filter alone, which has no layout yet. Each value is the bench's figure at that corner. Where a bench prints several values at a corner, the range is given.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
@@ -212,7 +214,7 @@ The row model_agreement compares the model with the transistors over the held ch
 
 ## Layout
 
-Each leaf cell is drawn by its own KLayout script under layout/ from the kit's PCells, and `signoff run` on its configuration (signoff/CELL.toml) checks its DRC and LVS and simulates its own row on the extraction. The rows of the whole block simulate all four cells from their extractions (capacitance only). The sizes are the bounding boxes that `make layout` reports, and the areas are signoff's CELL.area_um2.
+Each leaf cell is drawn by its own KLayout script under layout/ from the kit's PCells, and `signoff run` on its configuration (signoff/CELL.toml) checks its DRC and LVS and simulates its own row on the extraction. The rows of the whole block simulate all four cells from their extractions (capacitance only). The sizes are the bounding boxes that `make layout` reports, and the areas are signoff's CELL.area_um2 from the `signoff run` of each cell's configuration in .ci/run on a clean clone of commit 839005d.
 
 | Cell | Size (um) | Area (um2) | Own row |
 |---|---|---|---|
