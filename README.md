@@ -35,9 +35,13 @@ Every figure below is from `signoff run signoff/hibpump.toml` on commit 109c415 
 | Pump current at 1 ns either way | 34 to 46 uA | 40.8 to 42.0 uA | all | extracted core |
 | Replica loop phase margin | at least 45 degrees | 53.9 degrees | ff_cold | extracted core |
 | Dump buffer loop phase margin | at least 45 degrees | 69.3 degrees | ff_cold | extracted core |
-| Pump-up from 0 V to 0.35 V | at most 400 ns | 358.4 ns | ss_hot | extracted core |
-| Pump-up in 10 samples at tt and ss_cold | at most 400 ns | 375.3 ns | ss_cold | extracted core |
+| Pump-up from 0 V to 0.35 V, with the bias settled, from the first UP edge | at most 400 ns | 358.4 ns | ss_hot | extracted core |
+| Pump-up in 10 samples at tt and ss_cold, with the bias settled, from the first UP edge | at most 400 ns | 375.3 ns | ss_cold | extracted core |
 | Model agreement with the transistors | within 5% | 2.78% | ss_hot | model against extracted core |
+
+The static phase offset figures are for nominal devices. Random delay mismatch between the up and dn paths of the PFD and the switch drivers is not included, and on 40 mismatch samples of the extracted block at tt and 1.08 V, 4 exceeded 20 ps (spo bench on commit 3a406fd; datasheet, Results).
+
+From a fast supply ramp the bias must start first, and at the ss corners vctrl then reaches 0.35 V later than 400 ns after the ramp (493 ns at ss_cold from a 20 ns ramp, hand run of commit 3a406fd; datasheet, Results).
 
 The power figure counts the vdd supply alone, averaged over ten periods from 1 us, when the replica loop has settled. The 10 uA reference at ibias comes from the bench and draws another 12 uW at 1.2 V, which the figure leaves out.
 

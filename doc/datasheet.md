@@ -120,7 +120,7 @@ Every figure in this table comes from one run of `signoff run signoff/hibpump.to
 | stability_replica | phase margin of the replica loop, worst of vctrl 0.35, 0.55 and 0.75 V (degrees) | at least 45 | 58.17 | 57.46 | 59.45 | 53.85 | 55.71 | extracted |
 | stability_buffer | phase margin of the dump buffer loop, the same vctrl points (degrees) | at least 45 | 79.76 | 86.03 | 83.70 | 69.27 | 71.43 | extracted |
 | model_agreement | worst gap between the model's and the transistors' charge per cycle, against the charge at 1 ns (%) | at most 5 | 1.760 | 1.697 | 2.779 | 1.162 | 1.143 | model against extracted |
-| startup | pump-up from a discharged filter to vctrl 0.35 V (ns) | at most 400 | 292.5 | 341.3 | 358.4 | 230.2 | 250.9 | extracted |
+| startup | pump-up from a discharged filter to vctrl 0.35 V, with the bias settled, from the first UP edge (ns) | at most 400 | 292.5 | 341.3 | 358.4 | 230.2 | 250.9 | extracted |
 | startup_off | current of the start-up device over vctrl 0.3 to 0.8 V (pA) | at most 1000 | 1.7e-05 | 1.9e-12 | 0.012 | 1.9e-08 | 2.36 | extracted |
 | step_recovery | charge of 1 ns pulses after a 15 ns pulse, against 1 ns times the DC current (%) | -5 to 5 | -1.90 | -1.49 | 1.73 | -2.91 | 2.81 | extracted |
 | startup_quiet | largest start-up device current during the pulse runs (nA) | at most 10 | 3.5e-10 | 8.2e-17 | 1.0e-07 | 9.5e-13 | 3.3e-05 | extracted |
@@ -139,8 +139,12 @@ Three rows are judged on mismatch samples, with fixed seeds, in the same run:
 | Row | Figure | Limit | Result | Netlist |
 |---|---|---|---|---|
 | mismatch_mc | UP/DN mismatch at vctrl 0.55 V, mean and 3 sigma of 40 samples at tt, 1.08 V | -6 to 6% | -2.87 to +2.46% (mean -0.21%, 3 sigma 2.66%) | extracted |
-| startup_mc | pump-up to 0.35 V in each of 10 samples at tt and at ss_cold | at most 400 ns | 268.9 to 316.9 ns at tt, 307.9 to 375.3 ns at ss_cold | extracted |
+| startup_mc | pump-up to 0.35 V, with the bias settled, from the first UP edge, in each of 10 samples at tt and at ss_cold | at most 400 ns | 268.9 to 316.9 ns at tt, 307.9 to 375.3 ns at ss_cold | extracted |
 | wake_mc | wake from power-down to 0.35 V in each of 10 samples at tt and at ss_cold | at most 500 ns | 136.7 to 162.5 ns at tt, 360.3 to 444.1 ns at ss_cold | extracted |
+
+The static phase offset figures are for nominal devices. Random delay mismatch between the up and dn paths of the PFD and the switch drivers is not included. On 40 mismatch samples at tt and 1.08 V (`signoff sim signoff/hibpump.toml spo --corner tt --samples 40 --at vdd=1.08` on commit 3a406fd, all four cells extracted), 38 samples lay between -18.0 and +24.1 ps, the other two outside the bench's search range of -25 to +25 ps, and 4 of the 40 exceeded 20 ps.
+
+The pump-up rows start from an operating point with the bias settled and count from the start of the run, 1 ns before the first UP edge. From a fast supply ramp the bias must start first, and at the ss corners vctrl then reaches 0.35 V later than 400 ns after the ramp: 493 ns at ss_cold and 442 ns at ss_hot, against 310 ns at tt, when vdd, the clock and bias supply and the 10 uA reference rise together from 0 in 20 ns (hand run of the wake bench's circuit with that ramp and en high, commit 3a406fd, all four cells extracted).
 
 Outside sign-off, `make mc300` ran dc_mismatch on 300 mismatch samples at tt, 1.08 V and 27 C, on the extracted core of commit 7262cd0, whose circuits are those of the run under Results (the commits since changed benches and records only). At vctrl 0.55 V the samples spread from -2.36 to +2.58%, with a sample standard deviation of 0.84%. Mean and 3 sigma run from -2.61 to +2.42%, against the 6% limit of the 40-sample row.
 
@@ -178,7 +182,7 @@ Every curve below was drawn by `make plots` from the run named under Results and
 
 ![Pump-up from a discharged filter](startup.png)
 
-*vctrl during pump-up from a discharged filter with ref present and fb absent, so up is held high, at the five corners (core_startup bench, extracted core). The dotted line marks 0.35 V, the bottom of the control range.*
+*vctrl during pump-up from a discharged filter, with the bias settled, from the first UP edge, with ref present and fb absent, so up is held high, at the five corners (core_startup bench, extracted core). The dotted line marks 0.35 V, the bottom of the control range.*
 
 ## Model
 
