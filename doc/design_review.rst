@@ -150,6 +150,6 @@ The first cut was reviewed as a netlist, with short decks run on the landed circ
      - wake (run, extracted core): 96.8 to 405.3 ns over the five corners. wake_mc (run): 136.7 to 162.5 ns at tt and 360.3 to 444.1 ns at ss_cold in 10 samples each. A hand run with the bench current starting together with en took 302 ns at tt, against 147 ns with vbn held.
    * - D1
      - low
-     - The offset and pump-up figures did not state their conditions: nominal devices, and the bias settled.
-     - Both conditions stated.
-     - spo on 40 samples, tt, 1.08 V: 4 beyond 20 ps. Supply ramp: 493 ns at ss_cold (hand runs).
+     - Offset and pump-up figures omitted their conditions: nominal devices, bias settled.
+     - Conditions stated.
+     - Hand runs, extracted, commit 3a406fd: spo on 40 samples at tt, 1.08 V, 4 beyond 20 ps; 20 ns supply ramp, 493 ns at ss_cold.

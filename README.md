@@ -41,7 +41,7 @@ Every figure below is from `signoff run signoff/hibpump.toml` on commit 109c415 
 
 The static phase offset figures are for nominal devices. Random delay mismatch between the up and dn paths of the PFD and the switch drivers is not included, and on 40 mismatch samples of the extracted block at tt and 1.08 V, 4 exceeded 20 ps (spo bench on commit 3a406fd; datasheet, Results).
 
-From a fast supply ramp the bias must start first, and at the ss corners vctrl then reaches 0.35 V later than 400 ns after the ramp (493 ns at ss_cold from a 20 ns ramp, hand run of commit 3a406fd; datasheet, Results).
+From a fast supply ramp the bias must start first, and at the ss corners vctrl then reaches 0.35 V later than 400 ns after the ramp (493 ns at ss_cold from a 20 ns ramp, hand run of commit 3a406fd, all four cells extracted; datasheet, Results).
 
 The power figure counts the vdd supply alone, averaged over ten periods from 1 us, when the replica loop has settled. The 10 uA reference at ibias comes from the bench and draws another 12 uW at 1.2 V, which the figure leaves out.
 
@@ -65,7 +65,7 @@ The project's own rows, from the same run:
 
 The power target of 200 uW at tt is missed after three recorded attempts on the dump buffer (design notes, Power at lock) and stands in signoff/pending with its figure. `signoff run signoff/pump_core.toml` ends SIGNOFF PASS: zero DRC errors, LVS matched, and the planted layout fault refused. The core measures 125.4 x 33.2 um. `make mc300` (300 samples at 1.08 V, extracted core, commit 7262cd0) gives a mean and 3 sigma of -2.61 to +2.42%. `make crossings` on the same commit met every row that it ran at the eight crossing corners (design notes). The circuits have not changed since that commit; the spo, ripple, qsweep, pump, wake and model benches have, and were not run again at the crossings.
 
-The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending now holds the power target, the row step_recovery, the top level, which is not drawn yet, and the run time. .ci/run on a clean clone of commit 839005d passed (SIGNOFF OPEN for the whole circuit, SIGNOFF PASS for each of the four cells) but took 35 min 46 s against 30 min, and the model bench at ss_cold took about 317 s against 5 min. .ci/run took 24 min 4 s on a clean clone of 109c415, against the 25 min target, and its longest single run (the model bench at ss_cold) 217 s, against 5 min. The margin is thin: the run before, on nearly the same benches, took 28 min 8 s on a slower hour of the machine (design notes, CI over 25 minutes).
+The datasheet, doc/datasheet.md, gives every row at every corner with the block's curves and the model's parameters. signoff/pending now holds the power target, the row step_recovery, the top level, which is not drawn yet, and the run time. .ci/run on a clean clone of commit 839005d passed (SIGNOFF OPEN for the whole circuit, SIGNOFF PASS for each of the four cells) but took 35 min 46 s against 30 min, and the model bench at ss_cold took about 317 s against 5 min. On a clean clone of 0edfc2a, which changes documents only, it took 47 min 15 s, and core_step at ff_cold about 409 s. .ci/run took 24 min 4 s on a clean clone of 109c415, against the 25 min target, and its longest single run (the model bench at ss_cold) 217 s, against 5 min. The margin is thin: the run before, on nearly the same benches, took 28 min 8 s on a slower hour of the machine (design notes, CI over 25 minutes).
 
 ## Operation
 
