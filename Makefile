@@ -12,7 +12,12 @@ WEAKEST   := ss_cold_bcs,fs_low_cold
 # Each drawn leaf cell's own bench
 CELL_BENCHES := pfd:pfd_edges pump_bias:bias_dc loop_filter:filter_ac
 
-KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules into TMPDIR under
+# fixed names and removes them, so KLayout runs side by side (signoff builds
+# its faults' layouts at once) can remove each other's files. Each checkout
+# keeps its own folder.
+KLAYOUT_TMP := $(CURDIR)/build/tmp
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(KLAYOUT_TMP) klayout -zz
 
 IVERILOG := iverilog -g2012
 VVP      := vvp -n
@@ -35,9 +40,11 @@ tools:
 LAYOUTS := $(wildcard layout/*.py)
 
 layout:
+	@mkdir -p $(KLAYOUT_TMP)
 	@for script in $(LAYOUTS); do $(KLAYOUT) -r $$script || exit 1; done
 
 picture:
+	@mkdir -p $(KLAYOUT_TMP)
 	@for script in $(LAYOUTS); do \
 	  $(KLAYOUT) -r $$script -rd png=doc/$$(basename $$script .py).png || exit 1; \
 	done

@@ -356,6 +356,8 @@ With all four cells extracted, the model bench's held sweep stopped with a times
 
 **Start-up current in the drawn bias cell.** core_startup and core_step read the start-up device's drain current as @n.xdut.xbias.xpstart.nsg13_lv_pmos[ids]. The extraction renumbers the devices of the drawn bias cell, so the vector was missing and the rows startup, startup_mc, startup_off, step_recovery, startup_quiet and free_gain gave no value (same run). Each bench now holds a copy of XPstart (10/0.5 um) at the voltages of the drawn device's gate, drain and bulk through voltage-controlled sources, which load no node, and reads the copy's channel current. A first copy took its current through an ammeter at its drain, which added the displacement current of the moving nodes and read 8734 pA at tt on the schematic, where the device's own channel current had read 1.7e-5 pA. The copy's channel current read 1.55e-5 pA on the schematic and 1.79e-5 pA with the cells extracted (`signoff sim`, tt).
 
+**Fault builds that removed each other's files.** In the clean-clone CI run of commit fdb54c1 the planted fault start_held_on was not judged: its `make layout` stopped with "No such file or directory: /tmp/bondpad_code_pre.py" and then "no PCell cmim". signoff builds the three faults' layouts at once, each in its own copy. On loading, the kit's PCell library writes each preprocessed module into the temporary folder under a fixed name, imports it and removes it, so one KLayout run can remove the file that another is about to import. The Makefile now gives KLayout a temporary folder in each checkout's build/. Four copies of the project running `make layout` at once failed 3 times in 20 builds without that folder, and not in 40 builds with it (hand runs).
+
 ## Model
 
 **Icarus versions.** The model and its testbenches must run on Icarus 12 (the Debian package that CI installs) as well as 13. Icarus 12 has no break, continue or return in tasks and cannot read a line into a string with $fgets, so the parameter reader and the event loop avoid them.
